@@ -56,17 +56,14 @@ def break_loop(netlist, subckt, instance, port, node, load, driver):
     return "\n".join(out) + "\n"
 
 
-def run(deck, folder, name, minutes=20):
+def run(deck, folder, name):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()

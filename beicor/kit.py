@@ -46,18 +46,16 @@ def start_file():
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck_text, folder=None, minutes=10):
+def run_ngspice(deck_text, folder=None):
     """Run one deck in batch mode in its own folder. Returns (folder, log text); a failed run raises."""
     folder = Path(folder or tempfile.mkdtemp(prefix="beicor_"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(start_file())
     (folder / "deck.sp").write_text(deck_text)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise KitError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise KitError(f"ngspice ran past {minutes} minutes in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
     bad = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]

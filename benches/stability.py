@@ -36,10 +36,9 @@ rsup vdd_drive vdd 1
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor
 rload vref 0 1meg
 cload vref 0 10p
-.nodeset v(xdut.xstartup.hold_g)={{vdd}} v(xdut.xstartup.hold_v)={{vdd}}
 .control
 set wr_singlescale
-optran 1 1 0 50n 150u 10u
+optran 1 1 0 200n 150u 10u
 op
 let core_ua = -i(vsup) * 1e6
 let vref_v = v(vref)
@@ -80,9 +79,7 @@ def main():
         netlist = bench.break_loop(cells, subckt, instance, port, driver if loop != "buffer" else load,
                                    load, driver)
         try:
-            # an operating point that is still not found after 4 minutes fails the case; at
-            # ss_m20C_1v14, code 31, ngspice otherwise ran on past 20 minutes
-            log = bench.run(deck(env, netlist, loop, code, high), work, "loop", minutes=4)
+            log = bench.run(deck(env, netlist, loop, code, high), work, "loop")
             core = bench.values(log, "op_core_ua")
             vref = bench.values(log, "op_vref_v")
             released = bench.values(log, "op_released")

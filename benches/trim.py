@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: one sample's untrimmed output, trim search, trim range, box TC and trimmed output."""
 
+import itertools
 import sys
 from pathlib import Path
 
@@ -15,6 +16,11 @@ TRIM_TEMP, TRIM_VDD = 27, 1.2
 SUPPLIES = (1.14, 1.2, 1.26, 1.32)
 SUPPLY_STEP = 0.06
 TEMPS = (-20, 100, 10)
+UNTRIMMED = 16
+
+# Newton, then gmin stepping, then a 10 us supply ramp. Source stepping, and gmin stepping from
+# a nodeset, stalled at ss_m20C_1v14 (doc/failures/op-convergence.rst).
+OPTRAN = "optran 1 1 0 200n 150u 10u"
 
 
 def circuit(env, netlist, step=16, high=1, supply=TRIM_VDD):
@@ -43,22 +49,26 @@ rrange range range_drive 10k
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor
 rload vref 0 1meg
 cload vref 0 10p
-.nodeset v(xdut.xstartup.hold_g)={supply} v(xdut.xstartup.hold_v)={supply}
 """
 
 
-def search_deck(env, netlist, name, codes):
+def search_deck(env, netlist, name, codes, taps=False):
     # One operating point a code, one range a run, with a supply ramp as the last resort of each.
     # DC sweeps across code changes gave false solutions at some codes and stopped at others
     # (doc/failures/op-convergence.rst).
     lines = [f"* trim search at 27 C and 1.2 V, {name} range",
              circuit(env, netlist, high=int(name == "high")), ".control",
-             "optran 1 1 0 50n 150u 10u", f"option temp={TRIM_TEMP}"]
+             OPTRAN, f"option temp={TRIM_TEMP}"]
     for code in codes:
         lines += [f"alter vcode dc={gray_step(code)}", "op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
                   "let hold_v = v(xdut.xstartup.hold_g) / v(vdd) * (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))",
-                  f'echo "search {code} $&vref_v $&string_v $&core_ua $&hold_v"']
+                  f'echo "search {code} $&vref_v $&string_v $&core_ua $&hold_v"',
+                  f"print all > nodes_{name}_{code}.txt"]
+        if taps:
+            names = ["b"] + [f"t{tap}" for tap in range(1, trim.CODES)]
+            lines += [f"let tap{tap} = v(xdut.xcore.{node}) - v(xdut.xcore.bot)" for tap, node in enumerate(names)]
+            lines.append(f'echo "taps {code} ' + " ".join(f"$&tap{tap}" for tap in range(trim.CODES)) + '"')
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -70,13 +80,26 @@ def gray_step(code):
     return step
 
 
-def check_deck(env, netlist, name, code):
-    # every sweep starts near 27 C and 1.2 V: ngspice did not solve the reference from nothing
-    # at -20 C or at 1.14 V
+def nodeset(path):
+    """.nodeset lines for every net of the instance, from a search run's operating point."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith("xdut.") and "#" not in words[0]:
+            lines.append(f".nodeset v({words[0]})={float(words[2]):.9g}")
+    if len(lines) < 100:
+        raise bench.BenchError(f"{path}: only {len(lines)} node voltages")
+    return "\n".join(lines)
+
+
+def check_deck(env, netlist, name, code, start):
+    # Every sweep starts near 27 C and 1.2 V, from the search's own solution at that code as a
+    # nodeset: solved from nothing, the first point of a sweep landed in a state with vref near
+    # 1.1 V in 9 of 20 samples at tt.
     supply = float(env["SIGNOFF_VDD"])
     return "\n".join([f"* {name} range at code {code} over temperature and supply",
-                      circuit(env, netlist, gray_step(code), int(name == "high"), supply),
-                      ".control", "set wr_singlescale", "optran 1 1 0 50n 150u 10u",
+                      circuit(env, netlist, gray_step(code), int(name == "high"), supply), start,
+                      ".control", "set wr_singlescale", OPTRAN,
                       f"dc temp 30 {TEMPS[1]} {TEMPS[2]}", f"wrdata hot_{name}.txt v(vref)",
                       f"dc temp 20 {TEMPS[0]} {-TEMPS[2]}", f"wrdata cold_{name}.txt v(vref)",
                       f"option temp={TRIM_TEMP}",
@@ -107,28 +130,21 @@ def parse_search(log, name, codes):
     return table
 
 
-def nearest(table, target):
-    """The measured code closest to target; within 1 nV the lower code wins, as in trim.best_code."""
-    errors = {code: abs(table[code][0] - target) for code in sorted(table)}
-    best = min(errors.values())
-    return next(code for code, error in errors.items() if error - best <= 1e-9)
+def parse_taps(log, code):
+    rows = [line.split() for line in log.splitlines() if line.startswith("taps ")]
+    if len(rows) != 1 or rows[0][1] != str(code) or len(rows[0]) != trim.CODES + 2:
+        raise bench.BenchError(f"trim search: no complete line of tap voltages at code {code}")
+    return [float(word) for word in rows[0][2:]]
 
 
-def search_low(env, netlist, folder, start):
-    """The 0.25 V range's code, from the 0.50 V range's code outwards. The output rises with the
-    code, so the search stops once the nearest code has a measured neighbour on each side or is
-    an end code; the rule and the answer are those of a search over all 32 codes."""
-    table, codes, run = {}, [code for code in (start - 1, start, start + 1) if 0 <= code < trim.CODES], 0
-    while codes:
-        log = bench.run(search_deck(env, netlist, "low", codes), folder, f"search_low_{run}")
-        table.update(parse_search(log, "low", codes))
-        run += 1
-        best = nearest(table, bench.NOMINAL["low"])
-        codes = [code for code in (best - 1, best + 1) if 0 <= code < trim.CODES and code not in table]
-    falls = [code for low, code in zip(sorted(table), sorted(table)[1:]) if table[code][0] <= table[low][0]]
-    if falls:
-        raise bench.BenchError(f"trim search: low range output does not rise at codes {falls}")
-    return table
+def measure(env, netlist, folder, name):
+    """measure(codes) for trim.confirm_code: one deck a call, its own operating point a code."""
+    runs = itertools.count()
+
+    def run(codes):
+        log = bench.run(search_deck(env, netlist, name, codes), folder, f"search_{name}_{next(runs)}")
+        return {code: row[0] for code, row in parse_search(log, name, codes).items()}
+    return run
 
 
 def main():
@@ -136,17 +152,20 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     try:
-        every = list(range(trim.CODES))
-        high = parse_search(bench.run(search_deck(env, netlist, "high", every), folder, "search_high"), "high", every)
-        outputs = {"high": {code: high[code][0] for code in every}}
-        codes = {"high": trim.best_code([high[code][0] for code in every], bench.NOMINAL["high"])}
-        r1 = trim.r1_figures([high[code][1] for code in every])
-        low = search_low(env, netlist, folder, codes["high"])
-        outputs["low"] = {code: low[code][0] for code in low}
-        codes["low"] = nearest(low, bench.NOMINAL["low"])
+        untrimmed = bench.run(search_deck(env, netlist, "high", [UNTRIMMED], taps=True), folder, "taps")
+        first = parse_search(untrimmed, "high", [UNTRIMMED])[UNTRIMMED][0]
+        taps = parse_taps(untrimmed, UNTRIMMED)
+        r1 = trim.r1_figures_from_taps(taps)
+        outputs, codes = {}, {}
+        for name, known in (("high", {UNTRIMMED: first}), ("low", {})):
+            scale = bench.NOMINAL[name] / bench.NOMINAL["high"]
+            predicted = trim.predict_outputs(taps, UNTRIMMED, first * scale)
+            codes[name], outputs[name] = trim.confirm_code(predicted, bench.NOMINAL[name],
+                                                           measure(env, netlist, folder, name), known)
 
         for name, code in codes.items():
-            bench.run(check_deck(env, netlist, name, code), folder, f"check_{name}")
+            start = nodeset(folder / f"nodes_{name}_{code}.txt")
+            bench.run(check_deck(env, netlist, name, code, start), folder, f"check_{name}")
         figures = {"tc_ppm": [], "error_pct": []}
         for name, code in codes.items():
             sweep = np.concatenate([read_columns(folder / f"cold_{name}.txt", 2)[::-1],
@@ -172,7 +191,7 @@ def main():
         print(f"# {name} range: code {code}, {outputs[name][code]:.5f} V; codes searched {sorted(outputs[name])}")
     print(f"code_high = {codes['high']}")
     print(f"code_low = {codes['low']}")
-    print(f"untrimmed_mv = {outputs['high'][16] * 1e3:.4f}")
+    print(f"untrimmed_mv = {first * 1e3:.4f}")
     print(f"span_pct = {r1['span_pct']:.4f}")
     print(f"step_pct = {r1['step_pct']:.4f}")
     for label, value in figures["tc_ppm"]:

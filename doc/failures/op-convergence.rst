@@ -31,3 +31,41 @@ half on and A1 holds against it. At code 16 the stability bench once found it, w
 vref 2.5 % low. Every deck now prints whether both start-up hold nodes are above 90 % of the
 supply, and a figure is only printed from a released operating point. The single-instance
 decks (stability, trim) also set those nodes to the supply as a nodeset.
+
+Gmin stepping from a nodeset stalled at ss, -20 C
+-------------------------------------------------
+
+In the whole run of the first cut the stability case at ss_m20C_1v14, code 31, never came out
+of its operating point and was stopped by a 4-minute limit. Run alone (nominal models,
+outside signoff), the same deck was still in gmin stepping after 200 s. Without the nodeset
+on the start-up's hold nodes the operating point was found in 49 s, and with gmin stepping
+skipped in 36 s, so the nodeset had pushed gmin stepping towards a point that is no solution.
+Most of the remaining time went into the 50 ns steps of the transient operating point. A
+9-case matrix (tt, ss and ff at codes 0, 16 and 31, nominal models) then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - optran
+     - nodeset
+     - Result
+   * - 1 1 0 200n 150u 10u
+     - hold nodes
+     - ss code 31 still stalled after 150 s; ss code 16 landed with the start-up half on
+   * - 1 0 0 200n 150u 10u
+     - hold nodes
+     - released at every case, but ff landed in the low-current state (vref 0.508 V at every
+       code)
+   * - 1 1 0 200n 150u 10u
+     - none
+     - released working state in all 9 cases, 2 to 17 s each
+
+The stability, psrr and noise benches and the trim searches now take the last row. The
+remaining 4-minute limit is gone, since no case runs into it: a case that does not converge
+now ends on ngspice's own step and iteration counts.
+
+The trim bench's temperature and supply sweeps then went wrong without the nodeset: in 9 of
+20 samples at tt the first sweep point landed in a state with vref near 1.1 V. Each sweep
+now starts from the search's own operating point at the chosen code, given as a nodeset on
+every net of the instance, and all 20 samples at tt gave their figures (``signoff sim
+signoff/beicor.toml trim --corner tt_27C_1v20``, 84 s for the 20 samples on 8 cores).
