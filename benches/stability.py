@@ -15,10 +15,11 @@ from beicor.settle import read_columns  # noqa: E402
 LOOPS = {
     "ptat": ("core", "xa1", 5, "pg_drive", "pg", "v(xdut.pg)", "i(v.xdut.xcore.vtian)"),
     "vbe": ("core", "xa2", 5, "pv_drive", "pv", "v(xdut.pv)", "i(v.xdut.xcore.vtian)"),
+    "curvature": ("core", "xa3", 5, "pn_drive", "pn", "v(xdut.pn)", "i(v.xdut.xcore.vtian)"),
     "buffer": ("buffer", "xmfb", 2, "out", "fb_tian", "v(xdut.xbuffer.fb_tian)", "i(v.xdut.xbuffer.vtian)"),
 }
 CASES = [("ptat", 0, True), ("ptat", 16, True), ("ptat", 31, True),
-         ("vbe", 0, True), ("vbe", 16, True), ("vbe", 31, True),
+         ("vbe", 0, True), ("vbe", 16, True), ("vbe", 31, True), ("curvature", 16, True),
          ("buffer", 0, True), ("buffer", 16, True), ("buffer", 31, True), ("buffer", 16, False)]
 
 
@@ -38,7 +39,7 @@ rload vref 0 1meg
 cload vref 0 10p
 .control
 set wr_singlescale
-optran 1 1 0 200n 150u 10u
+optran 1 0 0 200n 150u 10u
 op
 let core_ua = -i(vsup) * 1e6
 let vref_v = v(vref)

@@ -18,9 +18,9 @@ SUPPLY_STEP = 0.06
 TEMPS = (-20, 100, 10)
 UNTRIMMED = 16
 
-# Newton, then gmin stepping, then a 10 us supply ramp. Source stepping, and gmin stepping from
-# a nodeset, stalled at ss_m20C_1v14 (doc/failures/op-convergence.rst).
-OPTRAN = "optran 1 1 0 200n 150u 10u"
+# Newton, then the transient of a 10 us supply ramp. Gmin and source stepping stalled at
+# ss_m20C_1v14 (doc/failures/op-convergence.rst).
+OPTRAN = "optran 1 0 0 200n 150u 10u"
 
 
 def circuit(env, netlist, step=16, high=1, supply=TRIM_VDD):

@@ -33,10 +33,20 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - Two pg units and two pv units into R_ref, with e fed by two pv units
      - The Vbe current is split over two units, so each pv unit carries half of it. The sum is
        the same
-   * - Q4
-     - 16 units
-     - 18 units
-     - The ratio script sets p = 2.25 for the extracted curvature; 16 units give p = 2
+   * - Curvature cell
+     - I_NL enters the sum through the pv sources, R_NL from e to q4, Q4 16 units
+     - I_NL leaves the sum. R_NL (26 units) hangs from its own node e_nl, which a third
+       amplifier A3 (a copy of A2) holds at Vbe3 with eight small PMOS units on the line pn.
+       The summer copies one of those units into an NMOS mirror that sinks from R_ref. Q4 has
+       27 units (p = 3.375)
+     - The fit on the pair's real dVbe gives R2/R_NL = -0.219 (doc/curvature.rst), and the
+       architecture asks for I_NL out of the sum when the ratio is negative. R_NL is eight
+       times smaller than the ratio and the copy one unit in eight, to save resistor area. p
+       is raised by 1.5 so that R_NL's current keeps one direction from -20 to 100 C
+   * - Core and summer ports
+     - core (... pg pv pcas q4 top mid), summer (vdd vss pg pv pcas ...)
+     - pn follows pv in both
+     - The I_NL line runs from the core to the summer
    * - Buffer output stage
      - Biased from a copy of the output current (finding R1)
      - Biased from four pg units and five pv units, about 1.7 uA at tt

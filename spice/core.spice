@@ -6,7 +6,7 @@
 .include loop_amp.spice
 .include resistors.spice
 
-.subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pcas q4 top mid a e
+.subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid a e
 
 * Q1, 20 units
 xq1_1 a a vss vss npn13G2 selft=0
@@ -372,7 +372,12 @@ xpc_src c3_mid pg vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd
 xpc_cas c3 pcas c3_mid vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ unit cascode
 
 * Vbe loop amplifier
-xa2 vdd vss e c3 pv pg pcas nbias loop_amp_vbe
+* A2 and A3 run their tails from a line at half the current of A1's, because node e carries R2
+* alone (about 1.2 Mohm) and its pole sits near 20 kHz: half the gm keeps the crossover below it.
+xpbias_v_src nbias_v_mid pg vdd vdd sg13_lv_pmos w=2u l=40u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ quarter unit, 0.06 uA
+xpbias_v_cas nbias_v pcas nbias_v_mid vdd sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xnbias_v nbias_v nbias_v vss vss sg13_lv_nmos w=2u l=20u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail unit
+xa2 vdd vss e c3 pv pg pcas nbias_v loop_amp_vbe
 
 * Vbe sources
 xpe1_src e1_mid pv vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ PMOS unit
@@ -381,7 +386,20 @@ xpe2_src e2_mid pv vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u p
 xpe2_cas e pcas e2_mid vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ unit cascode
 
 * R2, R_NL, R_ref and Q4
-xres e q4 top mid vss r_array
+xres e e_nl q4 top mid vss r_array
+
+* curvature cell, I_NL out of the sum
+* The ratio fit on the pair's real dVbe asks for a negative R2/R_NL, so R_NL hangs from its own
+* node e_nl, held at Vbe3 by A3, and the summer sinks a copy of its current from R_ref.
+xa3 vdd vss e_nl c3 pn pg pcas nbias_v loop_amp_vbe
+xpn1 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit, 1 to 4 nA
+xpn2 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit
+xpn3 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit
+xpn4 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit
+xpn5 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit
+xpn6 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit
+xpn7 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit
+xpn8 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ eight units, the summer copies one
 xq4 q4 vss q4_array
 
 * wire loads
@@ -389,6 +407,7 @@ xwire_pg pg vss cparasitic c=50f
 xwire_pv pv vss cparasitic c=50f
 xwire_b b vss cparasitic c=20f
 xwire_e e vss cparasitic c=30f
+xwire_e_nl e_nl vss cparasitic c=30f
 xwire_tap tap vss cparasitic c=20f
 xwire_a_sense a_sense vss cparasitic c=20f
 
@@ -400,7 +419,12 @@ xcomp_pg1 pg vdd cap_cmim w=70u l=70u
 xcomp_pg2 pg vdd cap_cmim w=70u l=70u
 xcomp_pg3 pg vdd cap_cmim w=70u l=70u
 xcomp_pg4 pg vdd cap_cmim w=70u l=70u
-xcomp_pv1 pv vdd cap_cmim w=60u l=60u
+xcomp_pv1 pv vdd cap_cmim w=60u l=60u $ six of 5.4 pF: node e carries R2 alone, about 1.2 Mohm
 xcomp_pv2 pv vdd cap_cmim w=60u l=60u
+xcomp_pv3 pv vdd cap_cmim w=60u l=60u
+xcomp_pv4 pv vdd cap_cmim w=60u l=60u
+xcomp_pv5 pv vdd cap_cmim w=60u l=60u
+xcomp_pv6 pv vdd cap_cmim w=60u l=60u
+xcomp_pn pn vdd cap_cmim w=40u l=40u $ A3 crosses below node e_nl's pole
 
 .ends core

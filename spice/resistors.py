@@ -2,11 +2,14 @@
 """Writes spice/resistors.spice from an ngspice extraction of Vbe3 at its real bias."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
+
+import numpy  # noqa: E402
 
 from beicor import eta, kit, ratios  # noqa: E402
 
@@ -31,16 +34,19 @@ def netlist(result, fit):
         f"* eta_eff {fit['eta']:.3f}, Vg0 {fit['vg0']:.4f} V, R2/R1 {result.r2_over_r1:.4f}, R2/R_NL {result.r2_over_rnl:.4f}",
         f"* unit {unit}, {result.unit_ohms / 1e3:.2f} kohm; box TC of the sum {result.ideal_ppm:.2f} ppm/C exact, "
         f"{result.rounded_ppm:.2f} ppm/C in whole units",
+        f"* R_NL from nl to q4, built {result.nl_scale} times smaller than R2/R_NL asks: "
+        + ("I_NL leaves the sum through a copy at one unit in " + str(result.nl_scale) if result.nl_scale > 1
+           else "nl is node e and I_NL enters the sum"),
         "",
         ".subckt r1_string " + " ".join(f"t{k}" for k in range(32)) + " bot vss",
     ]
     for k in range(31):
         lines.append(f"xseg{k} t{k} t{k + 1} vss rhigh w={um(result.segment_width)} l={um(result.segment_length)}")
     lines += chain("base", "t31", "bot", result.r1_base_units, UNIT_W, UNIT_L)
-    lines += [".ends r1_string", "", ".subckt r_array e q4 top mid vss"]
+    lines += [".ends r1_string", "", ".subckt r_array e nl q4 top mid vss"]
     lines += chain("r2_", "e", "r2_end", result.r2_units, UNIT_W, UNIT_L)
     lines.append(f"xr2_trim r2_end vss vss rhigh w={um(UNIT_W)} l={um(result.r2_fraction_length)}")
-    lines += chain("nl", "e", "q4", result.nl_units, UNIT_W, UNIT_L)
+    lines += chain("nl", "nl", "q4", result.nl_units, UNIT_W, UNIT_L)
     half = result.ref_units // 2
     lines += chain("refh", "top", "mid", half, UNIT_W, UNIT_L)
     lines += chain("refl", "mid", "vss", half, UNIT_W, UNIT_L)
@@ -50,6 +56,18 @@ def netlist(result, fit):
     return "\n".join(lines)
 
 
+def extract(corner, work, r1_length):
+    """Temperatures, Vbe3 and the pair's dVbe from the characterisation deck at one corner."""
+    deck = (HERE.parent / "beicor" / "decks" / "vbe3_bias.sp").read_text()
+    deck = deck.replace("{header}", kit.header(corner)).replace("{r1_length}", um(r1_length))
+    deck = deck.replace("{{", "{").replace("}}", "}")
+    folder, _ = kit.run_ngspice(deck, Path(work) / corner)
+    table = numpy.loadtxt(folder / "vbe3.txt", ndmin=2)
+    if table.shape[1] != 4 or len(table) < 4:
+        raise kit.KitError(f"{folder / 'vbe3.txt'}: expected rows of temperature, Vbe3, temperature, dVbe")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default="build/ratios", help="run folder")
@@ -57,26 +75,36 @@ def main():
     args = parser.parse_args()
 
     r1_length = ratios.rhigh_length(UNIT_W, 283e3)
-    deck = (HERE.parent / "beicor" / "decks" / "vbe3_bias.sp").read_text()
-    deck = deck.replace("{header}", kit.header("tt")).replace("{r1_length}", um(r1_length))
-    deck = deck.replace("{{", "{").replace("}}", "}")
-    folder, _ = kit.run_ngspice(deck, Path(args.work))
-    table = __import__("numpy").loadtxt(folder / "vbe3.txt")
-    temps, vbe3 = table[:, 0], table[:, 1]
-
+    temps, vbe3, dvbe = extract("tt", args.work, r1_length)
+    ideal = ratios.ideal_dvbe(temps)
     fit = eta.fit_vbe(temps, vbe3)
-    result = ratios.design(temps, vbe3, fit, UNIT_W, UNIT_L)
+    result = ratios.design(temps, vbe3, fit, UNIT_W, UNIT_L, dvbe=dvbe)
     sign = "positive: I_NL enters the sum" if result.r2_over_rnl > 0 else "negative: I_NL must leave the sum"
     print(f"eta_eff = {fit['eta']:.4f}, Vg0 = {fit['vg0']:.4f} V, fit residual {fit['residual'] * 1e6:.1f} uV")
+    print(f"dVbe / (VT ln8) = {dvbe[0] / ideal[0]:.4f} at {temps[0]:g} C, {dvbe[-1] / ideal[-1]:.4f} at {temps[-1]:g} C")
     print(f"R2/R1 = {result.r2_over_r1:.4f}, R2/R_NL = {result.r2_over_rnl:.4f} ({sign})")
     print(f"units: R_ref {result.ref_units}, R2 {result.r2_units} + {result.r2_fraction_length * 1e6:.2f} um, "
           f"R_NL {result.nl_units}, R1 base {result.r1_base_units}, Q4 {result.q4_units} (p = {result.q4_units / result.q3_units:.3f})")
     print(f"segment {result.segment_width * 1e6:.2f} x {result.segment_length * 1e6:.2f} um")
     print(f"box TC of the ideal sum {result.ideal_ppm:.3f} ppm/C, in whole units {result.rounded_ppm:.3f} ppm/C, "
           f"untrimmed error at mid code {result.untrimmed_pct:+.3f} %")
-    if result.r2_over_rnl <= 0:
-        print("R2/R_NL is not positive: the netlist below is the positive cell and does not apply", file=sys.stderr)
+    if result.r2_over_rnl == 0:
+        print("R2/R_NL came out zero: no curvature cell to build", file=sys.stderr)
         return 1
+
+    # the built ratios on each corner's devices, after a 27 C trim of R1
+    unit = result.unit_ohms
+    r_ref = result.ref_units * unit
+    r2 = result.r2_units * unit + ratios.rhigh_ohms(UNIT_W, result.r2_fraction_length)
+    r1 = result.r1_base_units * unit / (1 - ratios.MID_CODE * ratios.TRIM_STEP)
+    d = math.copysign(result.ref_units / (result.nl_units * result.nl_scale), result.r2_over_rnl)
+    built = dict(a=r_ref / r2, b=r_ref / r1, d=d, p=result.q4_units / result.q3_units)
+    for corner in ("tt", "ss", "ff"):
+        temps, vbe3, dvbe = (temps, vbe3, dvbe) if corner == "tt" else extract(corner, args.work, r1_length)
+        vref, trim = ratios.trimmed_output(temps, vbe3, dvbe, target=0.5, **built)
+        print(f"{corner}: after a 27 C trim (R1 x {1 / trim:.4f}) box TC {ratios.box_ppm(temps, vref):.2f} ppm/C, "
+              f"Vref {vref[0]:.5f} V at {temps[0]:g} C, {vref[-1]:.5f} V at {temps[-1]:g} C")
+
     Path(args.out).write_text(netlist(result, fit))
     print(f"wrote {args.out}")
     return 0

@@ -1,7 +1,7 @@
 * BEICOR summing mirror, Q4 feed, cascode bias and range select
 * Junction areas: as = ad = W * 0.29u, ps = pd = 2 (W + 0.29u), single finger.
 
-.subckt summer vdd vss pg pv pcas q4 top mid range_high sense
+.subckt summer vdd vss pg pv pn pcas q4 top mid range_high sense
 
 * output current into R_ref: two PTAT units and two Vbe units
 xtop_p1 top_p1 pg vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ core unit, gm/Id near 10 at 190 nA
@@ -18,6 +18,11 @@ xq4_p q4_p pg vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd=16.
 xq4_v q4_v pv vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ core unit
 xq4_pc q4 pcas q4_p vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ core cascode
 xq4_vc q4 pcas q4_v vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ core cascode
+
+* I_NL out of R_ref
+xnl_p nl_d pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ one of the core's eight I_NL units
+xnl_d nl_d nl_d vss vss sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ diode, nanoamperes in weak inversion
+xnl_s top nl_d vss vss sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ sinks the copy from R_ref
 
 * cascode bias
 * pcas sits one weak diode below vdd, so every unit keeps about 0.2 V and every cascode 0.2 V over a 0.7 V core node at ss, -20 C

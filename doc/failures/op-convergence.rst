@@ -32,16 +32,16 @@ vref 2.5 % low. Every deck now prints whether both start-up hold nodes are above
 supply, and a figure is only printed from a released operating point. The single-instance
 decks (stability, trim) also set those nodes to the supply as a nodeset.
 
-Gmin stepping from a nodeset stalled at ss, -20 C
--------------------------------------------------
+Gmin stepping stalled at ss, -20 C
+----------------------------------
 
 In the whole run of the first cut the stability case at ss_m20C_1v14, code 31, never came out
 of its operating point and was stopped by a 4-minute limit. Run alone (nominal models,
 outside signoff), the same deck was still in gmin stepping after 200 s. Without the nodeset
 on the start-up's hold nodes the operating point was found in 49 s, and with gmin stepping
-skipped in 36 s, so the nodeset had pushed gmin stepping towards a point that is no solution.
-Most of the remaining time went into the 50 ns steps of the transient operating point. A
-9-case matrix (tt, ss and ff at codes 0, 16 and 31, nominal models) then gave:
+skipped in 36 s. Most of the remaining time went into the 50 ns steps of the transient
+operating point. A 9-case matrix (tt, ss and ff at codes 0, 16 and 31, nominal models, PTAT
+loop broken) then gave:
 
 .. list-table::
    :header-rows: 1
@@ -51,21 +51,26 @@ Most of the remaining time went into the 50 ns steps of the transient operating 
      - Result
    * - 1 1 0 200n 150u 10u
      - hold nodes
-     - ss code 31 still stalled after 150 s; ss code 16 landed with the start-up half on
-   * - 1 0 0 200n 150u 10u
-     - hold nodes
-     - released at every case, but ff landed in the low-current state (vref 0.508 V at every
-       code)
+     - ss code 31 still stalled after 150 s, ss code 16 landed with the start-up half on
    * - 1 1 0 200n 150u 10u
      - none
      - released working state in all 9 cases, 2 to 17 s each
+   * - 1 0 0 200n 150u 10u
+     - hold nodes
+     - released at every case, 6 to 12 s, but ff landed in the low-current state (vref
+       0.508 V at every code)
 
-The stability, psrr and noise benches and the trim searches now take the last row. The
-remaining 4-minute limit is gone, since no case runs into it: a case that does not converge
-now ends on ngspice's own step and iteration counts.
+The buffer case at ss, code 16, then stalled in gmin stepping without a nodeset as well
+(over 15 minutes inside signoff, over 120 s alone), while Newton followed by the transient
+of the supply ramp (optran 1 0 0 200n 150u 10u) found it in 7 s. Gmin stepping is therefore
+off in every bench: an operating point is Newton's from nothing or the end of a 10 us supply
+ramp, which is how the circuit itself comes up, and a start that ends in a low-current state
+there is a start-up fault that the benches report. The 4-minute limit is gone as well: a
+case that does not converge ends on ngspice's own step and iteration counts.
 
-The trim bench's temperature and supply sweeps then went wrong without the nodeset: in 9 of
-20 samples at tt the first sweep point landed in a state with vref near 1.1 V. Each sweep
-now starts from the search's own operating point at the chosen code, given as a nodeset on
-every net of the instance, and all 20 samples at tt gave their figures (``signoff sim
-signoff/beicor.toml trim --corner tt_27C_1v20``, 84 s for the 20 samples on 8 cores).
+The trim bench's temperature and supply sweeps went wrong without the nodeset: in 9 of 20
+samples at tt the first sweep point landed in a state with vref near 1.1 V. Each sweep now
+starts from the search's own operating point at the chosen code, given as a nodeset on every
+net of the instance, and all 20 samples at tt gave their figures (``signoff sim
+signoff/beicor.toml trim --corner tt_27C_1v20``, 84 s for the 20 samples on 8 cores, with
+gmin stepping still on in the search).
