@@ -56,7 +56,9 @@ def break_loop(netlist, subckt, instance, port, node, load, driver):
     return "\n".join(out) + "\n"
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, strict=True):
+    """Runs one deck in folder and returns its log. strict: an error line or exit code raises;
+    otherwise the caller must check that the log holds every value it needs."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -68,7 +70,7 @@ def run(deck, folder, name):
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "imestep too small" in line]
-    if done.returncode != 0 or bad:
+    if strict and (done.returncode != 0 or bad):
         raise BenchError(f"{name}: ngspice failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
     return log
 

@@ -21,6 +21,10 @@ UNTRIMMED = 16
 # Newton, then the transient of a 10 us supply ramp. Gmin and source stepping stalled at
 # ss_m20C_1v14 (doc/failures/op-convergence.rst).
 OPTRAN = "optran 1 0 0 200n 150u 10u"
+# A code that fails after another code's operating point in the same deck is run again in a
+# deck of its own, and then on a slower ramp: at ss_m20C_1v14 a second op in one deck failed
+# its transient while the same code from a fresh deck did not.
+RETRIES = (OPTRAN, "optran 1 0 0 200n 300u 50u")
 
 
 def circuit(env, netlist, step=16, high=1, supply=TRIM_VDD):
@@ -52,13 +56,13 @@ cload vref 0 10p
 """
 
 
-def search_deck(env, netlist, name, codes, taps=False):
+def search_deck(env, netlist, name, codes, taps=False, optran=OPTRAN):
     # One operating point a code, one range a run, with a supply ramp as the last resort of each.
     # DC sweeps across code changes gave false solutions at some codes and stopped at others
     # (doc/failures/op-convergence.rst).
     lines = [f"* trim search at 27 C and 1.2 V, {name} range",
              circuit(env, netlist, high=int(name == "high")), ".control",
-             OPTRAN, f"option temp={TRIM_TEMP}"]
+             optran, f"option temp={TRIM_TEMP}"]
     for code in codes:
         lines += [f"alter vcode dc={gray_step(code)}", "op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
@@ -108,18 +112,38 @@ def check_deck(env, netlist, name, code, start):
                       ".endc", ".end", ""])
 
 
-def parse_search(log, name, codes):
+def working_rows(log, name):
+    """{code: [vref, string, core, hold]} for every code whose operating point is the working state."""
     table = {}
     for line in log.splitlines():
         words = line.split()
         if len(words) == 6 and words[0] == "search":
-            table[int(words[1])] = [float(word) for word in words[2:]]
-    if sorted(table) != sorted(codes):
-        raise bench.BenchError(f"trim search: {name} range has codes {sorted(table)}, expected {sorted(codes)}")
-    bad = [code for code, (vref, _, core, hold) in table.items()
-           if core < 1.0 or hold < 0.9 or abs(vref / bench.NOMINAL[name] - 1) > 0.1]
-    if bad:
-        raise bench.BenchError(f"trim search: {name} range is not in its working state at codes {bad}")
+            try:
+                row = [float(word) for word in words[2:]]
+            except ValueError:
+                continue
+            vref, _, core, hold = row
+            if core >= 1.0 and hold >= 0.9 and abs(vref / bench.NOMINAL[name] - 1) <= 0.1:
+                table[int(words[1])] = row
+    return table
+
+
+def search(env, netlist, folder, name, codes, tag, taps=False):
+    """Released working operating points for codes, and the log that holds each one."""
+    log = bench.run(search_deck(env, netlist, name, codes, taps), folder, tag, strict=False)
+    table = working_rows(log, name)
+    logs = {code: log for code in table}
+    for code in [code for code in codes if code not in table]:
+        for attempt, optran in enumerate(RETRIES):
+            retry = bench.run(search_deck(env, netlist, name, [code], taps, optran), folder,
+                              f"{tag}_code{code}_{attempt}", strict=False)
+            found = working_rows(retry, name)
+            if code in found:
+                table[code], logs[code] = found[code], retry
+                break
+        else:
+            raise bench.BenchError(f"trim search: {name} range has no working operating point at code {code} "
+                                   f"in {len(RETRIES) + 1} runs")
     # R1 falls with every code, so the output and the PTAT current rise; a step down is a false
     # operating point
     ordered = sorted(table)
@@ -127,7 +151,7 @@ def parse_search(log, name, codes):
              if table[code][0] <= table[low][0] or table[code][1] <= table[low][1]]
     if falls:
         raise bench.BenchError(f"trim search: {name} range output does not rise at codes {falls}")
-    return table
+    return table, logs
 
 
 def parse_taps(log, code):
@@ -142,8 +166,8 @@ def measure(env, netlist, folder, name):
     runs = itertools.count()
 
     def run(codes):
-        log = bench.run(search_deck(env, netlist, name, codes), folder, f"search_{name}_{next(runs)}")
-        return {code: row[0] for code, row in parse_search(log, name, codes).items()}
+        table, _ = search(env, netlist, folder, name, codes, f"search_{name}_{next(runs)}")
+        return {code: row[0] for code, row in table.items()}
     return run
 
 
@@ -152,9 +176,9 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     try:
-        untrimmed = bench.run(search_deck(env, netlist, "high", [UNTRIMMED], taps=True), folder, "taps")
-        first = parse_search(untrimmed, "high", [UNTRIMMED])[UNTRIMMED][0]
-        taps = parse_taps(untrimmed, UNTRIMMED)
+        table, logs = search(env, netlist, folder, "high", [UNTRIMMED], "taps", taps=True)
+        first = table[UNTRIMMED][0]
+        taps = parse_taps(logs[UNTRIMMED], UNTRIMMED)
         r1 = trim.r1_figures_from_taps(taps)
         outputs, codes = {}, {}
         for name, known in (("high", {UNTRIMMED: first}), ("low", {})):
