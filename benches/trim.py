@@ -62,8 +62,8 @@ def search_deck(env, netlist, name, codes, taps=False):
     for code in codes:
         lines += [f"alter vcode dc={gray_step(code)}", "op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
-                  "let hold_v = v(xdut.xstartup.hold_g) / v(vdd) * (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))",
-                  f'echo "search {code} $&vref_v $&string_v $&core_ua $&hold_v"',
+                  "let released = v(xdut.xstartup.released) / v(vdd)",
+                  f'echo "search {code} $&vref_v $&string_v $&core_ua $&released"',
                   f"print all > nodes_{name}_{code}.txt"]
         if taps:
             names = ["b"] + [f"t{tap}" for tap in range(1, trim.CODES)]
@@ -116,8 +116,8 @@ def parse_search(log, name, codes):
             table[int(words[1])] = [float(word) for word in words[2:]]
     if sorted(table) != sorted(codes):
         raise bench.BenchError(f"trim search: {name} range has codes {sorted(table)}, expected {sorted(codes)}")
-    bad = [code for code, (vref, _, core, hold) in table.items()
-           if core < 1.0 or hold < 0.9 or abs(vref / bench.NOMINAL[name] - 1) > 0.1]
+    bad = [code for code, (vref, _, core, released) in table.items()
+           if core < 1.0 or released < 0.9 or abs(vref / bench.NOMINAL[name] - 1) > 0.1]
     if bad:
         raise bench.BenchError(f"trim search: {name} range is not in its working state at codes {bad}")
     # R1 falls with every code, so the output and the PTAT current rise; a step down is a false
