@@ -112,6 +112,7 @@ class Design:
     r2_fraction_length: float
     nl_units: int
     r1_base_units: int
+    r1_base_fraction_length: float
     segment_width: float
     segment_length: float
     q3_units: int
@@ -158,13 +159,15 @@ def design(temps_c, vbe3, fit, unit_width=4e-6, unit_length=74e-6, ref_units=22,
     r2_units = int(r2 // unit)
     fraction_length = rhigh_length(unit_width, r2 - r2_units * unit)
     r1_nominal = r_ref / b_rounded
-    base_units = round(r1_nominal * (1 - MID_CODE * TRIM_STEP) / unit)
-    r1_built = base_units * unit / (1 - MID_CODE * TRIM_STEP)
+    base = r1_nominal * (1 - MID_CODE * TRIM_STEP)
+    base_units = int(base // unit)
+    base_fraction_length = rhigh_length(unit_width, base - base_units * unit)
+    r1_built = (base_units * unit + rhigh_ohms(unit_width, base_fraction_length)) / (1 - MID_CODE * TRIM_STEP)
     segment_width, segment_length = equal_area_shape(TRIM_STEP * r1_built, unit_width * unit_length)
 
     # untrimmed error at mid code, from the whole-unit R1 base
     ptat = basis[at_ref, 1] * r_ref / r1_nominal
     untrimmed = ptat * (r1_nominal / r1_built - 1) / target * 100
-    return Design(unit, ref_units, r2_units, fraction_length, nl_units, base_units, segment_width, segment_length,
+    return Design(unit, ref_units, r2_units, fraction_length, nl_units, base_units, base_fraction_length, segment_width, segment_length,
                   q3_units, q4_units, nl_scale, b / a, d / a, box_ppm(temps_c, ideal), box_ppm(temps_c, rounded), untrimmed,
                   fit["eta"], fit["vg0"])

@@ -42,8 +42,9 @@ of the sum (``python spice/resistors.py``, this commit):
      - 85.5 ppm/C
      - 86.2 ppm/C
 
-The fit is made at tt and costs 0.2 ppm/C at ss, where the trim moves R1 by 2.0 % against
-2.5 % at tt and 2.2 % at ff. The trim removes the PTAT part of the corner shifts, and what
+The fit is made at tt and costs 0.2 ppm/C at ss. There the 27 C trim moves R1 up by 0.46 %, at
+ff by 0.31 % and at tt by nothing, since the R1 base ends in a fractional unit as R2 does. The
+trim removes the PTAT part of the corner shifts, and what
 stays is the small change in Vbe3's curvature between the hbt corners. The first cut's ratios
 leave a 5 mV linear rise over the range that the 27 C trim cannot remove, which is the slope
 that the review of the first cut measured with the leakage removed (F4).

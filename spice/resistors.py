@@ -42,7 +42,8 @@ def netlist(result, fit):
     ]
     for k in range(31):
         lines.append(f"xseg{k} t{k} t{k + 1} vss rhigh w={um(result.segment_width)} l={um(result.segment_length)}")
-    lines += chain("base", "t31", "bot", result.r1_base_units, UNIT_W, UNIT_L)
+    lines += chain("base", "t31", "base_end", result.r1_base_units, UNIT_W, UNIT_L)
+    lines.append(f"xbase_trim base_end bot vss rhigh w={um(UNIT_W)} l={um(result.r1_base_fraction_length)}")
     lines += [".ends r1_string", "", ".subckt r_array e nl q4 top mid vss"]
     lines += chain("r2_", "e", "r2_end", result.r2_units, UNIT_W, UNIT_L)
     lines.append(f"xr2_trim r2_end vss vss rhigh w={um(UNIT_W)} l={um(result.r2_fraction_length)}")
@@ -84,7 +85,7 @@ def main():
     print(f"dVbe / (VT ln8) = {dvbe[0] / ideal[0]:.4f} at {temps[0]:g} C, {dvbe[-1] / ideal[-1]:.4f} at {temps[-1]:g} C")
     print(f"R2/R1 = {result.r2_over_r1:.4f}, R2/R_NL = {result.r2_over_rnl:.4f} ({sign})")
     print(f"units: R_ref {result.ref_units}, R2 {result.r2_units} + {result.r2_fraction_length * 1e6:.2f} um, "
-          f"R_NL {result.nl_units}, R1 base {result.r1_base_units}, Q4 {result.q4_units} (p = {result.q4_units / result.q3_units:.3f})")
+          f"R_NL {result.nl_units}, R1 base {result.r1_base_units} + {result.r1_base_fraction_length * 1e6:.2f} um, Q4 {result.q4_units} (p = {result.q4_units / result.q3_units:.3f})")
     print(f"segment {result.segment_width * 1e6:.2f} x {result.segment_length * 1e6:.2f} um")
     print(f"box TC of the ideal sum {result.ideal_ppm:.3f} ppm/C, in whole units {result.rounded_ppm:.3f} ppm/C, "
           f"untrimmed error at mid code {result.untrimmed_pct:+.3f} %")
@@ -96,7 +97,8 @@ def main():
     unit = result.unit_ohms
     r_ref = result.ref_units * unit
     r2 = result.r2_units * unit + ratios.rhigh_ohms(UNIT_W, result.r2_fraction_length)
-    r1 = result.r1_base_units * unit / (1 - ratios.MID_CODE * ratios.TRIM_STEP)
+    r1 = ((result.r1_base_units * unit + ratios.rhigh_ohms(UNIT_W, result.r1_base_fraction_length))
+          / (1 - ratios.MID_CODE * ratios.TRIM_STEP))
     d = math.copysign(result.ref_units / (result.nl_units * result.nl_scale), result.r2_over_rnl)
     built = dict(a=r_ref / r2, b=r_ref / r1, d=d, p=result.q4_units / result.q3_units)
     for corner in ("tt", "ss", "ff"):
