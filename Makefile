@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup reference test pytest signoff resistors clean
+.PHONY: setup reference test pytest signoff resistors decoder clean
 
 setup: $(VENV)/done
 
@@ -30,6 +30,9 @@ test: pytest signoff
 
 resistors: setup
 	$(PYTHON) spice/resistors.py
+
+decoder:
+	python3 spice/decoder.py
 
 clean:
 	rm -rf build

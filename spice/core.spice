@@ -1,10 +1,11 @@
-* BEICOR core: PTAT generator with trim, Vbe and curvature cell, loop amplifiers
+* BEICOR core: PTAT generator with its tap selector, Vbe and curvature cell, loop amplifiers
 * Junction areas follow as=ad=w*0.29u, ps=pd=2*(w+0.29u) for one finger.
 * Every npn13G2 has selft=0. A unit dissipates under 0.1 uW, well under a millikelvin of
 * self-heating, and the kit's thermal node stalled ngspice's transients near zero current.
 
 .include loop_amp.spice
 .include resistors.spice
+.include decoder.spice
 
 .subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pcas q4 top mid a e
 
@@ -201,155 +202,191 @@ xpa_cas a pcas a_mid vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=1
 xpb_src b_mid pg vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ PMOS unit
 xpb_cas b pcas b_mid vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ unit cascode
 
-* trim inverters
-xinv0_n trim0_b trim0 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv0_p trim0_b trim0 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xinv1_n trim1_b trim1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv1_p trim1_b trim1 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xinv2_n trim2_b trim2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv2_p trim2_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xinv3_n trim3_b trim3 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv3_p trim3_b trim3 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xinv4_n trim4_b trim4 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv4_p trim4_b trim4 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* tap decoder
+xdec vdd vss trim4 trim3 trim2 trim1 trim0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 decoder
 
-* tap tree
-xsel0_0_n b trim0_b s1_0 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_0_p b trim0 s1_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_1_n t1 trim0 s1_0 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_1_p t1 trim0_b s1_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_2_n t2 trim0_b s1_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_2_p t2 trim0 s1_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_3_n t3 trim0 s1_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_3_p t3 trim0_b s1_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_4_n t4 trim0_b s1_2 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_4_p t4 trim0 s1_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_5_n t5 trim0 s1_2 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_5_p t5 trim0_b s1_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_6_n t6 trim0_b s1_3 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_6_p t6 trim0 s1_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_7_n t7 trim0 s1_3 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_7_p t7 trim0_b s1_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_8_n t8 trim0_b s1_4 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_8_p t8 trim0 s1_4 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_9_n t9 trim0 s1_4 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_9_p t9 trim0_b s1_4 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_10_n t10 trim0_b s1_5 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_10_p t10 trim0 s1_5 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_11_n t11 trim0 s1_5 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_11_p t11 trim0_b s1_5 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_12_n t12 trim0_b s1_6 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_12_p t12 trim0 s1_6 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_13_n t13 trim0 s1_6 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_13_p t13 trim0_b s1_6 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_14_n t14 trim0_b s1_7 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_14_p t14 trim0 s1_7 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_15_n t15 trim0 s1_7 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_15_p t15 trim0_b s1_7 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_16_n t16 trim0_b s1_8 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_16_p t16 trim0 s1_8 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_17_n t17 trim0 s1_8 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_17_p t17 trim0_b s1_8 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_18_n t18 trim0_b s1_9 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_18_p t18 trim0 s1_9 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_19_n t19 trim0 s1_9 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_19_p t19 trim0_b s1_9 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_20_n t20 trim0_b s1_10 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_20_p t20 trim0 s1_10 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_21_n t21 trim0 s1_10 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_21_p t21 trim0_b s1_10 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_22_n t22 trim0_b s1_11 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_22_p t22 trim0 s1_11 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_23_n t23 trim0 s1_11 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_23_p t23 trim0_b s1_11 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_24_n t24 trim0_b s1_12 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_24_p t24 trim0 s1_12 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_25_n t25 trim0 s1_12 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_25_p t25 trim0_b s1_12 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_26_n t26 trim0_b s1_13 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_26_p t26 trim0 s1_13 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_27_n t27 trim0 s1_13 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_27_p t27 trim0_b s1_13 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_28_n t28 trim0_b s1_14 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_28_p t28 trim0 s1_14 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_29_n t29 trim0 s1_14 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_29_p t29 trim0_b s1_14 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_30_n t30 trim0_b s1_15 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_30_p t30 trim0 s1_15 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel0_31_n t31 trim0 s1_15 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel0_31_p t31 trim0_b s1_15 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_0_n s1_0 trim1_b s2_0 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_0_p s1_0 trim1 s2_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_1_n s1_1 trim1 s2_0 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_1_p s1_1 trim1_b s2_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_2_n s1_2 trim1_b s2_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_2_p s1_2 trim1 s2_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_3_n s1_3 trim1 s2_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_3_p s1_3 trim1_b s2_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_4_n s1_4 trim1_b s2_2 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_4_p s1_4 trim1 s2_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_5_n s1_5 trim1 s2_2 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_5_p s1_5 trim1_b s2_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_6_n s1_6 trim1_b s2_3 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_6_p s1_6 trim1 s2_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_7_n s1_7 trim1 s2_3 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_7_p s1_7 trim1_b s2_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_8_n s1_8 trim1_b s2_4 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_8_p s1_8 trim1 s2_4 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_9_n s1_9 trim1 s2_4 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_9_p s1_9 trim1_b s2_4 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_10_n s1_10 trim1_b s2_5 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_10_p s1_10 trim1 s2_5 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_11_n s1_11 trim1 s2_5 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_11_p s1_11 trim1_b s2_5 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_12_n s1_12 trim1_b s2_6 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_12_p s1_12 trim1 s2_6 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_13_n s1_13 trim1 s2_6 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_13_p s1_13 trim1_b s2_6 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_14_n s1_14 trim1_b s2_7 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_14_p s1_14 trim1 s2_7 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel1_15_n s1_15 trim1 s2_7 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel1_15_p s1_15 trim1_b s2_7 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel2_0_n s2_0 trim2_b s3_0 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel2_0_p s2_0 trim2 s3_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel2_1_n s2_1 trim2 s3_0 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel2_1_p s2_1 trim2_b s3_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel2_2_n s2_2 trim2_b s3_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel2_2_p s2_2 trim2 s3_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel2_3_n s2_3 trim2 s3_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel2_3_p s2_3 trim2_b s3_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel2_4_n s2_4 trim2_b s3_2 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel2_4_p s2_4 trim2 s3_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel2_5_n s2_5 trim2 s3_2 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel2_5_p s2_5 trim2_b s3_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel2_6_n s2_6 trim2_b s3_3 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel2_6_p s2_6 trim2 s3_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel2_7_n s2_7 trim2 s3_3 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel2_7_p s2_7 trim2_b s3_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel3_0_n s3_0 trim3_b s4_0 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel3_0_p s3_0 trim3 s4_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel3_1_n s3_1 trim3 s4_0 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel3_1_p s3_1 trim3_b s4_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel3_2_n s3_2 trim3_b s4_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel3_2_p s3_2 trim3 s4_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel3_3_n s3_3 trim3 s4_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel3_3_p s3_3 trim3_b s4_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel4_0_n s4_0 trim4_b tap vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel4_0_p s4_0 trim4 tap vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsel4_1_n s4_1 trim4 tap vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xsel4_1_p s4_1 trim4_b tap vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* tap selector, one switch on
+* At ss, -20 C, 1.14 V a 0.65 V tap leaves 0.49 V of gate drive: 1 um x 0.5 um gives about
+* 32 kohm there, while the shorter 0.13 um device sits near its higher threshold at 1.3 Mohm.
+xsw0 b sel0 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 32 kohm at ss, -20 C, 1.14 V
+xsw1 t1 sel1 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw2 t2 sel2 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw3 t3 sel3 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw4 t4 sel4 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw5 t5 sel5 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw6 t6 sel6 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw7 t7 sel7 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw8 t8 sel8 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw9 t9 sel9 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw10 t10 sel10 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw11 t11 sel11 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw12 t12 sel12 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw13 t13 sel13 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw14 t14 sel14 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw15 t15 sel15 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw16 t16 sel16 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw17 t17 sel17 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw18 t18 sel18 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw19 t19 sel19 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw20 t20 sel20 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw21 t21 sel21 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw22 t22 sel22 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw23 t23 sel23 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw24 t24 sel24 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw25 t25 sel25 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw26 t26 sel26 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw27 t27 sel27 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw28 t28 sel28 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw29 t29 sel29 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw30 t30 sel30 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw31 t31 sel31 tap vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* matched chain
-xchain0_n a vdd c_1 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xchain0_p a vss c_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xchain1_n c_1 vdd c_2 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xchain1_p c_1 vss c_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xchain2_n c_2 vdd c_3 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xchain2_p c_2 vss c_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xchain3_n c_3 vdd c_4 vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xchain3_p c_3 vss c_4 vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xchain4_n c_4 vdd a_sense vss sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xchain4_p c_4 vss a_sense vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* matched switch to A1's other input
+xsw_a a vdd a_sense vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ equal to xsw<k>, so its gate current into a matches the tap's
+
+* dummy collectors on node a
+* Q2's 160 collectors leak to the substrate at 100 C and Q1's 20 only an eighth of that. These
+* 140 units carry no current but give node a the same collector area, so the leak cancels in dVbe.
+xdum_1 a a a vss npn13G2 selft=0
+xdum_2 a a a vss npn13G2 selft=0
+xdum_3 a a a vss npn13G2 selft=0
+xdum_4 a a a vss npn13G2 selft=0
+xdum_5 a a a vss npn13G2 selft=0
+xdum_6 a a a vss npn13G2 selft=0
+xdum_7 a a a vss npn13G2 selft=0
+xdum_8 a a a vss npn13G2 selft=0
+xdum_9 a a a vss npn13G2 selft=0
+xdum_10 a a a vss npn13G2 selft=0
+xdum_11 a a a vss npn13G2 selft=0
+xdum_12 a a a vss npn13G2 selft=0
+xdum_13 a a a vss npn13G2 selft=0
+xdum_14 a a a vss npn13G2 selft=0
+xdum_15 a a a vss npn13G2 selft=0
+xdum_16 a a a vss npn13G2 selft=0
+xdum_17 a a a vss npn13G2 selft=0
+xdum_18 a a a vss npn13G2 selft=0
+xdum_19 a a a vss npn13G2 selft=0
+xdum_20 a a a vss npn13G2 selft=0
+xdum_21 a a a vss npn13G2 selft=0
+xdum_22 a a a vss npn13G2 selft=0
+xdum_23 a a a vss npn13G2 selft=0
+xdum_24 a a a vss npn13G2 selft=0
+xdum_25 a a a vss npn13G2 selft=0
+xdum_26 a a a vss npn13G2 selft=0
+xdum_27 a a a vss npn13G2 selft=0
+xdum_28 a a a vss npn13G2 selft=0
+xdum_29 a a a vss npn13G2 selft=0
+xdum_30 a a a vss npn13G2 selft=0
+xdum_31 a a a vss npn13G2 selft=0
+xdum_32 a a a vss npn13G2 selft=0
+xdum_33 a a a vss npn13G2 selft=0
+xdum_34 a a a vss npn13G2 selft=0
+xdum_35 a a a vss npn13G2 selft=0
+xdum_36 a a a vss npn13G2 selft=0
+xdum_37 a a a vss npn13G2 selft=0
+xdum_38 a a a vss npn13G2 selft=0
+xdum_39 a a a vss npn13G2 selft=0
+xdum_40 a a a vss npn13G2 selft=0
+xdum_41 a a a vss npn13G2 selft=0
+xdum_42 a a a vss npn13G2 selft=0
+xdum_43 a a a vss npn13G2 selft=0
+xdum_44 a a a vss npn13G2 selft=0
+xdum_45 a a a vss npn13G2 selft=0
+xdum_46 a a a vss npn13G2 selft=0
+xdum_47 a a a vss npn13G2 selft=0
+xdum_48 a a a vss npn13G2 selft=0
+xdum_49 a a a vss npn13G2 selft=0
+xdum_50 a a a vss npn13G2 selft=0
+xdum_51 a a a vss npn13G2 selft=0
+xdum_52 a a a vss npn13G2 selft=0
+xdum_53 a a a vss npn13G2 selft=0
+xdum_54 a a a vss npn13G2 selft=0
+xdum_55 a a a vss npn13G2 selft=0
+xdum_56 a a a vss npn13G2 selft=0
+xdum_57 a a a vss npn13G2 selft=0
+xdum_58 a a a vss npn13G2 selft=0
+xdum_59 a a a vss npn13G2 selft=0
+xdum_60 a a a vss npn13G2 selft=0
+xdum_61 a a a vss npn13G2 selft=0
+xdum_62 a a a vss npn13G2 selft=0
+xdum_63 a a a vss npn13G2 selft=0
+xdum_64 a a a vss npn13G2 selft=0
+xdum_65 a a a vss npn13G2 selft=0
+xdum_66 a a a vss npn13G2 selft=0
+xdum_67 a a a vss npn13G2 selft=0
+xdum_68 a a a vss npn13G2 selft=0
+xdum_69 a a a vss npn13G2 selft=0
+xdum_70 a a a vss npn13G2 selft=0
+xdum_71 a a a vss npn13G2 selft=0
+xdum_72 a a a vss npn13G2 selft=0
+xdum_73 a a a vss npn13G2 selft=0
+xdum_74 a a a vss npn13G2 selft=0
+xdum_75 a a a vss npn13G2 selft=0
+xdum_76 a a a vss npn13G2 selft=0
+xdum_77 a a a vss npn13G2 selft=0
+xdum_78 a a a vss npn13G2 selft=0
+xdum_79 a a a vss npn13G2 selft=0
+xdum_80 a a a vss npn13G2 selft=0
+xdum_81 a a a vss npn13G2 selft=0
+xdum_82 a a a vss npn13G2 selft=0
+xdum_83 a a a vss npn13G2 selft=0
+xdum_84 a a a vss npn13G2 selft=0
+xdum_85 a a a vss npn13G2 selft=0
+xdum_86 a a a vss npn13G2 selft=0
+xdum_87 a a a vss npn13G2 selft=0
+xdum_88 a a a vss npn13G2 selft=0
+xdum_89 a a a vss npn13G2 selft=0
+xdum_90 a a a vss npn13G2 selft=0
+xdum_91 a a a vss npn13G2 selft=0
+xdum_92 a a a vss npn13G2 selft=0
+xdum_93 a a a vss npn13G2 selft=0
+xdum_94 a a a vss npn13G2 selft=0
+xdum_95 a a a vss npn13G2 selft=0
+xdum_96 a a a vss npn13G2 selft=0
+xdum_97 a a a vss npn13G2 selft=0
+xdum_98 a a a vss npn13G2 selft=0
+xdum_99 a a a vss npn13G2 selft=0
+xdum_100 a a a vss npn13G2 selft=0
+xdum_101 a a a vss npn13G2 selft=0
+xdum_102 a a a vss npn13G2 selft=0
+xdum_103 a a a vss npn13G2 selft=0
+xdum_104 a a a vss npn13G2 selft=0
+xdum_105 a a a vss npn13G2 selft=0
+xdum_106 a a a vss npn13G2 selft=0
+xdum_107 a a a vss npn13G2 selft=0
+xdum_108 a a a vss npn13G2 selft=0
+xdum_109 a a a vss npn13G2 selft=0
+xdum_110 a a a vss npn13G2 selft=0
+xdum_111 a a a vss npn13G2 selft=0
+xdum_112 a a a vss npn13G2 selft=0
+xdum_113 a a a vss npn13G2 selft=0
+xdum_114 a a a vss npn13G2 selft=0
+xdum_115 a a a vss npn13G2 selft=0
+xdum_116 a a a vss npn13G2 selft=0
+xdum_117 a a a vss npn13G2 selft=0
+xdum_118 a a a vss npn13G2 selft=0
+xdum_119 a a a vss npn13G2 selft=0
+xdum_120 a a a vss npn13G2 selft=0
+xdum_121 a a a vss npn13G2 selft=0
+xdum_122 a a a vss npn13G2 selft=0
+xdum_123 a a a vss npn13G2 selft=0
+xdum_124 a a a vss npn13G2 selft=0
+xdum_125 a a a vss npn13G2 selft=0
+xdum_126 a a a vss npn13G2 selft=0
+xdum_127 a a a vss npn13G2 selft=0
+xdum_128 a a a vss npn13G2 selft=0
+xdum_129 a a a vss npn13G2 selft=0
+xdum_130 a a a vss npn13G2 selft=0
+xdum_131 a a a vss npn13G2 selft=0
+xdum_132 a a a vss npn13G2 selft=0
+xdum_133 a a a vss npn13G2 selft=0
+xdum_134 a a a vss npn13G2 selft=0
+xdum_135 a a a vss npn13G2 selft=0
+xdum_136 a a a vss npn13G2 selft=0
+xdum_137 a a a vss npn13G2 selft=0
+xdum_138 a a a vss npn13G2 selft=0
+xdum_139 a a a vss npn13G2 selft=0
+xdum_140 a a a vss npn13G2 selft=0
 
 * PTAT loop amplifier
 xa1 vdd vss tap a_sense pg pg pcas nbias loop_amp_ptat
@@ -391,9 +428,6 @@ xwire_b b vss cparasitic c=20f
 xwire_e e vss cparasitic c=30f
 xwire_tap tap vss cparasitic c=20f
 xwire_a_sense a_sense vss cparasitic c=20f
-
-
-
 
 * compensation
 xcomp_pg1 pg vdd cap_cmim w=70u l=70u
