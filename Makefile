@@ -31,6 +31,16 @@ test: pytest signoff
 resistors: setup
 	$(PYTHON) spice/resistors.py
 
+# outside CI: leakage into the core nodes at the three corners, one operating point each
+# (several minutes a corner), and each block's shortest benches at the crossings
+leakage: setup
+	for corner in tt_27C_1v20 ss_m20C_1v14 ff_100C_1v32; do \
+	  signoff sim benches/outside_ci.toml leakage --corner $$corner --out build/leakage/$$corner; done
+
+crossings: setup
+	signoff sim benches/outside_ci.toml function startup leakage --out build/crossings \
+	  --corner ss_100C_1v14,ff_m20C_1v14,ff_100C_1v14,tt_27C_1v20_passives_wcs,tt_27C_1v20_passives_bcs
+
 decoder:
 	python3 spice/decoder.py
 
