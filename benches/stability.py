@@ -23,7 +23,7 @@ CASES = [("ptat", 0, True), ("ptat", 16, True), ("ptat", 31, True),
          ("buffer", 0, True), ("buffer", 16, True), ("buffer", 31, True), ("buffer", 16, False)]
 
 
-def deck(env, netlist, loop, code, high):
+def deck(env, netlist, loop, code, high, optran):
     voltage, current = LOOPS[loop][5], LOOPS[loop][6]
     return f"""* stability: {loop} loop, code {code}, {'0.50' if high else '0.25'} V range
 .include {env['SIGNOFF_HEADER']}
@@ -39,7 +39,7 @@ rload vref 0 1meg
 cload vref 0 10p
 .control
 set wr_singlescale
-optran 1 0 0 200n 150u 10u
+{optran}
 op
 let core_ua = -i(vsup) * 1e6
 let vref_v = v(vref)
@@ -80,7 +80,12 @@ def main():
         netlist = bench.break_loop(cells, subckt, instance, port, driver if loop != "buffer" else load,
                                    load, driver)
         try:
-            log = bench.run(deck(env, netlist, loop, code, high), work, "loop")
+            # the next ramp only where the operating point failed; any other error fails the case
+            for attempt, optran in enumerate(bench.optrans(env["SIGNOFF_PROCESS"])):
+                log = bench.run(deck(env, netlist, loop, code, high, optran), work, f"loop_{attempt}", strict=False)
+                if "Transient op failed" not in log:
+                    break
+            bench.check(log, f"{name} loop_{attempt}")
             core = bench.values(log, "op_core_ua")
             vref = bench.values(log, "op_vref_v")
             released = bench.values(log, "op_released")

@@ -18,13 +18,9 @@ SUPPLY_STEP = 0.06
 TEMPS = (-20, 100, 10)
 UNTRIMMED = 16
 
-# Newton, then the transient of a 10 us supply ramp. Gmin and source stepping stalled at
-# ss_m20C_1v14 (doc/failures/op-convergence.rst).
-OPTRAN = "optran 1 0 0 200n 150u 10u"
 # A code that fails after another code's operating point in the same deck is run again in a
-# deck of its own, and then on a slower ramp: at ss_m20C_1v14 a second op in one deck failed
+# deck of its own, on each of the ramps in turn: at ss_m20C_1v14 a second op in one deck failed
 # its transient while the same code from a fresh deck did not.
-RETRIES = (OPTRAN, "optran 1 0 0 200n 300u 50u")
 
 
 def circuit(env, netlist, step=16, high=1, supply=TRIM_VDD):
@@ -56,13 +52,13 @@ cload vref 0 10p
 """
 
 
-def search_deck(env, netlist, name, codes, taps=False, optran=OPTRAN):
+def search_deck(env, netlist, name, codes, taps=False, optran=None, start=""):
     # One operating point a code, one range a run, with a supply ramp as the last resort of each.
     # DC sweeps across code changes gave false solutions at some codes and stopped at others
     # (doc/failures/op-convergence.rst).
     lines = [f"* trim search at 27 C and 1.2 V, {name} range",
-             circuit(env, netlist, high=int(name == "high")), ".control",
-             optran, f"option temp={TRIM_TEMP}"]
+             circuit(env, netlist, high=int(name == "high")), start, ".control",
+             optran or bench.optrans(env["SIGNOFF_PROCESS"])[0], f"option temp={TRIM_TEMP}"]
     for code in codes:
         lines += [f"alter vcode dc={gray_step(code)}", "op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
@@ -103,7 +99,7 @@ def check_deck(env, netlist, name, code, start):
     supply = float(env["SIGNOFF_VDD"])
     return "\n".join([f"* {name} range at code {code} over temperature and supply",
                       circuit(env, netlist, gray_step(code), int(name == "high"), supply), start,
-                      ".control", "set wr_singlescale", OPTRAN,
+                      ".control", "set wr_singlescale", bench.optrans(env["SIGNOFF_PROCESS"])[0],
                       f"dc temp 30 {TEMPS[1]} {TEMPS[2]}", f"wrdata hot_{name}.txt v(vref)",
                       f"dc temp 20 {TEMPS[0]} {-TEMPS[2]}", f"wrdata cold_{name}.txt v(vref)",
                       f"option temp={TRIM_TEMP}",
@@ -128,13 +124,14 @@ def working_rows(log, name):
     return table
 
 
-def search(env, netlist, folder, name, codes, tag, taps=False):
-    """Released working operating points for codes, and the log that holds each one."""
-    log = bench.run(search_deck(env, netlist, name, codes, taps), folder, tag, strict=False)
+def search(env, netlist, folder, name, codes, tag, taps=False, start=""):
+    """Released working operating points for codes, and the log that holds each one. start is a
+    nodeset for the shared deck; the decks of single codes start from nothing."""
+    log = bench.run(search_deck(env, netlist, name, codes, taps, start=start), folder, tag, strict=False)
     table = working_rows(log, name)
     logs = {code: log for code in table}
     for code in [code for code in codes if code not in table]:
-        for attempt, optran in enumerate(RETRIES):
+        for attempt, optran in enumerate(bench.optrans(env["SIGNOFF_PROCESS"])):
             retry = bench.run(search_deck(env, netlist, name, [code], taps, optran), folder,
                               f"{tag}_code{code}_{attempt}", strict=False)
             found = working_rows(retry, name)
@@ -143,7 +140,7 @@ def search(env, netlist, folder, name, codes, tag, taps=False):
                 break
         else:
             raise bench.BenchError(f"trim search: {name} range has no working operating point at code {code} "
-                                   f"in {len(RETRIES) + 1} runs")
+                                   f"in {len(bench.OPTRANS) + 1} runs")
     # R1 falls with every code, so the output and the PTAT current rise; a step down is a false
     # operating point
     ordered = sorted(table)
@@ -161,12 +158,13 @@ def parse_taps(log, code):
     return [float(word) for word in rows[0][2:]]
 
 
-def measure(env, netlist, folder, name):
-    """measure(codes) for trim.confirm_code: one deck a call, its own operating point a code."""
+def measure(env, netlist, folder, name, start):
+    """measure(codes) for trim.confirm_code: one deck a call, its own operating point a code,
+    each from the untrimmed operating point as a nodeset, which Newton leaves in a few steps."""
     runs = itertools.count()
 
     def run(codes):
-        table, _ = search(env, netlist, folder, name, codes, f"search_{name}_{next(runs)}")
+        table, _ = search(env, netlist, folder, name, codes, f"search_{name}_{next(runs)}", start=start)
         return {code: row[0] for code, row in table.items()}
     return run
 
@@ -180,12 +178,13 @@ def main():
         first = table[UNTRIMMED][0]
         taps = parse_taps(logs[UNTRIMMED], UNTRIMMED)
         r1 = trim.r1_figures_from_taps(taps)
+        start = nodeset(folder / f"nodes_high_{UNTRIMMED}.txt")
         outputs, codes = {}, {}
         for name, known in (("high", {UNTRIMMED: first}), ("low", {})):
             scale = bench.NOMINAL[name] / bench.NOMINAL["high"]
             predicted = trim.predict_outputs(taps, UNTRIMMED, first * scale)
             codes[name], outputs[name] = trim.confirm_code(predicted, bench.NOMINAL[name],
-                                                           measure(env, netlist, folder, name), known)
+                                                           measure(env, netlist, folder, name, start), known)
 
         for name, code in codes.items():
             start = nodeset(folder / f"nodes_{name}_{code}.txt")
