@@ -42,9 +42,9 @@ noise v(vref_l) vsup_l lin 1 10k 10k
 let density = onoise_spectrum * 1e6
 set noise_l = "$&density"
 op
-let released_high = v(xhigh.xstartup.released) gt 0.9 * v(vdd_h)
+let released_high = (v(xhigh.xstartup.hold_g) gt 0.9 * v(vdd_h)) & (v(xhigh.xstartup.hold_v) gt 0.9 * v(vdd_h))
 echo "op_released = $&released_high"
-let released_low = v(xlow.xstartup.released) gt 0.9 * v(vdd_l)
+let released_low = (v(xlow.xstartup.hold_g) gt 0.9 * v(vdd_l)) & (v(xlow.xstartup.hold_v) gt 0.9 * v(vdd_l))
 echo "op_released = $&released_low"
 let core_h = -i(vsup_h) * 1e6
 let core_l = -i(vsup_l) * 1e6

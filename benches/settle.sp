@@ -81,8 +81,8 @@ cload_rl vref_rl 0 10p
 * the ramped copies are unpowered here
 optran 1 1 0 50n 150u 10u
 op
-let released_rh = v(xrh.xstartup.released) gt 0.9 * v(vdd_rh)
-let released_rl = v(xrl.xstartup.released) gt 0.9 * v(vdd_rl)
+let released_rh = (v(xrh.xstartup.hold_g) gt 0.9 * v(vdd_rh)) & (v(xrh.xstartup.hold_v) gt 0.9 * v(vdd_rh))
+let released_rl = (v(xrl.xstartup.hold_g) gt 0.9 * v(vdd_rl)) & (v(xrl.xstartup.hold_v) gt 0.9 * v(vdd_rl))
 echo "op_released = $&released_rh"
 echo "op_released = $&released_rl"
 let final_rh = v(vref_rh)

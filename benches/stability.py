@@ -43,7 +43,7 @@ set wr_singlescale
 op
 let core_ua = -i(vsup) * 1e6
 let vref_v = v(vref)
-let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)
+let released = (v(xdut.xstartup.hold_g) gt 0.9 * v(vdd)) & (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))
 echo "op_core_ua = $&core_ua"
 echo "op_vref_v = $&vref_v"
 echo "op_released = $&released"

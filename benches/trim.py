@@ -62,8 +62,8 @@ def search_deck(env, netlist, name, codes, taps=False, optran=None, start=""):
     for code in codes:
         lines += [f"alter vcode dc={gray_step(code)}", "op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
-                  "let released = v(xdut.xstartup.released) / v(vdd)",
-                  f'echo "search {code} $&vref_v $&string_v $&core_ua $&released"',
+                  "let hold_v = v(xdut.xstartup.hold_g) / v(vdd) * (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))",
+                  f'echo "search {code} $&vref_v $&string_v $&core_ua $&hold_v"',
                   f"print all > nodes_{name}_{code}.txt"]
         if taps:
             names = ["b"] + [f"t{tap}" for tap in range(1, trim.CODES)]
@@ -109,7 +109,7 @@ def check_deck(env, netlist, name, code, start):
 
 
 def working_rows(log, name):
-    """{code: [vref, string, core, released]} for every code whose operating point is the working state."""
+    """{code: [vref, string, core, hold]} for every code whose operating point is the working state."""
     table = {}
     for line in log.splitlines():
         words = line.split()
@@ -118,8 +118,8 @@ def working_rows(log, name):
                 row = [float(word) for word in words[2:]]
             except ValueError:
                 continue
-            vref, _, core, released = row
-            if core >= 1.0 and released >= 0.9 and abs(vref / bench.NOMINAL[name] - 1) <= 0.1:
+            vref, _, core, hold = row
+            if core >= 1.0 and hold >= 0.9 and abs(vref / bench.NOMINAL[name] - 1) <= 0.1:
                 table[int(words[1])] = row
     return table
 

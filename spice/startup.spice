@@ -1,51 +1,29 @@
 * BEICOR start-up
 * Junction areas: as = ad = W * 0.29u, ps = pd = 2 (W + 0.29u), single finger.
-* Each gate line has a small PMOS copy that must outrun a trip current taken from
-* (vdd - Vbe) / R_s. While it does not, the line is pulled towards vss.
+* Two equal halves, one for each gate line. Each half watches a core node that only a running
+* loop lifts: Q1's node a for pg, the Vbe node e for pv. While the node sits low, a weak pull-up
+* holds the half's detect node high, an inverter takes the hold node low and a PMOS pull-down
+* draws the line towards vss. Once the watched node passes the NMOS threshold, detect falls,
+* hold rises to vdd and the pull-down turns off with its gate about 0.5 V above its source: a
+* reverse drive that leaves only junction leakage on the line at ff, 100 C.
+* Waiting for a and e, rather than for a current copy on the line, keeps the lines pulled until
+* the large input gates of A1 and A2 have charged, so neither loop is left to slew them.
+* A PMOS pull-down cannot take its line below about its threshold.
 
-.subckt startup vdd vss pg pv
+.subckt startup vdd vss pg pv a e
 
-* reference current
-xrs1 vdd rs1 vss rhigh w=0.5u l=100u b=16  $ four 5 Mohm serpentines, 32 nA at tt
-xrs2 rs1 rs2 vss rhigh w=0.5u l=100u b=16
-xrs3 rs2 rs3 vss rhigh w=0.5u l=100u b=16
-xrs4 rs3 ref vss rhigh w=0.5u l=100u b=16
-xqref1 ref ref vss vss npn13G2 selft=0
-xqref2 ref ref vss vss npn13G2 selft=0
-xqref3 ref ref vss vss npn13G2 selft=0
-xqref4 ref ref vss vss npn13G2 selft=0
+* pg half, released by node a
+xup_g det_g vss vdd vdd sg13_lv_pmos w=0.15u l=300u as=0.044p ad=0.044p ps=0.88u pd=0.88u  $ weak pull-up, about 18 nA; one long device, since the inner nodes of a stack stalled the transient
+xdet_g det_g a vss vss sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ sinks the pull-up once a passes about its threshold
+xinv_gp hold_g det_g vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter, no static current
+xinv_gn hold_g det_g vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
+xpull_g vss hold_g pg vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ about 20 uA at 0.8 V on pg, none below 0.45 V
 
-* pg detector
-xqsink_g1 det_g ref vss vss npn13G2 selft=0  $ trip current, half the reference
-xqsink_g2 det_g ref vss vss npn13G2 selft=0
-xcopy_g det_g pg vdd vdd sg13_lv_pmos w=0.5u l=17u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ 10 um2, gate current on pg 30 pA at ff, 100 C
-xcdet_g det_g vss cap_cmim w=7u l=7u  $ keeps det_g low while the supply ramps
-xinv_g1p det_gb det_g vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_g1n det_gb det_g vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_g2p g_ok det_gb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_g2n g_ok det_gb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-
-* pv detector
-xqsink_v1 det_v ref vss vss npn13G2 selft=0
-xqsink_v2 det_v ref vss vss npn13G2 selft=0
-xcopy_v det_v pv vdd vdd sg13_lv_pmos w=0.5u l=17u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xcdet_v det_v vss cap_cmim w=7u l=7u
-xinv_v1p det_vb det_v vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_v1n det_vb det_v vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_v2p v_ok det_vb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_v2n v_ok det_vb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-
-* released: both lines above their trip
-xnand_pg released_b g_ok vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xnand_pv released_b v_ok vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xnand_ng released_b g_ok nand_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xnand_nv nand_mid v_ok vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xrel_p released released_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xrel_n released released_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-
-* Pull-downs. Once a line is up, the gate sits at vdd and the source on the line 0.4 to 0.7 V
-* lower, so only the junction and gate leakage of a 0.5 um device stays on the line.
-xpull_g vss g_ok pg vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xpull_v vss v_ok pv vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* pv half, released by node e
+xup_v det_v vss vdd vdd sg13_lv_pmos w=0.15u l=300u as=0.044p ad=0.044p ps=0.88u pd=0.88u  $ weak pull-up, about 18 nA; one long device, since the inner nodes of a stack stalled the transient
+xdet_v det_v e vss vss sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ sinks the pull-up once e passes about its threshold
+xinv_vp hold_v det_v vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
+xinv_vn hold_v det_v vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
+xpull_v vss hold_v pv vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ pull-down on pv
 
 .ends startup
