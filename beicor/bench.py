@@ -9,13 +9,26 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "beicor.spice"
 NOMINAL = {"high": 0.50, "low": 0.25}
 
+# Operating points: Newton from nothing, then the transient of a 10 us supply ramp. Gmin and
+# source stepping stalled at ss_m20C_1v14. The ramp's step that converges differs by corner
+# (50 ns failed nowhere at tt and ff but ran for minutes at ss, 200 ns the other way round),
+# so a case that fails on one is run again on the next (doc/failures/op-convergence.rst).
+OPTRANS = ("optran 1 0 0 50n 150u 10u", "optran 1 0 0 200n 150u 10u", "optran 1 0 0 200n 300u 50u")
+
+
+def optrans(process):
+    """The ramps in the order to try them at a process corner: at ss the 200 ns step first."""
+    if process == "ss":
+        return (OPTRANS[1], OPTRANS[0], OPTRANS[2])
+    return OPTRANS
+
 
 class BenchError(RuntimeError):
     pass
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -68,11 +81,17 @@ def run(deck, folder, name, strict=True):
         raise BenchError("ngspice is not on PATH") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    if strict:
+        check(log, name, done.returncode)
+    return log
+
+
+def check(log, name, returncode=0):
+    """Raises on an ngspice log with an error line or a non-zero exit code."""
     bad = [line for line in log.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "imestep too small" in line]
-    if strict and (done.returncode != 0 or bad):
-        raise BenchError(f"{name}: ngspice failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
-    return log
+    if returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed: {(bad or ['exit code %d' % returncode])[0].strip()}")
 
 
 def values(log, name):
