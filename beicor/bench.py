@@ -9,18 +9,17 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "beicor.spice"
 NOMINAL = {"high": 0.50, "low": 0.25}
 
-# Operating points: Newton from nothing, then the transient of a 10 us supply ramp. Gmin and
-# source stepping stalled at ss_m20C_1v14. The ramp's step that converges differs by corner
-# (50 ns failed nowhere at tt and ff but ran for minutes at ss, 200 ns the other way round),
-# so a case that fails on one is run again on the next (doc/failures/op-convergence.rst).
-OPTRANS = ("optran 1 0 0 50n 150u 10u", "optran 1 0 0 200n 150u 10u", "optran 1 0 0 200n 300u 50u")
+# Operating points: Newton from nothing, then gmin stepping, then the transient of a 10 us
+# supply ramp. At ss_m20C_1v14 gmin stepping stalled for minutes, so there it is skipped and the
+# ramp's 200 ns step comes first. A case whose operating point fails is run again on the next
+# setting (doc/failures/op-convergence.rst).
+OPTRANS = {"ss": ("optran 1 0 0 200n 150u 10u", "optran 1 0 0 50n 150u 10u", "optran 1 0 0 200n 300u 50u"),
+           "other": ("optran 1 1 0 200n 150u 10u", "optran 1 1 0 50n 150u 10u", "optran 1 0 0 50n 150u 10u")}
 
 
 def optrans(process):
-    """The ramps in the order to try them at a process corner: at ss the 200 ns step first."""
-    if process == "ss":
-        return (OPTRANS[1], OPTRANS[0], OPTRANS[2])
-    return OPTRANS
+    """The operating-point settings in the order to try them at a process corner."""
+    return OPTRANS["ss" if process == "ss" else "other"]
 
 
 class BenchError(RuntimeError):

@@ -34,7 +34,7 @@ cload_l vref_l 0 10p
 
 .control
 * when Newton and stepping fail, the operating point comes from a 10 us supply ramp
-optran 1 0 0 50n 150u 10u
+optran 1 1 0 50n 150u 10u
 noise v(vref_h) vsup_h lin 1 10k 10k
 let density = onoise_spectrum * 1e6
 set noise_h = "$&density"

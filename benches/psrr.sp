@@ -34,7 +34,7 @@ cload_l vref_l 0 10p
 
 .control
 * when Newton and stepping fail, the operating point comes from a 10 us supply ramp
-optran 1 0 0 50n 150u 10u
+optran 1 1 0 50n 150u 10u
 ac lin 1 1k 1k
 let rejection_h = -db(v(vref_h))
 let rejection_l = -db(v(vref_l))

@@ -18,10 +18,6 @@ SUPPLY_STEP = 0.06
 TEMPS = (-20, 100, 10)
 UNTRIMMED = 16
 
-# A code that fails after another code's operating point in the same deck is run again in a
-# deck of its own, on each of the ramps in turn: at ss_m20C_1v14 a second op in one deck failed
-# its transient while the same code from a fresh deck did not.
-
 
 def circuit(env, netlist, step=16, high=1, supply=TRIM_VDD):
     # All five pins follow one source: at an integer value i they sit at the rails for code
@@ -130,6 +126,9 @@ def search(env, netlist, folder, name, codes, tag, taps=False, start=""):
     log = bench.run(search_deck(env, netlist, name, codes, taps, start=start), folder, tag, strict=False)
     table = working_rows(log, name)
     logs = {code: log for code in table}
+    # A code that fails after another code's operating point in the same deck is run again in
+    # a deck of its own, on each setting in turn: at ss_m20C_1v14 a second op in one deck
+    # failed its transient while the same code from a fresh deck did not.
     for code in [code for code in codes if code not in table]:
         for attempt, optran in enumerate(bench.optrans(env["SIGNOFF_PROCESS"])):
             retry = bench.run(search_deck(env, netlist, name, [code], taps, optran), folder,
@@ -140,7 +139,7 @@ def search(env, netlist, folder, name, codes, tag, taps=False, start=""):
                 break
         else:
             raise bench.BenchError(f"trim search: {name} range has no working operating point at code {code} "
-                                   f"in {len(bench.OPTRANS) + 1} runs")
+                                   f"in {len(bench.optrans(env['SIGNOFF_PROCESS'])) + 1} runs")
     # R1 falls with every code, so the output and the PTAT current rise; a step down is a false
     # operating point
     ordered = sorted(table)

@@ -110,3 +110,104 @@ Cases from a second review of the plan
    * - 4
      - Resistor units and segments of different areas drift apart
      - rhigh unit 4 um x 74 um, trim segments of equal area (15.7 um x 18.9 um).
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed against its netlists and the whole run's figures.
+The figures below come from ``signoff sim signoff/beicor.toml BENCH --corner CORNER`` on the
+commits of this revision, nominal models unless a row says samples, and from the whole run
+that README.md names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - F1
+     - The tap tree's PMOS junctions and switched-on NMOS gates inject 7 nA at tt, 100 C and
+       21 nA at ff, 100 C into the PTAT leg, so the output falls 2.1 % from 27 to 100 C
+     - fatal
+     - One-hot selector: ``spice/decoder.py`` types out a static 5-to-32 decoder, 32 NMOS
+       switches of 1 um x 0.5 um and one equal always-on switch to node a; 140 dummy
+       collectors on node a
+     - function at ff_100C_1v32, code 16: -10.2 % with the tree, -4.4 % with the selector
+       (the same circuit otherwise). The leakage bench (``make leakage``, outside CI) probes
+       every high-impedance core node; at ss it read 57 pA into node a and 47 pA of node a
+       against the string and bot (0.040 % of the PTAT current). It takes several minutes a
+       corner, so it is not in CI, and tt and ff were not run to the end in this revision
+   * - F2
+     - The start-up lets go at an NMOS threshold, so ff, 100 C and a 10 ms ramp end in a
+       low-current state
+     - fatal
+     - A start-up that trips on a PMOS copy of the PTAT current against (vdd - Vbe)/R_s was
+       built, but its operating points did not solve in the benches and it is not merged
+       (doc/failures/current-trip-startup-op.rst)
+     - not covered in this revision: core_startup and the ff rows stay on signoff/pending
+   * - F3
+     - Loop gain 38 to 42 dB, systematic offsets 0.35 to 1.4 mV
+     - serious
+     - Worked on a branch of its own (cascoded mirrors in the folded cascodes, the buffer's
+       bias from a copy of the output current); not merged in this revision
+     - stability prints each loop's DC gain in its comments: 37.5 dB (PTAT) and 48 to 50 dB
+       (Vbe) at tt. A1's offset drifts from -0.18 mV at -20 C to -0.82 mV at 100 C (one
+       instance, tt)
+   * - F4
+     - The ratio fit takes VT ln 8 for the pair, which reads 1.016 to 1.036 times that
+     - serious
+     - The fit takes the pair's dVbe from the same extraction, with node a's collector balance,
+       and is checked at ss and ff after a 27 C trim. The fit asks for R2/R_NL = -0.219, so
+       I_NL now leaves the sum (doc/curvature.rst, doc/departures.rst)
+     - ``python spice/resistors.py``: 0.63, 0.82 and 0.63 ppm/C at tt, ss and ff after a
+       27 C trim in the model of the sum, against 86 ppm/C for the first cut's ratios;
+       tests/test_ratios.py
+   * - F5
+     - Span 8.99 to 9.07 % and step up to 0.604 %
+     - serious
+     - Step 0.59 % of nominal R1, segments of a unit's area, and the R1 base ends in a
+       fractional unit
+     - trim_span and trim_step in the whole run
+   * - F6
+     - CI took 39 minutes
+     - minor
+     - The trim bench predicts every code from the 32 tap voltages of one operating point and
+       confirms the chosen code and its neighbours (``beicor/trim.py``,
+       tests/test_trim_predict.py). Gmin stepping is off, since it stalled the ss operating
+       points (doc/failures/op-convergence.rst)
+     - trim at tt, 20 samples: 84 s on 8 cores against about 6 minutes before; CI time in
+       README.md
+   * - F7
+     - A stray ngspice log at the root
+     - minor
+     - Removed; ``*.log`` is ignored
+     - this revision
+   * - G1
+     - Narrow segments fail trim_step over 20 seeds
+     - serious
+     - Segments keep a unit's area (15.8 um x 18.7 um)
+     - trim_step in the whole run
+   * - G2
+     - The ratio fit's dVbe carries Q2's collector leak
+     - serious
+     - The characterisation deck gives Q1's unit seven dummy collectors
+     - tests/test_ratios.py checks the deck's 8 to 1 collector balance
+   * - G3
+     - A 1 um x 0.13 um switch puts a 3 kHz pole in the PTAT loop
+     - fatal for that size
+     - 1 um x 0.5 um switches; the leakage bench prints the selected switch's and the
+       always-on switch's resistance
+     - 20.4 kohm for both at ss, -20 C, 1.14 V (leakage bench, nominal models)
+   * - G4
+     - A trip on a MOS threshold spreads 6 to 1
+     - serious
+     - As F2
+     - not covered in this revision
+   * - G5
+     - The leakage rule failed a correct design
+     - minor
+     - The leakage bench prints node a against the string and bot
+     - leak_a_minus_bot_pa in the leakage bench

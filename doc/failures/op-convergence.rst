@@ -61,12 +61,16 @@ loop broken) then gave:
        0.508 V at every code)
 
 The buffer case at ss, code 16, then stalled in gmin stepping without a nodeset as well
-(over 15 minutes inside signoff, over 120 s alone), while Newton followed by the transient
-of the supply ramp (optran 1 0 0 200n 150u 10u) found it in 7 s. Gmin stepping is therefore
-off in every bench: an operating point is Newton's from nothing or the end of a 10 us supply
-ramp, which is how the circuit itself comes up, and a start that ends in a low-current state
-there is a start-up fault that the benches report. The 4-minute limit is gone as well: a
-case that does not converge ends on ngspice's own step and iteration counts.
+(over 15 minutes inside signoff, over 120 s alone), while Newton followed by the transient of
+the supply ramp (optran 1 0 0 200n 150u 10u) found it in 7 s. At tt, on the other hand, the
+transient of that ramp failed with "timestep too small" on some decks, and with a 50 ns step
+it took 25 to 80 s where gmin stepping had taken 3 s. The command benches (trim, stability)
+therefore try a short list of settings in a corner's own order (``beicor/bench.py``): at ss
+Newton and the 200 ns ramp first, elsewhere Newton and gmin stepping first, and a case whose
+operating point fails is run again on the next one. The psrr, noise and settle decks keep
+the setting that served them in the first cut's whole run (optran 1 1 0 50n 150u 10u). The
+4-minute limit is gone: a case that does not converge ends on ngspice's own step and
+iteration counts.
 
 The trim bench's temperature and supply sweeps went wrong without the nodeset: in 9 of 20
 samples at tt the first sweep point landed in a state with vref near 1.1 V. Each sweep now
