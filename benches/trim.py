@@ -120,10 +120,9 @@ def working_rows(log, name):
     return table
 
 
-def search(env, netlist, folder, name, codes, tag, taps=False, start=""):
-    """Released working operating points for codes, and the log that holds each one. start is a
-    nodeset for the shared deck; the decks of single codes start from nothing."""
-    log = bench.run(search_deck(env, netlist, name, codes, taps, start=start), folder, tag, strict=False)
+def search(env, netlist, folder, name, codes, tag, taps=False):
+    """Released working operating points for codes, and the log that holds each one."""
+    log = bench.run(search_deck(env, netlist, name, codes, taps), folder, tag, strict=False)
     table = working_rows(log, name)
     logs = {code: log for code in table}
     # A code that fails after another code's operating point in the same deck is run again in
@@ -157,13 +156,13 @@ def parse_taps(log, code):
     return [float(word) for word in rows[0][2:]]
 
 
-def measure(env, netlist, folder, name, start):
-    """measure(codes) for trim.confirm_code: one deck a call, its own operating point a code,
-    each from the untrimmed operating point as a nodeset, which Newton leaves in a few steps."""
+def measure(env, netlist, folder, name):
+    """measure(codes) for trim.confirm_code: one deck a call, its own operating point a code.
+    A nodeset from the untrimmed operating point doubled their time at tt."""
     runs = itertools.count()
 
     def run(codes):
-        table, _ = search(env, netlist, folder, name, codes, f"search_{name}_{next(runs)}", start=start)
+        table, _ = search(env, netlist, folder, name, codes, f"search_{name}_{next(runs)}")
         return {code: row[0] for code, row in table.items()}
     return run
 
@@ -177,13 +176,12 @@ def main():
         first = table[UNTRIMMED][0]
         taps = parse_taps(logs[UNTRIMMED], UNTRIMMED)
         r1 = trim.r1_figures_from_taps(taps)
-        start = nodeset(folder / f"nodes_high_{UNTRIMMED}.txt")
         outputs, codes = {}, {}
         for name, known in (("high", {UNTRIMMED: first}), ("low", {})):
             scale = bench.NOMINAL[name] / bench.NOMINAL["high"]
             predicted = trim.predict_outputs(taps, UNTRIMMED, first * scale)
             codes[name], outputs[name] = trim.confirm_code(predicted, bench.NOMINAL[name],
-                                                           measure(env, netlist, folder, name, start), known)
+                                                           measure(env, netlist, folder, name), known)
 
         for name, code in codes.items():
             start = nodeset(folder / f"nodes_{name}_{code}.txt")
