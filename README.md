@@ -47,43 +47,54 @@ signoff/pending, which CI prints.
 
 ## Results
 
-The figures below are read from the run folders of the whole run (`signoff run
-signoff/beicor.toml` from `.ci/run` on a clean clone of the previous commit, three corners,
-20 mismatch seeds for the trim rows, trim code 16 where a row is not trimmed). That run ended
-SIGNOFF OPEN. Every figure is from the schematic:
-nothing is drawn yet. Nothing here is signed off, and every unmet row is on signoff/pending
-with its reason.
+The figures below come from `signoff sim signoff/beicor.toml BENCH --corner CORNER` runs on
+this revision (nominal models unless samples are named), and from the first cut's whole run
+where a block is unchanged. A whole `.ci/run` of this revision on a clean clone was stopped
+after 12 minutes, with the trim bench at 9 of its 60 samples, so no whole run of it is
+recorded. Every figure is from the schematic: nothing is drawn yet. Nothing here is signed
+off, and every unmet row is on signoff/pending with its reason.
 
-| Row | Limit | At tt, 27 C, 1.2 V | Status in the whole run |
+| Row | Limit | Figures | Status |
 |---|---|---|---|
-| function_typical | -3 to +3 % | -0.17 % (0.50 V range), -0.15 % (0.25 V range) | met, schematic |
-| function_corners | -4 to +4 % | as above; ss +0.38 and +0.44 % | unmet at ff, 100 C (-18.5 and +81 %), schematic |
-| supply_current | at most 10 uA | 5.69 uA | met, schematic |
-| tc_box | at most 30 ppm/C | 163 to 209 ppm/C | unmet, schematic |
-| tc_typical (stretch) | at most 12 ppm/C | 163 to 209 ppm/C | unmet, schematic |
-| trimmed_output | -0.4 to +0.4 % | -0.27 to +0.14 % | unmet at ff (-0.85 %), 6 tt seeds without a figure, schematic |
-| untrimmed_spread | sigma/mean at most 0.833 % | 0.62 % over the 14 seeds that gave a figure | not measured for 6 of 20 seeds, schematic |
-| trim_span | at least 9 % | 8.99 to 9.05 % | unmet, schematic |
-| trim_step | at most 0.6 % | 0.585 to 0.591 % | unmet at ff (0.604 %), seeds missing, schematic |
-| psrr_1khz | at least 40 dB | 43.8 dB (0.50 V), 49.9 dB (0.25 V) | unmet at ff (17 dB), schematic |
-| settling | at most 1 % | 0.026 % | unmet at ff, schematic |
-| pm_buffer | at least 55 deg | 62.6 to 73.2 deg | unmet at ff (54.0 deg), schematic |
-| pm_ptat_loop | at least 55 deg | 76.9 to 77.0 deg | no figure at ss (operating point stalls at code 31), schematic |
-| pm_vbe_loop | at least 55 deg | 71.0 to 73.4 deg | no figure at ss, schematic |
-| core_startup | at most 50 us | 55.7 us (1 us ramp), 88.7 us (zero-current state), no start (10 ms ramp) | unmet, schematic |
-| noise_10khz (stretch) | at most 1 uV/rtHz | 0.70 uV/rtHz (0.50 V), 0.37 (0.25 V) | met at every corner, schematic |
+| function_typical | -3 to +3 % | tt: -0.39 % (0.50 V range), -0.38 % (0.25 V range) | met, schematic |
+| function_corners | -4 to +4 % | ss: +0.28 and +0.35 %; ff: -6.0 and +112 % | unmet at ff, where the first cut's start-up leaves a low-current state, schematic |
+| supply_current | at most 10 uA | 6.00 uA at tt | met, schematic |
+| tc_box, tc_typical | at most 30 and 12 ppm/C | no figure: the trim bench's temperature sweep lands in a false state at tt | not measured, schematic |
+| trimmed_output, untrimmed_spread, trim_span, trim_step | as locked | no figure for sample 5 at tt; span 9.13 % and step 0.590 % at ss with nominal models | not measured, schematic |
+| psrr_1khz | at least 40 dB | ff: 47.9 dB (0.50 V), 53.6 dB (0.25 V); first cut 43.8 dB at tt | ss does not reach its operating point, schematic |
+| settling | at most 1 % | first cut 0.026 % at tt | unmet at ff, schematic |
+| pm_buffer | at least 55 deg | first cut 62.6 to 73.2 deg at tt, 54.0 at ff | unmet at ff, schematic |
+| pm_ptat_loop | at least 55 deg | 82.0 to 82.9 deg at ss and ff, 82.3 and 82.7 deg at tt | tt run too slow for the bench's limit, schematic |
+| pm_vbe_loop | at least 55 deg | 66.1 to 69.6 deg at ss, 69 to 72 deg at tt | tt run too slow for the bench's limit, schematic |
+| core_startup | at most 50 us | no start on the 10 ms ramp at tt | unmet, schematic |
+| noise_10khz (stretch) | at most 1 uV/rtHz | first cut 0.70 uV/rtHz at tt | schematic |
 | model_agreement | at most 0.5 mV | not built | the model comes later |
 
+The ratio fit on the pair's real dVbe (doc/curvature.rst) gives 0.63, 0.82 and 0.63 ppm/C at
+tt, ss and ff after a 27 C trim in the model of the sum (`make resistors`). The one-hot
+selector took the output at ff, 100 C from -10.2 % to -4.4 % at code 16, with the rest of
+the circuit the same (doc/design_review.rst, F1).
 
 ## CI time
 
-The last `.ci/run` on a clean clone (commit caa0cdc, 8 cores, 2026-12-25) ended SIGNOFF OPEN
-with exit 0 after 39 minutes, over the 30 minutes it should take. The trim bench takes about
-20 minutes, and each stability case at ss whose operating point is not found runs to its
-4-minute limit.
+The first cut's whole run took 39 minutes. This revision's trim bench predicts each code from
+one operating point and took 84 s for 20 samples at tt on the first cut's circuit, against
+about 6 minutes before. On this revision's circuit each operating point takes 25 to 80 s at tt
+instead of 3 s, and the two-instance decks at ss stay in gmin stepping, so the whole run is
+expected to take well over 30 minutes, with the stability bench at tt and the psrr and noise
+decks at ss running into the benches' 30-minute limit (signoff/pending, op_convergence).
+
+## Outside CI
+
+`make leakage` runs the leakage bench (gate and junction currents into every high-impedance
+core node, and the selector switches' resistance) at the three corners, and `make crossings`
+runs the function, start-up and leakage benches at the five crossings that the locked corners
+leave out (benches/outside_ci.toml). `make resistors` remakes spice/resistors.spice from the
+ratio fit and prints the fit's box TC at the three corners after a 27 C trim.
 
 ## Documents
 
 - doc/design_review.rst: the review findings and what covers them
-- doc/departures.rst: where the first cut departs from the architecture
+- doc/departures.rst: where the design departs from the architecture
+- doc/curvature.rst: the ratio fit on the pair's real dVbe, and why I_NL leaves the sum
 - doc/failures/: design failures met on the way, with cause and fix
