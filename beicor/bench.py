@@ -9,17 +9,17 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "beicor.spice"
 NOMINAL = {"high": 0.50, "low": 0.25}
 
-# Operating points: Newton from nothing, then gmin stepping, then the transient of a 10 us
-# supply ramp. At ss_m20C_1v14 gmin stepping stalled for minutes, so there it is skipped and the
-# ramp's 200 ns step comes first. A case whose operating point fails is run again on the next
-# setting (doc/failures/op-convergence.rst).
-OPTRANS = {"ss": ("optran 1 0 0 200n 150u 10u", "optran 1 0 0 50n 150u 10u", "optran 1 0 0 200n 300u 50u"),
-           "other": ("optran 1 1 0 200n 150u 10u", "optran 1 1 0 50n 150u 10u", "optran 1 0 0 50n 150u 10u")}
-
-
-def optrans(process):
-    """The operating-point settings in the order to try them at a process corner."""
-    return OPTRANS["ss" if process == "ss" else "other"]
+# Operating points (doc/failures/op-convergence.rst). Newton from nothing does not converge on
+# the whole reference, and gmin stepping stalled for minutes at ss, so a first operating point
+# is the transient of a 10 us supply ramp from the unpowered circuit, as the reference itself
+# comes up: 300 us covers the start-up and the loops' settling at tt and ss. Every later
+# operating point of the same circuit starts Newton from a nodeset on every net of that one
+# (about 3 s at tt against 11 s), with the ramp's transient behind it should Newton fail.
+POWER_UP = "optran 0 0 0 200n 300u 10u"
+FROM_NODESET = "optran 1 0 0 500n 300u 10u"
+# Another trim code flips the decoder and two selector switches, and Newton from the old code's
+# nodeset did not converge; gmin stepping from the nodeset did, in about 7 s at tt.
+NEW_CODE = "optran 1 1 0 500n 300u 10u"
 
 
 class BenchError(RuntimeError):
@@ -36,6 +36,27 @@ def environment():
         if not Path(env[name]).is_file():
             raise BenchError(f"{name} names no file: {env[name]}")
     return env
+
+
+# Nets left out of a nodeset: the dummy collectors' shared open emitter has only junction
+# leakage to hold it, and with a nodeset on it Newton never converged.
+FLOATING = ("dum_e",)
+
+
+def nodeset(path, prefix="xdut."):
+    """.nodeset lines for every net under prefix, from the 'print all' file of an operating point."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if (len(words) == 3 and words[1] == "=" and words[0].startswith(prefix) and "#" not in words[0]
+                and words[0].split(".")[-1] not in FLOATING):
+            try:
+                lines.append(f".nodeset v({words[0]})={float(words[2]):.9g}")
+            except ValueError:
+                raise BenchError(f"{path}: unreadable voltage {line.strip()!r}") from None
+    if len(lines) < 100:
+        raise BenchError(f"{path}: only {len(lines)} node voltages under {prefix}")
+    return "\n".join(lines) + "\n"
 
 
 def top_subckt():

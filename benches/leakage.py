@@ -68,7 +68,7 @@ def deck(env, netlist, sources, code):
              bench.pins(code, True),
              "xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor",
              "rload vref 0 1meg", "cload vref 0 10p",
-             ".control", "optran 1 1 0 200n 150u 10u", "op",
+             ".control", bench.POWER_UP, "op",
              "let core_ua = -i(vsup) * 1e6", "let vref_v = v(vref)",
              "let released = (v(xdut.xstartup.hold_g) gt 0.9 * v(vdd)) & (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))",
              "let string_mv = (v(xdut.xcore.b) - v(xdut.xcore.bot)) * 1e3",

@@ -33,8 +33,9 @@ rload_l vref_l 0 1meg
 cload_l vref_l 0 10p
 
 .control
-* when Newton and stepping fail, the operating point comes from a 10 us supply ramp
-optran 1 1 0 50n 150u 10u
+* every operating point is the transient of a 10 us supply ramp from the unpowered circuit
+* (doc/failures/op-convergence.rst)
+optran 0 0 0 200n 300u 10u
 ac lin 1 1k 1k
 let rejection_h = -db(v(vref_h))
 let rejection_l = -db(v(vref_l))
@@ -45,6 +46,11 @@ let released_low = (v(xlow.xstartup.hold_g) gt 0.9 * v(vdd_l)) & (v(xlow.xstartu
 echo "op_released = $&released_low"
 let core_h = -i(vsup_h) * 1e6
 let core_l = -i(vsup_l) * 1e6
+* the PTAT string carries about 60 mV in the working state; the low-current state leaves it near zero
+let string_h = v(xhigh.xcore.b) - v(xhigh.xcore.bot)
+let string_l = v(xlow.xcore.b) - v(xlow.xcore.bot)
+echo "op_string_v = $&string_h"
+echo "op_string_v = $&string_l"
 let vref_h0 = v(vref_h)
 let vref_l0 = v(vref_l)
 echo "op_core_ua = $&core_h"
@@ -55,12 +61,12 @@ let psrr_h = ac1.rejection_h
 let psrr_l = ac1.rejection_l
 
 * a zero-current or wrong operating point gives no figure, so the row fails
-if released_high & core_h > 1 & vref_h0 > 0.45 & vref_h0 < 0.55
+if released_high & core_h > 1 & string_h > 0.03 & vref_h0 > 0.45 & vref_h0 < 0.55
 echo "psrr_db = $&psrr_h"
 else
 echo "psrr: the 0.50 V range is not in its working state"
 end
-if released_low & core_l > 1 & vref_l0 > 0.225 & vref_l0 < 0.275
+if released_low & core_l > 1 & string_l > 0.03 & vref_l0 > 0.225 & vref_l0 < 0.275
 echo "psrr_db = $&psrr_l"
 else
 echo "psrr: the 0.25 V range is not in its working state"

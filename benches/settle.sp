@@ -78,8 +78,9 @@ rload_rl vref_rl 0 1meg
 cload_rl vref_rl 0 10p
 
 .control
-* the ramped copies are unpowered here
-optran 1 1 0 50n 150u 10u
+* The ramped copies are unpowered here. The operating point is the transient of a 10 us supply
+* ramp from the unpowered circuit (doc/failures/op-convergence.rst).
+optran 0 0 0 200n 300u 10u
 op
 let released_rh = (v(xrh.xstartup.hold_g) gt 0.9 * v(vdd_rh)) & (v(xrh.xstartup.hold_v) gt 0.9 * v(vdd_rh))
 let released_rl = (v(xrl.xstartup.hold_g) gt 0.9 * v(vdd_rl)) & (v(xrl.xstartup.hold_v) gt 0.9 * v(vdd_rl))
@@ -89,16 +90,24 @@ let final_rh = v(vref_rh)
 let final_rl = v(vref_rl)
 let core_rh = -i(vsup_rh) * 1e6
 let core_rl = -i(vsup_rl) * 1e6
+* the PTAT string carries about 60 mV in the working state; the low-current state leaves it near zero
+let string_rh = v(xrh.xcore.b) - v(xrh.xcore.bot)
+let string_rl = v(xrl.xcore.b) - v(xrl.xcore.bot)
+echo "op_string_v = $&string_rh"
+echo "op_string_v = $&string_rl"
 echo "op_vref_v = $&final_rh"
 echo "op_vref_v = $&final_rl"
 echo "op_core_ua = $&core_rh"
 echo "op_core_ua = $&core_rl"
 save v(vref_fh) v(vref_fl) v(vref_sh) v(vref_sl)
+* the transient's own operating point is the same ramp: the PWL supplies stay at zero in it, so
+* the ramped copies start unpowered
 tran 1u 1.2m 0 1u
 meas tran at_fh find v(vref_fh) at=0.00011
 meas tran end_fh find v(vref_fh) at=1.2m
 let final = op1.final_rh
 let core = op1.core_rh
+let ptat = op1.string_rh
 let released = op1.released_rh
 let early = abs(at_fh / final - 1) * 100
 let late = abs(end_fh / final - 1) * 100
@@ -107,7 +116,7 @@ if late > early
 let worst = late
 end
 * 100 us after the ramp, and at the end so that a run that drifts off fails too
-if released & core > 1 & final > 0.45 & final < 0.55
+if released & core > 1 & ptat > 0.03 & final > 0.45 & final < 0.55
 echo "# fh: 10u ramp, $&early % after 100 us, $&late % at the end"
 echo "error_pct = $&worst"
 else
@@ -117,6 +126,7 @@ meas tran at_fl find v(vref_fl) at=0.00011
 meas tran end_fl find v(vref_fl) at=1.2m
 let final = op1.final_rl
 let core = op1.core_rl
+let ptat = op1.string_rl
 let released = op1.released_rl
 let early = abs(at_fl / final - 1) * 100
 let late = abs(end_fl / final - 1) * 100
@@ -125,7 +135,7 @@ if late > early
 let worst = late
 end
 * 100 us after the ramp, and at the end so that a run that drifts off fails too
-if released & core > 1 & final > 0.225 & final < 0.275
+if released & core > 1 & ptat > 0.03 & final > 0.225 & final < 0.275
 echo "# fl: 10u ramp, $&early % after 100 us, $&late % at the end"
 echo "error_pct = $&worst"
 else
@@ -135,6 +145,7 @@ meas tran at_sh find v(vref_sh) at=0.0011
 meas tran end_sh find v(vref_sh) at=1.2m
 let final = op1.final_rh
 let core = op1.core_rh
+let ptat = op1.string_rh
 let released = op1.released_rh
 let early = abs(at_sh / final - 1) * 100
 let late = abs(end_sh / final - 1) * 100
@@ -143,7 +154,7 @@ if late > early
 let worst = late
 end
 * 100 us after the ramp, and at the end so that a run that drifts off fails too
-if released & core > 1 & final > 0.45 & final < 0.55
+if released & core > 1 & ptat > 0.03 & final > 0.45 & final < 0.55
 echo "# sh: 1m ramp, $&early % after 100 us, $&late % at the end"
 echo "error_pct = $&worst"
 else
@@ -153,6 +164,7 @@ meas tran at_sl find v(vref_sl) at=0.0011
 meas tran end_sl find v(vref_sl) at=1.2m
 let final = op1.final_rl
 let core = op1.core_rl
+let ptat = op1.string_rl
 let released = op1.released_rl
 let early = abs(at_sl / final - 1) * 100
 let late = abs(end_sl / final - 1) * 100
@@ -161,7 +173,7 @@ if late > early
 let worst = late
 end
 * 100 us after the ramp, and at the end so that a run that drifts off fails too
-if released & core > 1 & final > 0.225 & final < 0.275
+if released & core > 1 & ptat > 0.03 & final > 0.225 & final < 0.275
 echo "# sl: 1m ramp, $&early % after 100 us, $&late % at the end"
 echo "error_pct = $&worst"
 else

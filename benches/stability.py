@@ -23,10 +23,8 @@ CASES = [("ptat", 0, True), ("ptat", 16, True), ("ptat", 31, True),
          ("buffer", 0, True), ("buffer", 16, True), ("buffer", 31, True), ("buffer", 16, False)]
 
 
-def deck(env, netlist, loop, code, high, optran):
-    voltage, current = LOOPS[loop][5], LOOPS[loop][6]
-    return f"""* stability: {loop} loop, code {code}, {'0.50' if high else '0.25'} V range
-.include {env['SIGNOFF_HEADER']}
+def circuit(env, netlist, code, high):
+    return f""".include {env['SIGNOFF_HEADER']}
 {netlist}
 {bench.top_subckt()}
 .param tian_v=1 tian_i=0
@@ -37,16 +35,44 @@ rsup vdd_drive vdd 1
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor
 rload vref 0 1meg
 cload vref 0 10p
-.control
-set wr_singlescale
-{optran}
-op
-let core_ua = -i(vsup) * 1e6
+"""
+
+
+OP_CHECK = """let core_ua = -i(vsup) * 1e6
 let vref_v = v(vref)
 let released = (v(xdut.xstartup.hold_g) gt 0.9 * v(vdd)) & (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))
+let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)
 echo "op_core_ua = $&core_ua"
+echo "op_string_v = $&string_v"
 echo "op_vref_v = $&vref_v"
 echo "op_released = $&released"
+"""
+
+
+def base_deck(env, netlist, code, high):
+    """The unbroken reference from its supply ramp, every net written for the loop decks."""
+    return f"""* stability: operating point at code {code}, {'0.50' if high else '0.25'} V range
+{circuit(env, netlist, code, high)}
+.control
+{bench.POWER_UP}
+op
+{OP_CHECK}
+print all > nodes.txt
+.endc
+.end
+"""
+
+
+def loop_deck(env, netlist, loop, code, high, start):
+    voltage, current = LOOPS[loop][5], LOOPS[loop][6]
+    return f"""* stability: {loop} loop, code {code}, {'0.50' if high else '0.25'} V range
+{circuit(env, netlist, code, high)}
+{start}
+.control
+set wr_singlescale
+{bench.FROM_NODESET}
+op
+{OP_CHECK}
 ac dec 20 1 1e9
 let vv_re = real({voltage})
 let vv_im = imag({voltage})
@@ -56,6 +82,7 @@ wrdata run_v.txt vv_re vv_im iv_re iv_im
 alterparam tian_v=0
 alterparam tian_i=1
 reset
+{bench.FROM_NODESET}
 ac dec 20 1 1e9
 let vi_re = real({voltage})
 let vi_im = imag({voltage})
@@ -67,34 +94,56 @@ wrdata run_i.txt vi_re vi_im ii_re ii_im
 """
 
 
+def working_state(log, name, high):
+    """Raises unless the log's operating point is the released working state."""
+    core = bench.values(log, "op_core_ua")
+    vref = bench.values(log, "op_vref_v")
+    released = bench.values(log, "op_released")
+    string = bench.values(log, "op_string_v")
+    nominal = bench.NOMINAL["high" if high else "low"]
+    # the start-up still pulling a gate line is a second DC solution, not the working state, and
+    # neither is the low-current state, whose PTAT string carries under a millivolt against 60
+    if (not core or not vref or not string or released != [1.0] or core[0] < 1.0 or string[0] < 0.03
+            or abs(vref[0] / nominal - 1) > 0.1):
+        raise bench.BenchError(f"{name}: operating point is not the working state (supply {core} uA, "
+                               f"vref {vref} V, PTAT string {string} V, start-up released {released})")
+    return core[0]
+
+
+def base(env, cells, folder, code, high):
+    """The nodeset of one code and range, from its own supply ramp."""
+    name = f"op_{code}_{'high' if high else 'low'}"
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    log = bench.run(base_deck(env, cells, code, high), work, "op")
+    working_state(log, name, high)
+    return bench.nodeset(work / "nodes.txt")
+
+
 def main():
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     failures = 0
+    starts = {}
+    for key in sorted({(code, high) for _, code, high in CASES}):
+        try:
+            starts[key] = base(env, cells, folder, *key)
+        except (bench.BenchError, ValueError) as problem:
+            print(f"stability: {problem}", file=sys.stderr)
+            starts[key] = None
     for loop, code, high in CASES:
         name = f"{loop}_{code}_{'high' if high else 'low'}"
         work = folder / name
         work.mkdir(parents=True, exist_ok=True)
         subckt, instance, port, driver, load = LOOPS[loop][:5]
-        netlist = bench.break_loop(cells, subckt, instance, port, driver if loop != "buffer" else load,
-                                   load, driver)
         try:
-            # the next ramp only where the operating point failed; any other error fails the case
-            for attempt, optran in enumerate(bench.optrans(env["SIGNOFF_PROCESS"])):
-                log = bench.run(deck(env, netlist, loop, code, high, optran), work, f"loop_{attempt}", strict=False)
-                if "Transient op failed" not in log:
-                    break
-            bench.check(log, f"{name} loop_{attempt}")
-            core = bench.values(log, "op_core_ua")
-            vref = bench.values(log, "op_vref_v")
-            released = bench.values(log, "op_released")
-            nominal = bench.NOMINAL["high" if high else "low"]
-            # the start-up still pulling a gate line is a second DC solution, not the working state
-            if (not core or not vref or released != [1.0] or core[0] < 1.0
-                    or abs(vref[0] / nominal - 1) > 0.1):
-                raise bench.BenchError(f"{name}: operating point is not the working state "
-                                       f"(supply {core} uA, vref {vref} V, start-up released {released})")
+            if starts[(code, high)] is None:
+                raise bench.BenchError(f"{name}: no operating point at code {code} to start from")
+            netlist = bench.break_loop(cells, subckt, instance, port, driver if loop != "buffer" else load,
+                                       load, driver)
+            log = bench.run(loop_deck(env, netlist, loop, code, high, starts[(code, high)]), work, "loop")
+            core = working_state(log, name, high)
             run_v = read_columns(work / "run_v.txt", 5)
             run_i = read_columns(work / "run_i.txt", 5)
             if not np.array_equal(run_v[:, 0], run_i[:, 0]):
@@ -107,9 +156,10 @@ def main():
             failures += 1
             continue
         print(f"# {name}: dc gain {20 * np.log10(abs(gain[0])):.1f} dB, crossover {crossover / 1e3:.2f} kHz, "
-              f"margin {margin:.1f} deg, supply {core[0]:.2f} uA")
+              f"margin {margin:.1f} deg, supply {core:.2f} uA")
         print(f"{loop}_pm_deg = {margin:.2f}")
         print(f"{loop}_crossover_khz = {crossover / 1e3:.3f}")
+        print(f"{loop}_dc_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
     return 1 if failures else 0
 
 

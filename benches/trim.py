@@ -19,25 +19,23 @@ TEMPS = (-20, 100, 10)
 UNTRIMMED = 16
 
 
-def circuit(env, netlist, step=16, high=1, supply=TRIM_VDD):
-    # All five pins follow one source: at an integer value i they sit at the rails for code
-    # i ^ (i >> 1) (Gray order), whose bit k is bit k + 1 of i + 2^k. Between integers the one
-    # changing bit ramps over half a step.
+def circuit(env, netlist, code=16, high=1, supply=TRIM_VDD):
+    # Each pin is the supply times a 0 or 1 source of its own, so that the pins follow the supply
+    # in its sweeps and in the supply ramp of an operating point, and a code is set by altering
+    # five sources. (Pins driven from one swept code source went through every code during the
+    # supply ramp, and at ss the ramp's transient failed on it.)
     pins = []
     for bit in range(5):
-        period, rise = 2 ** (bit + 2), 2 ** (bit + 1)
-        phase = f"(v(code) + {2 ** bit} - {period} * floor((v(code) + {2 ** bit}) / {period}))"
-        pins.append(f"btrim{bit} trim{bit}_drive 0 v = v(vdd_drive) * (min(max(({phase} - {rise - 0.75}) / 0.5, 0), 1)"
-                    f" - min(max(({phase} - {period - 0.75}) / 0.5, 0), 1))")
-        pins.append(f"rtrim{bit} trim{bit} trim{bit}_drive 10k")
+        pins += [f"vbit{bit} bit{bit} 0 dc {(code >> bit) & 1}",
+                 f"btrim{bit} trim{bit}_drive 0 v = v(vdd_drive) * v(bit{bit})",
+                 f"rtrim{bit} trim{bit} trim{bit}_drive 10k"]
     pins = "\n".join(pins)
     return f""".include {env['SIGNOFF_HEADER']}
 {netlist}
 {bench.top_subckt()}
-.options method=gear reltol=1e-4 rshunt=1e14 klu
+.options method=gear reltol=1e-4 rshunt=1e14
 vsup vdd_drive 0 dc {supply}
 rsup vdd_drive vdd 1
-vcode code 0 dc {step}
 vhigh high 0 dc {high}
 brange range_drive 0 v = v(vdd_drive) * v(high)
 rrange range range_drive 10k
@@ -48,15 +46,20 @@ cload vref 0 10p
 """
 
 
-def search_deck(env, netlist, name, codes, taps=False, optran=None, start=""):
-    # One operating point a code, one range a run, with a supply ramp as the last resort of each.
-    # DC sweeps across code changes gave false solutions at some codes and stopped at others
-    # (doc/failures/op-convergence.rst).
+def set_code(code):
+    """Control lines that put code on the pins."""
+    return [f"alter vbit{bit} dc={(code >> bit) & 1}" for bit in range(5)]
+
+
+def search_deck(env, netlist, name, codes, taps=False, start=""):
+    # One operating point a code, one range a run: from the supply ramp, or by Newton from a
+    # nodeset. DC sweeps across code changes gave false solutions at some codes and stopped at
+    # others (doc/failures/op-convergence.rst).
     lines = [f"* trim search at 27 C and 1.2 V, {name} range",
              circuit(env, netlist, high=int(name == "high")), start, ".control",
-             optran or bench.optrans(env["SIGNOFF_PROCESS"])[0], f"option temp={TRIM_TEMP}"]
+             bench.FROM_NODESET if start else bench.POWER_UP, f"option temp={TRIM_TEMP}"]
     for code in codes:
-        lines += [f"alter vcode dc={gray_step(code)}", "op", "let vref_v = v(vref)",
+        lines += set_code(code) + ["op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
                   "let hold_v = v(xdut.xstartup.hold_g) / v(vdd) * (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))",
                   f'echo "search {code} $&vref_v $&string_v $&core_ua $&hold_v"',
@@ -68,34 +71,49 @@ def search_deck(env, netlist, name, codes, taps=False, optran=None, start=""):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def gray_step(code):
-    """The sweep value at which the pins give code."""
-    step = code
-    for shift in (1, 2, 4):
-        step ^= step >> shift
-    return step
+def decoder_deck(env, netlist, codes):
+    """The decoder alone at 1.2 V and 27 C, every net written at each code."""
+    lines = [f"* decoder levels at {TRIM_VDD} V", f".include {env['SIGNOFF_HEADER']}", netlist,
+             ".options method=gear reltol=1e-4 rshunt=1e14", f"vdd vdd 0 dc {TRIM_VDD}"]
+    lines += [f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(5)]
+    lines += ["xdec vdd 0 trim4 trim3 trim2 trim1 trim0 " + " ".join(f"sel{k}" for k in range(trim.CODES)) + " decoder",
+              ".control", f"option temp={TRIM_TEMP}"]
+    for code in codes:
+        lines += [f"alter vtrim{bit} dc={TRIM_VDD * ((code >> bit) & 1)}" for bit in range(5)]
+        lines += ["op", f"print all > decoder_{code}.txt"]
+    return "\n".join(lines + [".endc", ".end", ""])
 
 
-def nodeset(path):
-    """.nodeset lines for every net of the instance, from a search run's operating point."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0].startswith("xdut.") and "#" not in words[0]:
-            lines.append(f".nodeset v({words[0]})={float(words[2]):.9g}")
-    if len(lines) < 100:
-        raise bench.BenchError(f"{path}: only {len(lines)} node voltages")
-    return "\n".join(lines)
+def code_start(base, levels, code):
+    """A nodeset for code from the operating point of another code (base, a 'print all' file):
+    the decoder's nets and the select lines at their levels for code (levels, a 'print all' file
+    of the decoder alone). Newton from the other code's nodeset alone did not converge
+    (doc/failures/op-convergence.rst)."""
+    voltages = {}
+    for path, prefix in ((base, ""), (levels, "xdut.xcore.")):
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if (len(words) == 3 and words[1] == "=" and "#" not in words[0]
+                    and (path == base or words[0].startswith(("xdec.", "sel")))):
+                try:
+                    voltages[prefix + words[0]] = float(words[2])
+                except ValueError:
+                    raise bench.BenchError(f"{path}: unreadable voltage {line.strip()!r}") from None
+    if voltages.get(f"xdut.xcore.sel{code}", 0) < 0.9 * TRIM_VDD:
+        raise bench.BenchError(f"{levels}: select line sel{code} is not high")
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())
+             if name.startswith("xdut.") and name.split(".")[-1] not in bench.FLOATING]
+    return "\n".join(lines) + "\n"
 
 
 def check_deck(env, netlist, name, code, start):
-    # Every sweep starts near 27 C and 1.2 V, from the search's own solution at that code as a
-    # nodeset: solved from nothing, the first point of a sweep landed in a state with vref near
-    # 1.1 V in 9 of 20 samples at tt.
+    # Every sweep starts near 27 C and 1.2 V, by Newton from the search's own solution at that
+    # code as a nodeset, and steps out from there: a sweep point solved from nothing landed in a
+    # state with vref near 1.1 V in 9 of 20 samples at tt.
     supply = float(env["SIGNOFF_VDD"])
     return "\n".join([f"* {name} range at code {code} over temperature and supply",
-                      circuit(env, netlist, gray_step(code), int(name == "high"), supply), start,
-                      ".control", "set wr_singlescale", bench.optrans(env["SIGNOFF_PROCESS"])[0],
+                      circuit(env, netlist, code, int(name == "high"), supply), start,
+                      ".control", "set wr_singlescale", bench.FROM_NODESET,
                       f"dc temp 30 {TEMPS[1]} {TEMPS[2]}", f"wrdata hot_{name}.txt v(vref)",
                       f"dc temp 20 {TEMPS[0]} {-TEMPS[2]}", f"wrdata cold_{name}.txt v(vref)",
                       f"option temp={TRIM_TEMP}",
@@ -120,25 +138,30 @@ def working_rows(log, name):
     return table
 
 
-def search(env, netlist, folder, name, codes, tag, taps=False):
-    """Released working operating points for codes, and the log that holds each one."""
-    log = bench.run(search_deck(env, netlist, name, codes, taps), folder, tag, strict=False)
-    table = working_rows(log, name)
-    logs = {code: log for code in table}
-    # A code that fails after another code's operating point in the same deck is run again in
-    # a deck of its own, on each setting in turn: at ss_m20C_1v14 a second op in one deck
-    # failed its transient while the same code from a fresh deck did not.
-    for code in [code for code in codes if code not in table]:
-        for attempt, optran in enumerate(bench.optrans(env["SIGNOFF_PROCESS"])):
-            retry = bench.run(search_deck(env, netlist, name, [code], taps, optran), folder,
-                              f"{tag}_code{code}_{attempt}", strict=False)
-            found = working_rows(retry, name)
+def search(env, netlist, folder, name, codes, tag, taps=False, starts=None):
+    """Released working operating points for codes, and the log that holds each one. Without
+    starts, one deck from the supply ramp; with starts (code -> nodeset), one deck a code."""
+    if starts is None:
+        log = bench.run(search_deck(env, netlist, name, codes, taps), folder, tag, strict=False)
+        table = working_rows(log, name)
+        logs = {code: log for code in table}
+    else:
+        table, logs = {}, {}
+        for code in codes:
+            log = bench.run(search_deck(env, netlist, name, [code], taps, starts(code)), folder,
+                            f"{tag}_{code}", strict=False)
+            found = working_rows(log, name)
             if code in found:
-                table[code], logs[code] = found[code], retry
-                break
-        else:
-            raise bench.BenchError(f"trim search: {name} range has no working operating point at code {code} "
-                                   f"in {len(bench.optrans(env['SIGNOFF_PROCESS'])) + 1} runs")
+                table[code], logs[code] = found[code], log
+    # a code that did not reach the working state comes up from its own supply ramp in a deck
+    # of its own
+    for code in [code for code in codes if code not in table]:
+        retry = bench.run(search_deck(env, netlist, name, [code], taps), folder, f"{tag}_ramp{code}", strict=False)
+        found = working_rows(retry, name)
+        if code not in found:
+            raise bench.BenchError(f"trim search: {name} range has no working operating point at code {code}, "
+                                   f"from the nodeset nor from the supply ramp ({tag}_ramp{code}.log)")
+        table[code], logs[code] = found[code], retry
     # R1 falls with every code, so the output and the PTAT current rise; a step down is a false
     # operating point
     ordered = sorted(table)
@@ -156,13 +179,15 @@ def parse_taps(log, code):
     return [float(word) for word in rows[0][2:]]
 
 
-def measure(env, netlist, folder, name):
-    """measure(codes) for trim.confirm_code: one deck a call, its own operating point a code.
-    A nodeset from the untrimmed operating point doubled their time at tt."""
+def measure(env, netlist, folder, name, base):
+    """measure(codes) for trim.confirm_code: one deck a code, each by Newton from the untrimmed
+    operating point (base, a 'print all' file) with the decoder's levels for the code."""
     runs = itertools.count()
 
     def run(codes):
-        table, _ = search(env, netlist, folder, name, codes, f"search_{name}_{next(runs)}")
+        bench.run(decoder_deck(env, netlist, codes), folder, "decoder")
+        starts = lambda code: code_start(base, folder / f"decoder_{code}.txt", code)  # noqa: E731
+        table, _ = search(env, netlist, folder, name, codes, f"search_{name}_{next(runs)}", starts=starts)
         return {code: row[0] for code, row in table.items()}
     return run
 
@@ -176,15 +201,16 @@ def main():
         first = table[UNTRIMMED][0]
         taps = parse_taps(logs[UNTRIMMED], UNTRIMMED)
         r1 = trim.r1_figures_from_taps(taps)
+        untrimmed = folder / f"nodes_high_{UNTRIMMED}.txt"
         outputs, codes = {}, {}
         for name, known in (("high", {UNTRIMMED: first}), ("low", {})):
             scale = bench.NOMINAL[name] / bench.NOMINAL["high"]
             predicted = trim.predict_outputs(taps, UNTRIMMED, first * scale)
             codes[name], outputs[name] = trim.confirm_code(predicted, bench.NOMINAL[name],
-                                                           measure(env, netlist, folder, name), known)
+                                                           measure(env, netlist, folder, name, untrimmed), known)
 
         for name, code in codes.items():
-            start = nodeset(folder / f"nodes_{name}_{code}.txt")
+            start = bench.nodeset(folder / f"nodes_{name}_{code}.txt")
             bench.run(check_deck(env, netlist, name, code, start), folder, f"check_{name}")
         figures = {"tc_ppm": [], "error_pct": []}
         for name, code in codes.items():

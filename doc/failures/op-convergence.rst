@@ -1,80 +1,72 @@
 Operating points that did not converge
 ======================================
 
-Three things stood between ngspice and the operating point of the whole reference.
+Symptom
+-------
 
-Nodes between off switches in the tap tree have no conductance but junction leakage, and
-Newton could not settle them. Every deck now runs with rshunt=1e14, 10 fS from each node to
-ground. At code 16, tt, 27 C the output moved by less than 10 uV against a run without it
-(build/dbg, one instance, nominal models), while rshunt=1e12 moved it by 0.38 mV and was not
-taken.
+Operating points of the whole reference took 10 to 300 s each, gmin stepping stalled for
+more than 30 minutes in the two-instance psrr, noise and settle decks at ss_m20C_1v14, the
+stability bench at tt ran past its 30-minute limit, and the trim bench's sweeps landed in
+false states (vref near 0.92 V or 1.05 V at 1.2 V and 27 C). The whole CI run did not finish
+in two hours.
 
-Newton also failed wherever the reference had to be solved from nothing at an awkward point,
-and gmin and source stepping often failed after it. The psrr, noise and stability benches
-now end with ngspice's transient operating point on a 10 us supply ramp
-(optran 1 1 1 50n 150u 10u), which is how the circuit itself comes up. The settle and startup
-decks keep ngspice's default, because their supplies are PWL sources, which the transient
-operating point evaluates at time zero, so it returned the unpowered circuit. The trim bench
-uses the supply ramp for its per-code operating points but not in its temperature and supply
-sweeps, where a sweep point that fell back to the ramp failed. It starts
-each DC sweep near 27 C and 1.2 V instead, and sweeps out to -20 C, 100 C, 1.14 V and 1.32 V
-from there.
+Causes
+------
 
-A DC sweep across an abrupt flip of the trim logic did not converge either. Sweeping the codes
-in Gray order, with the one changing bit ramped over half a step, ran through, but gave false
-solutions: in sample 1 at tt, codes 1, 2 and 5 read 0.4844, 0.4817 and 0.5078 V where fresh
-operating points gave 0.4802, 0.4814 and 0.4852 V, in line with their neighbours. The trim
-bench now takes one operating point a code, about 2.5 s each.
+Three things, each measured on one instance of the reference at tt, 27 C, code 16, outside
+signoff (ngspice 45, the kit's models):
 
-The operating point can also land on a second solution, in which a start-up pull-down stays
-half on and A1 holds against it. At code 16 the stability bench once found it, with 7.2 uA and
-vref 2.5 % low. Every deck now prints whether both start-up hold nodes are above 90 % of the
-supply, and a figure is only printed from a released operating point. The single-instance
-decks (stability, trim) also set those nodes to the supply as a nodeset.
+1. **The 140 dummy collectors on node a.** With collector, base and emitter all on node a, a
+   single npn13G2 driven by a voltage source did not converge in Newton at all; its three
+   junctions sit at exactly zero bias. With the 140 dummies in the core, Newton failed even
+   from a nodeset on every net taken from the converged solution. With their emitters on one
+   open net (collector and base still on a), one device converges at once, and the whole
+   reference converges by Newton from a full nodeset in 2.2 s (3.3 s with the deck's parsing).
+   The open emitter moves each unit's leak by under 1 %: 0.585 against 0.580 pA at tt, 27 C,
+   and 8.579 against 8.573 pA at ff, 100 C, with node a held at 0.54 V.
+2. **Newton from nothing, and gmin stepping.** Without a nodeset, Newton does not converge on
+   the whole reference, dynamic and true gmin stepping and source stepping fail after it
+   (9 s of the 20 s of a default operating point at tt), and at ss gmin stepping stalled for
+   minutes. A plain operating point then fell back on ngspice's transient without a ramp, and
+   landed in a false state with 14.4 uA and vref 0.573 V: node e near 1.09 V, A2's input
+   pair out of its common-mode range. A transient started from that state with every node
+   given as its initial condition went back to the working state (vref 0.49804 V after
+   300 us), so the state is a DC solution that the circuit does not hold.
+3. **The nodeset on a floating net.** A nodeset on the dummies' open emitter net, which only
+   junction leakage holds, made Newton fail again; left out, Newton converges.
 
-Gmin stepping stalled at ss, -20 C
-----------------------------------
+A nodeset from one trim code does not carry Newton to another code: the decoder and two
+selector switches flip, and Newton failed with or without the decoder's nets in the nodeset.
+Gmin stepping from the nodeset converges there in about 7 s, to the value that the supply
+ramp gives (0.499442 V at code 17 both ways).
 
-In the whole run of the first cut the stability case at ss_m20C_1v14, code 31, never came out
-of its operating point and was stopped by a 4-minute limit. Run alone (nominal models,
-outside signoff), the same deck was still in gmin stepping after 200 s. Without the nodeset
-on the start-up's hold nodes the operating point was found in 49 s, and with gmin stepping
-skipped in 36 s. Most of the remaining time went into the 50 ns steps of the transient
-operating point. A 9-case matrix (tt, ss and ff at codes 0, 16 and 31, nominal models, PTAT
-loop broken) then gave:
+Fix
+---
 
-.. list-table::
-   :header-rows: 1
+* The dummies' emitters are one open net, ``dum_e`` (spice/core.spice).
+* A first operating point is the transient of a 10 us supply ramp from the unpowered circuit,
+  300 us long in 500 ns steps (``optran 0 0 0 500n 300u 10u``): no Newton from nothing, no
+  gmin stepping. About 11 s for one instance at tt. At tt and ss it reaches the working state;
+  at ff_100C_1v32 it reaches the low-current state of the first cut's start-up, which is a
+  design failure of the start-up (doc/failures/current-trip-startup-op.rst), not of the solver.
+* Every later operating point of the same circuit starts Newton from a nodeset on every net of
+  the instance but ``dum_e`` (``beicor/bench.py``), with the ramp's transient behind it should
+  Newton fail: the stability bench takes one supply ramp per code and range, and its eleven
+  loop cases start from those (2 min 12 s for the whole bench at tt, against over 30 minutes).
+  Trim codes other than the nodeset's allow gmin stepping from the nodeset.
+* The trim bench's temperature and supply sweeps start at 27 C and 1.2 V from the chosen
+  code's own operating point as a nodeset and step out from there.
+* The startup deck keeps ngspice's default operating point, since its zero-state copy must
+  start from nothing in the transient and a transient operating point would power it up.
 
-   * - optran
-     - nodeset
-     - Result
-   * - 1 1 0 200n 150u 10u
-     - hold nodes
-     - ss code 31 still stalled after 150 s, ss code 16 landed with the start-up half on
-   * - 1 1 0 200n 150u 10u
-     - none
-     - released working state in all 9 cases, 2 to 17 s each
-   * - 1 0 0 200n 150u 10u
-     - hold nodes
-     - released at every case, 6 to 12 s, but ff landed in the low-current state (vref
-       0.508 V at every code)
+Earlier attempts, kept for the record
+-------------------------------------
 
-The buffer case at ss, code 16, then stalled in gmin stepping without a nodeset as well
-(over 15 minutes inside signoff, over 120 s alone), while Newton followed by the transient of
-the supply ramp (optran 1 0 0 200n 150u 10u) found it in 7 s. At tt, on the other hand, the
-transient of that ramp failed with "timestep too small" on some decks, and with a 50 ns step
-it took 25 to 80 s where gmin stepping had taken 3 s. The command benches (trim, stability)
-therefore try a short list of settings in a corner's own order (``beicor/bench.py``): at ss
-Newton and the 200 ns ramp first, elsewhere Newton and gmin stepping first, and a case whose
-operating point fails is run again on the next one. The psrr, noise and settle decks keep
-the setting that served them in the first cut's whole run (optran 1 1 0 50n 150u 10u). The
-4-minute limit is gone: a case that does not converge ends on ngspice's own step and
-iteration counts.
-
-The trim bench's temperature and supply sweeps went wrong without the nodeset: in 9 of 20
-samples at tt the first sweep point landed in a state with vref near 1.1 V. Each sweep now
-starts from the search's own operating point at the chosen code, given as a nodeset on every
-net of the instance, and all 20 samples at tt gave their figures (``signoff sim
-signoff/beicor.toml trim --corner tt_27C_1v20``, 84 s for the 20 samples on 8 cores, with
-gmin stepping still on in the search).
+* ``rshunt=1e14`` (10 fS from each node to ground) stays in every deck; it moved the output by
+  under 10 uV, where 1e12 moved it by 0.38 mV.
+* DC sweeps across trim codes (Gray order, one bit ramped over half a step) gave false
+  solutions at codes 1, 2 and 5 in sample 1 at tt, so the trim bench takes one operating
+  point a code.
+* Gmin stepping first at tt and the supply ramp first at ss, with retries on the next setting,
+  kept each case under a few minutes but left the stability bench past 30 minutes at tt and
+  the trim sweeps in false states; the cause was the dummies and the Newton start.
