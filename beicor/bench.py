@@ -14,12 +14,10 @@ NOMINAL = {"high": 0.50, "low": 0.25}
 # is the transient of a 10 us supply ramp from the unpowered circuit, as the reference itself
 # comes up: 300 us covers the start-up and the loops' settling at tt and ss. Every later
 # operating point of the same circuit starts Newton from a nodeset on every net of that one
-# (about 3 s at tt against 11 s), with the ramp's transient behind it should Newton fail.
+# (about 3 s at tt against 15 s). Where the point lies further off (another supply or
+# temperature), gmin stepping from the nodeset follows, and the ramp's transient last.
 POWER_UP = "optran 0 0 0 200n 300u 10u"
-FROM_NODESET = "optran 1 0 0 500n 300u 10u"
-# Another trim code flips the decoder and two selector switches, and Newton from the old code's
-# nodeset did not converge; gmin stepping from the nodeset did, in about 7 s at tt.
-NEW_CODE = "optran 1 1 0 500n 300u 10u"
+FROM_NODESET = "optran 1 1 0 500n 300u 10u"
 
 
 class BenchError(RuntimeError):
@@ -56,6 +54,42 @@ def nodeset(path, prefix="xdut."):
                 raise BenchError(f"{path}: unreadable voltage {line.strip()!r}") from None
     if len(lines) < 100:
         raise BenchError(f"{path}: only {len(lines)} node voltages under {prefix}")
+    return "\n".join(lines) + "\n"
+
+
+def raw_last_point(path):
+    """{net: voltage} at the last point of an ASCII raw file that ngspice's write made."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as problem:
+        raise BenchError(f"cannot read {path}: {problem}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        body = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ASCII raw file with variables and values") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    values = [line.split()[-1] for line in lines[body:] if line.strip()]
+    if points < 1 or len(values) != count * points:
+        raise BenchError(f"{path}: {len(values)} values for {count} variables at {points} points")
+    voltages = {}
+    for name, value in zip(names, values[-count:]):
+        if name.startswith("v(") and name.endswith(")"):
+            try:
+                voltages[name[2:-1]] = float(value)
+            except ValueError:
+                raise BenchError(f"{path}: unreadable value {value!r} of {name}") from None
+    return voltages
+
+
+def nodeset_lines(voltages, prefix="xdut."):
+    """.nodeset lines for every net under prefix in {net: voltage}, but the floating ones."""
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())
+             if name.startswith(prefix) and "#" not in name and name.split(".")[-1] not in FLOATING]
+    if len(lines) < 100:
+        raise BenchError(f"only {len(lines)} node voltages under {prefix}")
     return "\n".join(lines) + "\n"
 
 

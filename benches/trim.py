@@ -106,19 +106,48 @@ def code_start(base, levels, code):
     return "\n".join(lines) + "\n"
 
 
-def check_deck(env, netlist, name, code, start):
-    # Every sweep starts near 27 C and 1.2 V, by Newton from the search's own solution at that
-    # code as a nodeset, and steps out from there: a sweep point solved from nothing landed in a
-    # state with vref near 1.1 V in 9 of 20 samples at tt.
-    supply = float(env["SIGNOFF_VDD"])
-    return "\n".join([f"* {name} range at code {code} over temperature and supply",
-                      circuit(env, netlist, code, int(name == "high"), supply), start,
-                      ".control", "set wr_singlescale", bench.FROM_NODESET,
-                      f"dc temp 30 {TEMPS[1]} {TEMPS[2]}", f"wrdata hot_{name}.txt v(vref)",
-                      f"dc temp 20 {TEMPS[0]} {-TEMPS[2]}", f"wrdata cold_{name}.txt v(vref)",
+PTAT = "let ptat = v(xdut.xcore.b) - v(xdut.xcore.bot)"
+# the PTAT string carries 50 to 75 mV in the working state and under a millivolt in the
+# low-current state
+WORKING_STRING_V = 0.03
+
+
+def working_sweep(path, columns=3):
+    """A sweep's (scale, vref) rows, once every point is in the working state."""
+    table = read_columns(path, columns)
+    low = table[table[:, 2] < WORKING_STRING_V]
+    if len(low):
+        raise bench.BenchError(f"{path.name}: the PTAT string falls to {low[0, 2] * 1e3:.3f} mV at "
+                               f"{low[0, 0]:g}, a state other than the working one")
+    return table[:, :2]
+
+
+def supply_deck(env, netlist, name, code, start):
+    # At 27 C, out from the search's own solution at the chosen code (nodeset, 1.2 V) to every
+    # supply, and to the corner's supply in fine steps, whose last point starts the temperature
+    # sweeps: at ff_100C_1v32 Newton did not reach 1.32 V from the 1.2 V nodeset, and gmin
+    # stepping took minutes (doc/failures/op-convergence.rst).
+    vdd = float(env["SIGNOFF_VDD"])
+    step = 0.02 if vdd >= TRIM_VDD else -0.02
+    return "\n".join([f"* {name} range at code {code} over supply",
+                      circuit(env, netlist, code, int(name == "high"), TRIM_VDD), start,
+                      ".control", "set wr_singlescale", "set filetype=ascii", bench.FROM_NODESET,
                       f"option temp={TRIM_TEMP}",
-                      f"dc vsup {TRIM_VDD} {SUPPLIES[0] - 0.001} {-SUPPLY_STEP}", f"wrdata low_supply_{name}.txt v(vref)",
-                      f"dc vsup {TRIM_VDD} {SUPPLIES[-1] + 0.001} {SUPPLY_STEP}", f"wrdata high_supply_{name}.txt v(vref)",
+                      f"dc vsup {TRIM_VDD} {SUPPLIES[0] - 0.001} {-SUPPLY_STEP}", PTAT,
+                      f"wrdata low_supply_{name}.txt v(vref) ptat",
+                      f"dc vsup {TRIM_VDD} {SUPPLIES[-1] + 0.001} {SUPPLY_STEP}", PTAT,
+                      f"wrdata high_supply_{name}.txt v(vref) ptat",
+                      f"dc vsup {TRIM_VDD} {vdd + step / 20} {step}", f"write corner_{name}.raw all",
+                      ".endc", ".end", ""])
+
+
+def temperature_deck(env, netlist, name, code, start):
+    # from 27 C at the corner's supply, out to 100 C and down to -20 C
+    return "\n".join([f"* {name} range at code {code} over temperature",
+                      circuit(env, netlist, code, int(name == "high"), float(env["SIGNOFF_VDD"])), start,
+                      ".control", "set wr_singlescale", bench.FROM_NODESET,
+                      f"dc temp 30 {TEMPS[1]} {TEMPS[2]}", PTAT, f"wrdata hot_{name}.txt v(vref) ptat",
+                      f"dc temp 20 {TEMPS[0]} {-TEMPS[2]}", PTAT, f"wrdata cold_{name}.txt v(vref) ptat",
                       ".endc", ".end", ""])
 
 
@@ -133,7 +162,8 @@ def working_rows(log, name):
             except ValueError:
                 continue
             vref, _, core, hold = row
-            if core >= 1.0 and hold >= 0.9 and abs(vref / bench.NOMINAL[name] - 1) <= 0.1:
+            if (core >= 1.0 and hold >= 0.9 and row[1] >= WORKING_STRING_V
+                    and abs(vref / bench.NOMINAL[name] - 1) <= 0.1):
                 table[int(words[1])] = row
     return table
 
@@ -211,14 +241,16 @@ def main():
 
         for name, code in codes.items():
             start = bench.nodeset(folder / f"nodes_{name}_{code}.txt")
-            bench.run(check_deck(env, netlist, name, code, start), folder, f"check_{name}")
+            bench.run(supply_deck(env, netlist, name, code, start), folder, f"supply_{name}")
+            start = bench.nodeset_lines(bench.raw_last_point(folder / f"corner_{name}.raw"))
+            bench.run(temperature_deck(env, netlist, name, code, start), folder, f"temperature_{name}")
         figures = {"tc_ppm": [], "error_pct": []}
         for name, code in codes.items():
-            sweep = np.concatenate([read_columns(folder / f"cold_{name}.txt", 2)[::-1],
-                                    read_columns(folder / f"hot_{name}.txt", 2)])
+            sweep = np.concatenate([working_sweep(folder / f"cold_{name}.txt")[::-1],
+                                    working_sweep(folder / f"hot_{name}.txt")])
             figures["tc_ppm"].append((name, tc.box_tc_ppm(sweep[:, 0], sweep[:, 1])))
-            rows = np.concatenate([read_columns(folder / f"low_supply_{name}.txt", 2),
-                                   read_columns(folder / f"high_supply_{name}.txt", 2)])
+            rows = np.concatenate([working_sweep(folder / f"low_supply_{name}.txt"),
+                                   working_sweep(folder / f"high_supply_{name}.txt")])
             supplies = {round(row[0], 3): row[1] for row in rows}
             if sorted(supplies) != list(SUPPLIES):
                 raise bench.BenchError(f"trim check: {name} range has outputs at {sorted(supplies)} V only")

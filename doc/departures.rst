@@ -52,3 +52,11 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - Biased from four pg units and five pv units, about 1.7 uA at tt
      - Not built yet; the pv share tracks 1/R like the output current, but the copy itself is
        still to come. It stays on the pending list
+   * - Dummy collectors on node a
+     - 140 units with collector, base and emitter on node a
+     - Collector and base on node a, the 140 emitters on one open net (dum_e)
+     - With all three terminals on one net, ngspice's Newton did not converge on even one
+       npn13G2, and with 140 of them no operating point of the whole reference converged by
+       Newton. The open emitter changes each unit's leak into node a by under 1 % (0.585
+       against 0.580 pA at tt, 27 C and 8.579 against 8.573 pA at ff, 100 C, node a at 0.54 V),
+       so the balance with Q2's collectors holds (doc/failures/op-convergence.rst)

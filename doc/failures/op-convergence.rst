@@ -45,15 +45,21 @@ Fix
 
 * The dummies' emitters are one open net, ``dum_e`` (spice/core.spice).
 * A first operating point is the transient of a 10 us supply ramp from the unpowered circuit,
-  300 us long in 500 ns steps (``optran 0 0 0 500n 300u 10u``): no Newton from nothing, no
-  gmin stepping. About 11 s for one instance at tt. At tt and ss it reaches the working state;
+  300 us long in 200 ns steps (``optran 0 0 0 200n 300u 10u``): no Newton from nothing, no
+  gmin stepping. About 15 s for one instance at tt. With 500 ns steps it took 11 s at tt, but
+  the trim deck at ss, 27 C did not finish in 200 s. At tt and ss it reaches the working state;
   at ff_100C_1v32 it reaches the low-current state of the first cut's start-up, which is a
   design failure of the start-up (doc/failures/current-trip-startup-op.rst), not of the solver.
 * Every later operating point of the same circuit starts Newton from a nodeset on every net of
-  the instance but ``dum_e`` (``beicor/bench.py``), with the ramp's transient behind it should
-  Newton fail: the stability bench takes one supply ramp per code and range, and its eleven
-  loop cases start from those (2 min 12 s for the whole bench at tt, against over 30 minutes).
-  Trim codes other than the nodeset's allow gmin stepping from the nodeset.
+  the instance but ``dum_e`` (``beicor/bench.py``), then gmin stepping from the nodeset, and the
+  ramp's transient last: the stability bench takes one supply ramp per code and range, and its
+  eleven loop cases start from those (2 min 12 s for the whole bench at tt, against over 30
+  minutes). A trim code other than the nodeset's gets the decoder's levels for that code in its
+  nodeset, from the decoder simulated alone, and then converges by Newton (4 to 5 s at tt).
+* At ff_100C_1v32 the trim bench's sweeps start at 30 C and 1.32 V from the nodeset taken at
+  27 C and 1.2 V. Newton failed there, and the transient fallback from the failed iterate ran
+  7 minutes to "timestep too small" in every sample. Gmin stepping from the nodeset solves it,
+  and the whole check deck took 54 s (sample 1, ff_100C_1v32).
 * The trim bench's temperature and supply sweeps start at 27 C and 1.2 V from the chosen
   code's own operating point as a nodeset and step out from there.
 * The startup deck keeps ngspice's default operating point, since its zero-state copy must

@@ -47,42 +47,44 @@ signoff/pending, which CI prints.
 
 ## Results
 
-The figures below come from `signoff sim signoff/beicor.toml BENCH --corner CORNER` runs on
-this revision (nominal models unless samples are named), and from the first cut's whole run
-where a block is unchanged. A whole `.ci/run` of this revision on a clean clone was stopped
-after 12 minutes, with the trim bench at 9 of its 60 samples, so no whole run of it is
-recorded. Every figure is from the schematic: nothing is drawn yet. Nothing here is signed
-off, and every unmet row is on signoff/pending with its reason.
+The figures below come from `signoff sim signoff/beicor.toml BENCH --corner CORNER` runs of
+commit 189beb8 and its trim bench of the commit that follows it (nominal models unless samples
+are named), and from the whole CI run that the next section names. Every figure is from the
+schematic: nothing is drawn yet. Nothing here is signed off, and every unmet row is on
+signoff/pending with its reason.
 
-| Row | Limit | Figures | Status |
-|---|---|---|---|
-| function_typical | -3 to +3 % | tt: -0.39 % (0.50 V range), -0.38 % (0.25 V range) | met, schematic |
-| function_corners | -4 to +4 % | ss: +0.28 and +0.35 %; ff: -6.0 and +112 % | unmet at ff, where the first cut's start-up leaves a low-current state, schematic |
-| supply_current | at most 10 uA | 6.00 uA at tt | met, schematic |
-| tc_box, tc_typical | at most 30 and 12 ppm/C | no figure: the trim bench's temperature sweep lands in a false state at tt | not measured, schematic |
-| trimmed_output, untrimmed_spread, trim_span, trim_step | as locked | no figure for sample 5 at tt; span 9.13 % and step 0.590 % at ss with nominal models | not measured, schematic |
-| psrr_1khz | at least 40 dB | ff: 47.9 dB (0.50 V), 53.6 dB (0.25 V); first cut 43.8 dB at tt | ss does not reach its operating point, schematic |
-| settling | at most 1 % | first cut 0.026 % at tt | unmet at ff, schematic |
-| pm_buffer | at least 55 deg | first cut 62.6 to 73.2 deg at tt, 54.0 at ff | unmet at ff, schematic |
-| pm_ptat_loop | at least 55 deg | 82.0 to 82.9 deg at ss and ff, 82.3 and 82.7 deg at tt | tt run too slow for the bench's limit, schematic |
-| pm_vbe_loop | at least 55 deg | 66.1 to 69.6 deg at ss, 69 to 72 deg at tt | tt run too slow for the bench's limit, schematic |
-| core_startup | at most 50 us | no start on the 10 ms ramp at tt | unmet, schematic |
-| noise_10khz (stretch) | at most 1 uV/rtHz | first cut 0.70 uV/rtHz at tt | schematic |
-| model_agreement | at most 0.5 mV | not built | the model comes later |
+| Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Status |
+|---|---|---|---|---|---|
+| function_typical | -3 to +3 % | -0.39, -0.38 % | | | met |
+| function_corners | -4 to +4 % | -0.39, -0.38 % | +0.28, +0.35 % | -6.0, +112 % | unmet at ff: low-current state |
+| supply_current | at most 10 uA | 6.00 uA | | | met |
+| tc_box | at most 30 ppm/C | 20.1 to 78.4 (20 samples) | 3.8 to 55.6 (20 samples) | 107.3 to 172.8 (20 samples) | unmet |
+| tc_typical (stretch) | at most 12 ppm/C | 51.3, 58.5 | | | unmet |
+| trimmed_output | -0.4 to +0.4 % | -0.21 to +0.26 % (20 samples) | -0.22 to +0.28 % (20 samples) | -0.21 to +0.26 % (20 samples) | met |
+| untrimmed_spread | sigma/mean at most 0.833 % | 0.627 % (20 samples) | 0.628 % (20 samples) | 0.629 % (20 samples) | met |
+| trim_span | at least 9 % | 9.12 to 9.17 % (20 samples) | 9.12 to 9.16 % (20 samples) | 9.14 to 9.18 % (20 samples) | met |
+| trim_step | at most 0.6 % | 0.592 to 0.596 % (20 samples) | 0.591 to 0.595 % (20 samples) | 0.593 to 0.596 % (20 samples) | met |
+| psrr_1khz | at least 40 dB | 44.2, 50.2 dB | 43.2, 49.2 dB | no figure: low-current state | unmet at ff |
+| settling | at most 1 % | 0.36 % | 0.18 % | no figure: low-current state | unmet at ff |
+| pm_buffer | at least 55 deg | 62.3 deg | 68.9 deg | no figure: low-current state | unmet at ff |
+| pm_ptat_loop | at least 55 deg | 80.0 deg | 79.3 deg | no figure: low-current state | unmet at ff |
+| pm_vbe_loop | at least 55 deg | 68.6 deg | 66.1 deg | no figure: low-current state | unmet at ff |
+| core_startup | at most 50 us | 218.6 us | run stops (timestep) | 2769 us | unmet |
+| noise_10khz (stretch) | at most 1 uV/rtHz | 0.62 uV/rtHz | 0.65 uV/rtHz | no figure: low-current state | unmet at ff |
+| model_agreement | at most 0.5 mV | not built | | | the model comes later |
 
-The ratio fit on the pair's real dVbe (doc/curvature.rst) gives 0.63, 0.82 and 0.63 ppm/C at
-tt, ss and ff after a 27 C trim in the model of the sum (`make resistors`). The one-hot
-selector took the output at ff, 100 C from -10.2 % to -4.4 % at code 16, with the rest of
-the circuit the same (doc/design_review.rst, F1).
+Two figures are given where the two ranges differ (0.50 V range first). The trim bench gives
+the trimmed codes 17 at tt, 15 at ss and 21 at ff with nominal models. The ratio fit on the
+pair's real dVbe (doc/curvature.rst) gives 0.63, 0.82 and 0.63 ppm/C at tt, ss and ff after a
+27 C trim in the model of the sum (`make resistors`); the gap to the transistors' figures is
+not explained yet. At ff_100C_1v32 the first cut's start-up lets go at a MOS threshold and the
+core comes up in a low-current state (PTAT string 0.34 mV against about 73 mV), which the
+benches refuse to measure. The trim bench runs its search at 27 C and 1.2 V, where ff comes
+up, and then falls 1.2 % from 30 to 100 C.
 
 ## CI time
 
-The first cut's whole run took 39 minutes. This revision's trim bench predicts each code from
-one operating point and took 84 s for 20 samples at tt on the first cut's circuit, against
-about 6 minutes before. On this revision's circuit each operating point takes 25 to 80 s at tt
-instead of 3 s, and the two-instance decks at ss stay in gmin stepping, so the whole run is
-expected to take well over 30 minutes, with the stability bench at tt and the psrr and noise
-decks at ss running into the benches' 30-minute limit (signoff/pending, op_convergence).
+CI_TIME_PLACEHOLDER
 
 ## Outside CI
 
