@@ -153,9 +153,10 @@ that README.md names.
      - serious
      - Worked on a branch of its own (cascoded mirrors in the folded cascodes, the buffer's
        bias from a copy of the output current); not merged in this revision
-     - stability prints each loop's DC gain in its comments: 36.8 dB (PTAT) at tt, 28.2 dB at
-       ff, 42.6 to 50.4 dB at ss. A1's offset drifts from -0.18 mV at -20 C to -0.82 mV at
-       100 C (one instance, tt, before the selector)
+     - stability prints each loop's DC gain as a figure: 37.5 dB (PTAT), 43.1 to 44.7 dB (Vbe)
+       and 37.5 dB (curvature) at tt, 43.6, 48.6 to 50.4 and 34.6 dB at ss (nominal models).
+       A1's offset drifts from -0.18 mV at -20 C to -0.82 mV at 100 C (one instance, tt,
+       before the selector)
    * - F4
      - The ratio fit takes VT ln 8 for the pair, which reads 1.016 to 1.036 times that
      - serious
@@ -176,11 +177,11 @@ that README.md names.
      - minor
      - The trim bench predicts every code from the 32 tap voltages of one operating point and
        confirms the chosen code and its neighbours (``beicor/trim.py``,
-       tests/test_trim_predict.py). Gmin stepping is off, since it stalled the ss operating
-       points (doc/failures/op-convergence.rst)
-     - trim at tt, 20 samples: 84 s on 8 cores against about 6 minutes before, on the first
-       cut's circuit. On this revision's circuit the operating points are 10 to 25 times
-       slower and CI is expected to take well over 30 minutes (README.md, signoff/pending)
+       tests/test_trim_predict.py). Operating points: the dummy collectors' emitters on an open
+       net, a first point from the transient of a supply ramp, every later one by Newton from
+       a full nodeset (doc/failures/op-convergence.rst)
+     - trim at tt, 20 samples: 4 min 32 s on 8 cores; the whole CI run of this revision in
+       README.md
    * - F7
      - A stray ngspice log at the root
      - minor

@@ -47,9 +47,10 @@ signoff/pending, which CI prints.
 
 ## Results
 
-The figures below come from `signoff sim signoff/beicor.toml BENCH --corner CORNER` runs of
-commit 189beb8 and its trim bench of the commit that follows it (nominal models unless samples
-are named), and from the whole CI run that the next section names. Every figure is from the
+The figures below come from the whole CI run of commit 8f0758e that the next section names
+(the trim rows, function and supply current) and from `signoff sim signoff/beicor.toml BENCH
+--corner CORNER` runs of the same circuit at commit 189beb8 (nominal models) for the rows that
+the CI run could not judge at every corner. Every figure is from the
 schematic: nothing is drawn yet. Nothing here is signed off, and every unmet row is on
 signoff/pending with its reason.
 
@@ -84,7 +85,12 @@ up, and then falls 1.2 % from 30 to 100 C.
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+The whole CI run of commit 8f0758e on a clean clone (`CI=true HOME= bash .ci/run`, 8 cores,
+nothing else running) took 21 min 27 s and ended SIGNOFF OPEN: the 61 trim runs (20 samples at
+each corner and the nominal tt run) took about 12 minutes, and the settle and startup
+transients at ss set the tail. The first cut's whole run took 39 minutes, and the revision
+before this one did not finish in two hours: its operating points took minutes each, which
+doc/failures/op-convergence.rst traces to the dummy collectors and to Newton from nothing.
 
 ## Outside CI
 
