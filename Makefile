@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup reference test pytest signoff resistors decoder clean
+.PHONY: setup reference test pytest signoff resistors terms decoder clean
 
 setup: $(VENV)/done
 
@@ -40,6 +40,14 @@ leakage: setup
 crossings: setup
 	signoff sim benches/outside_ci.toml function startup leakage --out build/crossings \
 	  --corner ss_100C_1v14,ff_m20C_1v14,ff_100C_1v14,tt_27C_1v20_passives_wcs,tt_27C_1v20_passives_bcs
+
+# outside CI: the terms of the output's temperature curve at one code and corner, for example
+# make terms CODE=17 CORNER=tt_27C_1v20
+CODE ?= 16
+CORNER ?= tt_27C_1v20
+terms: setup
+	BEICOR_TERMS_CODE=$(CODE) signoff sim benches/outside_ci.toml terms --corner $(CORNER) --samples 0 \
+	  --out build/terms/$(CORNER)_$(CODE)
 
 decoder:
 	python3 spice/decoder.py
