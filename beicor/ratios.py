@@ -86,16 +86,38 @@ def solve_gains(temps_c, vbe3, target, t_ref_c=27.0, dvbe=None):
     return gains, basis
 
 
+def curvature(temps_c, dvbe, b, d, p, target, copy=None):
+    """The curvature cell's share of Vref, d (Vbe3 - Vbe4), with Vref taken as target.
+
+    Vbe3 - Vbe4 = VT ln(p I_C3 / I_C4), I_C3 = dVbe / R1. Q4 takes its feed, Vref/(2 R_ref), and
+    also the current in R_NL, R_ref/R_NL = |d| copy. When I_NL leaves the sum (d < 0) the feed
+    is one pg and one pv unit, which is I_out/2 plus half the copy. copy defaults to NL_SCALE for
+    d < 0 and 1 otherwise.
+    """
+    volts = thermal_voltage(np.asarray(temps_c, dtype=float) + KELVIN)
+    dvbe = np.asarray(dvbe, dtype=float)
+    copy = copy or (NL_SCALE if d < 0 else 1)
+    into_q4 = abs(d) * copy * (1 + 1 / (2 * copy) if d < 0 else 1)
+    # R_NL's share of I_C4 is a few percent, so a fixed-point iteration converges at once
+    difference = volts * np.log(2 * p * b * dvbe / target)
+    for _ in range(50):
+        feed = target / 2 + into_q4 * difference
+        if np.min(feed) <= 0:
+            raise FitError("curvature: Q4 would carry no current")
+        difference = volts * np.log(p * b * dvbe / feed)
+    return d * difference
+
+
 def trimmed_output(temps_c, vbe3, dvbe, a, b, d, p, target, t_ref_c=27.0):
     """Vref(T) of the built ratios on another device set, after R1 is trimmed so that Vref is on
-    target at t_ref. I_NL is d VT ln(2 p b dVbe / Vref), with Vref taken as target."""
+    target at t_ref, with the curvature cell as in curvature()."""
     basis, at_ref = _basis(temps_c, vbe3, dvbe, t_ref_c)
-    volts = thermal_voltage(np.asarray(temps_c, dtype=float) + KELVIN)
-    curvature = d * volts * np.log(2 * p * b * basis[:, 1] / 2 / target)
+    trimmed = b
     for _ in range(20):
-        trimmed = (target - a * basis[at_ref, 0] - curvature[at_ref]) / basis[at_ref, 1]
-        curvature = d * volts * np.log(2 * p * trimmed * basis[:, 1] / 2 / target)
-    return a * basis[:, 0] + trimmed * basis[:, 1] + curvature, trimmed / b
+        cell = curvature(temps_c, basis[:, 1] / 2, trimmed, d, p, target)
+        trimmed = (target - a * basis[at_ref, 0] - cell[at_ref]) / basis[at_ref, 1]
+    cell = curvature(temps_c, basis[:, 1] / 2, trimmed, d, p, target)
+    return a * basis[:, 0] + trimmed * basis[:, 1] + cell, trimmed / b
 
 
 def box_ppm(temps_c, vref):
@@ -148,10 +170,9 @@ def design(temps_c, vbe3, fit, unit_width=4e-6, unit_length=74e-6, ref_units=22,
     nl_units = max(1, round(ref_units / abs(d) / nl_scale)) if d != 0 else 0
     d_rounded = math.copysign(ref_units / (nl_units * nl_scale), d) if nl_units else 0.0
     # With R_NL and p in whole units, a and b are fitted again so that R2 and R1 take up the
-    # linear term that the rounding moved. A p off its exact value adds d VT ln(p/p_exact).
-    shift = math.log(q4_units / q3_units / p_exact)
-    volts = thermal_voltage(np.asarray(temps_c, dtype=float) + KELVIN)
-    fixed = d_rounded * (basis[:, 2] + volts * shift)
+    # linear term that the rounding moved. A p off its exact value adds d VT ln(p/p_exact), and
+    # R_NL's current into Q4 takes a little of it back.
+    fixed = curvature(temps_c, basis[:, 1] / 2, b, d_rounded, q4_units / q3_units, target)
     (a, b_rounded), *_ = np.linalg.lstsq(basis[:, :2], target - fixed, rcond=None)
     rounded = basis[:, :2] @ [a, b_rounded] + fixed
 

@@ -9,7 +9,7 @@ import dataclasses
 
 import numpy as np
 
-from .eta import KELVIN, thermal_voltage
+from .ratios import curvature, rhigh_ohms
 
 
 class TermsError(ValueError):
@@ -53,9 +53,8 @@ def _column(sweep, name, length):
 
 
 def model_curvature(temps_c, dvbe, ratios, target=0.5):
-    """The curvature cell's share of the output in the model, d VT ln(2 p b dVbe / Vref)."""
-    volts = thermal_voltage(np.asarray(temps_c, dtype=float) + KELVIN)
-    return ratios.d * volts * np.log(2 * ratios.p * ratios.b * np.asarray(dvbe, dtype=float) / target)
+    """The curvature cell's share of the output in the model, d (Vbe3 - Vbe4)."""
+    return curvature(temps_c, dvbe, ratios.b, ratios.d, ratios.p, target, ratios.copy)
 
 
 def model_output(temps_c, vbe3, dvbe, ratios, target=0.5):
@@ -124,35 +123,43 @@ def slope_ppm(temps_c, values, output=0.5):
     return (values[high] - values[low]) / output / (temps[high] - temps[low]) * 1e6
 
 
-def _resistors(text, subckt):
-    """{instance: ohms} of the rhigh instances in one subckt of a netlist."""
-    from .ratios import rhigh_ohms
-
-    found, inside = {}, False
+def _subckt(text, name):
+    """The instance lines of one subckt of a netlist."""
+    lines, inside = [], False
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == subckt
+            inside = len(words) > 1 and words[1] == name
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and "rhigh" in words:
-            sizes = dict(word.split("=", 1) for word in words if "=" in word)
-            try:
-                width, length = (float(sizes[key].rstrip("u")) * 1e-6 for key in ("w", "l"))
-            except (KeyError, ValueError):
-                raise TermsError(f"unreadable rhigh size: {line.strip()}") from None
-            found[words[0]] = rhigh_ohms(width, length)
+        elif inside:
+            lines.append(words)
+    return lines
+
+
+def _resistors(text, subckt):
+    """{instance: ohms} of the rhigh instances in one subckt of a netlist."""
+    found = {}
+    for words in _subckt(text, subckt):
+        if "rhigh" not in words:
+            continue
+        sizes = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            width, length = (float(sizes[key].rstrip("u")) * 1e-6 for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise TermsError(f"unreadable rhigh size: {' '.join(words)}") from None
+        found[words[0]] = rhigh_ohms(width, length)
     if not found:
         raise TermsError(f"no rhigh in subckt {subckt}")
     return found
 
 
-def built_ratios(resistors_text, core_text, code):
-    """The ratios of the generated resistor arrays and the core at one trim code."""
-    string = _resistors(resistors_text, "r1_string")
-    array = _resistors(resistors_text, "r_array")
+def built_ratios(text, code):
+    """The ratios of a netlist that holds the core and its resistor and Q4 arrays, at one trim code."""
+    string = _resistors(text, "r1_string")
+    array = _resistors(text, "r_array")
     segments = [string.get(f"xseg{k}") for k in range(31)]
     if None in segments or not 0 <= code <= 31:
         raise TermsError(f"the string lacks a segment, or code {code} is out of range")
@@ -160,9 +167,10 @@ def built_ratios(resistors_text, core_text, code):
     r_ref = sum(ohms for name, ohms in array.items() if name.startswith(("xrefh", "xrefl")))
     r2 = sum(ohms for name, ohms in array.items() if name.startswith("xr2_"))
     r_nl = sum(ohms for name, ohms in array.items() if name.startswith("xnl"))
-    q4 = sum(1 for line in resistors_text.splitlines() if line.startswith("xq4_"))
-    q3 = sum(1 for line in core_text.splitlines() if line.startswith("xq3_"))
-    copy = sum(1 for line in core_text.splitlines() if line.startswith("xpn"))
+    core = _subckt(text, "core")
+    q4 = sum(1 for words in _subckt(text, "q4_array") if words[0].startswith("xq4_"))
+    q3 = sum(1 for words in core if words[0].startswith("xq3_"))
+    copy = sum(1 for words in core if words[0].startswith("xpn"))
     if not (r1 and r2 and r_nl and q3 and q4 and copy):
-        raise TermsError("the netlists lack R1, R2, R_NL, Q3, Q4 or the I_NL units")
+        raise TermsError("the netlist lacks R1, R2, R_NL, Q3, Q4 or the I_NL units")
     return Ratios(a=r_ref / r2, b=r_ref / r1, r_nl=r_ref / r_nl, copy=copy, p=q4 / q3)

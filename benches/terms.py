@@ -20,7 +20,6 @@ from beicor import bench, kit, ratios, terms  # noqa: E402
 from beicor.probes import Probe, ProbeError, injected, insert  # noqa: E402
 from beicor.settle import SettleError, read_columns  # noqa: E402
 
-ROOT = HERE.parent
 TRIM_C = 27
 LOW_C, HIGH_C = -20, 100
 REPORT_C = (-20, 0, 27, 50, 70, 100)
@@ -66,9 +65,10 @@ def first_deck(env, netlist, code, supply):
                       ".endc", ".end", ""])
 
 
-def sweep_deck(env, netlist, code, supply, start, columns):
+def sweep_deck(env, netlist, code, supply, start, columns, reltol):
     lines = [f"* terms: code {code} from {LOW_C} to {HIGH_C} C",
              trim_bench.circuit(env, netlist, code, 1, supply), start, ".control", "set wr_singlescale",
+             f"option reltol={reltol}",
              bench.FROM_NODESET, f"option temp={TRIM_C}", "op", *state_lines("state")]
     names = " ".join(f"c{index}" for index in range(len(columns)))
     for name, (first, last, step) in (("hot", (TRIM_C, HIGH_C, 1)), ("cold", (TRIM_C, LOW_C, -1))):
@@ -95,18 +95,38 @@ def states(log, tag):
     return vref
 
 
+def spot(log, tag):
+    """A fresh operating point's output, or nan where Newton failed and the transient behind it
+    did not start the reference (at tt, -20 C it did not)."""
+    try:
+        return states(log, tag)
+    except bench.BenchError:
+        return float("nan")
+
+
 def read_sweep(folder, columns):
     hot = read_columns(folder / "hot_terms.txt", len(columns) + 1)
     cold = read_columns(folder / "cold_terms.txt", len(columns) + 1)
     table = np.concatenate([cold[::-1][:-1], hot])
     if not np.allclose(np.diff(table[:, 0]), 1.0):
         raise bench.BenchError("the sweep's temperatures are not 1 C apart")
+    # every point must be the working state: a sweep can walk into the zero-current state
+    names = list(NODES)
+    vref = table[:, 1 + names.index("vref")]
+    string = table[:, 1 + names.index("b")] - table[:, 1 + names.index("bot")]
+    lost = table[(np.abs(vref / 0.5 - 1) > 0.1) | (string < 0.03), 0]
+    if len(lost):
+        raise bench.BenchError(f"the sweep left the working state at {lost.min():g} C")
     return table
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=int(os.environ.get("BEICOR_TERMS_CODE", trim_bench.UNTRIMMED)))
+    # A DC sweep point stops within reltol of the previous point's solution, so at the decks'
+    # 1e-4 a bipolar's Vbe lags by up to 50 uV behind a fresh operating point. At 1e-5 the
+    # sweeps left the working state near 85 C at tt and ss, and at 1e-6 they stopped.
+    parser.add_argument("--reltol", type=float, default=float(os.environ.get("BEICOR_TERMS_RELTOL", 1e-4)))
     args = parser.parse_args()
     code = args.code
 
@@ -128,17 +148,17 @@ def main():
         log = bench.run(first_deck(env, netlist, code, supply), folder, "terms_op", strict=False)
         states(log, "state")
         start = bench.nodeset(folder / "nodes_terms.txt")
-        log = bench.run(sweep_deck(env, netlist, code, supply, start, columns), folder, "terms_sweep", strict=False)
+        log = bench.run(sweep_deck(env, netlist, code, supply, start, columns, args.reltol), folder, "terms_sweep",
+                        strict=False)
         states(log, "state")
-        spots = {temp: states(log, f"spot{temp}") for temp in (HIGH_C, LOW_C)}
+        spots = {temp: spot(log, f"spot{temp}") for temp in (HIGH_C, LOW_C)}
         table = read_sweep(folder, columns)
 
         # the characterisation deck brings its own start-up file, as make resistors runs it
         os.environ.pop("SPICE_USERINIT_DIR", None)
         model_temps, vbe3, dvbe = resistors.extract(env["SIGNOFF_PROCESS"], folder / "characterisation",
                                                     ratios.rhigh_length(resistors.UNIT_W, 283e3))
-        built = terms.built_ratios((ROOT / "spice" / "resistors.spice").read_text(),
-                                   (ROOT / "spice" / "core.spice").read_text(), code)
+        built = terms.built_ratios(Path(env["SIGNOFF_NETLIST"]).read_text(), code)
     except (bench.BenchError, ProbeError, SettleError, kit.KitError, terms.TermsError, OSError) as problem:
         print(f"terms: {problem}", file=sys.stderr)
         return 1

@@ -21,8 +21,10 @@ xq4_vc q4 pcas q4_v vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16
 
 * I_NL out of R_ref
 xnl_p nl_d pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ one of the core's eight I_NL units
-xnl_d nl_d nl_d vss vss sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ diode, nanoamperes in weak inversion
-xnl_s top nl_d vss vss sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ sinks the copy from R_ref
+* The diode must keep its drain well above a few VT: at 1 um x 20 um it sat at 0.12 V (27 C)
+* and 0.06 V (100 C), and the sink at 0.5 V gave 18 to 45 % more than its input.
+xnl_d nl_d nl_d vss vss sg13_lv_nmos w=0.15u l=100u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ diode, 0.18 to 0.26 V at 1 to 6 nA
+xnl_s top nl_d vss vss sg13_lv_nmos w=0.15u l=100u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ sinks the copy from R_ref, within 2 %
 
 * cascode bias
 * pcas sits one weak diode below vdd, so every unit keeps about 0.2 V and every cascode 0.2 V over a 0.7 V core node at ss, -20 C

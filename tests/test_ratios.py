@@ -74,9 +74,10 @@ def test_ideal_basis_misreads_a_real_pair():
 
 def test_trim_restores_a_shifted_r1():
     dvbe = real_dvbe()
-    vbe3 = flat_sum(0.5, 2.1, -0.11, dvbe)
     at_27 = int(np.argmin(np.abs(TEMPS - 27)))
-    p = 0.5 / (2.1 * 2 * dvbe[at_27])
+    p = 1.5 * 0.5 / (2.1 * 2 * dvbe[at_27])
+    cell = ratios.curvature(TEMPS, dvbe, 2.1, -0.11, p, 0.5)
+    vbe3 = (0.5 - 2 * 2.1 * dvbe - cell) / 0.5
     vref, trim = ratios.trimmed_output(TEMPS, vbe3, dvbe, 0.5, 2.1 * 1.02, -0.11, p, 0.5)
     assert trim == pytest.approx(1 / 1.02, rel=1e-9)
     assert np.max(np.abs(vref - 0.5)) < 1e-9
@@ -104,3 +105,29 @@ def test_characterisation_deck_keeps_the_core_leakage_balance():
         if len(words) >= 6 and words[0].lower().startswith("x") and words[5] == "npn13G2":
             collectors[words[1]] = collectors.get(words[1], 0) + 1
     assert collectors["a"] == 8 * collectors["n2"]
+
+
+def test_curvature_counts_the_current_into_q4():
+    # p 1.5 times its exact value puts VT ln 1.5 across R_NL at 27 C without R_NL's own
+    # current in Q4; with it, Q4 carries target/2 + 0.88 * 8 * (1 + 1/16) * difference
+    dvbe = real_dvbe()
+    at_27 = int(np.argmin(np.abs(TEMPS - 27)))
+    b, d = 2.1, -0.11
+    p = 1.5 * 0.5 / (2 * b * dvbe[at_27])
+    cell = ratios.curvature(TEMPS, dvbe, b, d, p, 0.5)
+    difference = cell / d
+    volts = ratios.thermal_voltage(TEMPS + ratios.KELVIN)
+    feed = 0.25 + 0.11 * 8 * (1 + 1 / 16) * difference
+    assert difference == pytest.approx(volts * np.log(p * b * dvbe / feed), rel=1e-9)
+    plain = volts * np.log(2 * p * b * dvbe / 0.5)
+    assert np.all(difference < plain)
+    # R_NL adds about 4 % to I_C4 at 27 C, which takes about 9 % off VT ln 1.5
+    assert 0.88 < difference[at_27] / (volts[at_27] * np.log(1.5)) < 0.95
+    # I_NL into the sum: no copy, and the feed is the model's alone
+    positive = ratios.curvature(TEMPS, dvbe, b, 0.11, p, 0.5) / 0.11
+    assert positive == pytest.approx(volts * np.log(p * b * dvbe / (0.25 + 0.11 * positive)), rel=1e-9)
+
+
+def test_curvature_without_q4_current_fails():
+    with pytest.raises(ratios.FitError):
+        ratios.curvature(TEMPS, real_dvbe(), 2.1, -5.0, 0.01, 0.5)

@@ -108,15 +108,23 @@ xq4_2 q4 q4 vss vss npn13G2 selft=0
 xq4_3 q4 q4 vss vss npn13G2 selft=0
 .ends q4_array
 """
-CORE = "\n".join(["xq3_1 c3 c3 vss vss npn13G2", "xq3_2 c3 c3 vss vss npn13G2",
-                  "xpn1 e_nl pn vdd vdd sg13_lv_pmos", "xpn2 e_nl pn vdd vdd sg13_lv_pmos"])
+CORE = """.subckt core vdd vss
+xq3_1 c3 c3 vss vss npn13G2
+xq3_2 c3 c3 vss vss npn13G2
+xpn1 e_nl pn vdd vdd sg13_lv_pmos
+xpn2 e_nl pn vdd vdd sg13_lv_pmos
+.ends core
+.subckt summer vdd vss
+xq4_p q4_p pg vdd vdd sg13_lv_pmos
+.ends summer
+"""
 
 
 def test_built_ratios_count_the_segments_below_the_tap():
     unit = rhigh_ohms(4e-6, 74e-6)
     segment = rhigh_ohms(10e-6, 10e-6)
     base = unit + rhigh_ohms(4e-6, 20e-6)
-    low, high = terms.built_ratios(NETLIST, CORE, 0), terms.built_ratios(NETLIST, CORE, 31)
+    low, high = terms.built_ratios(NETLIST + CORE, 0), terms.built_ratios(NETLIST + CORE, 31)
     assert low.b == pytest.approx(2 * unit / (31 * segment + base))
     assert high.b == pytest.approx(2 * unit / base)
     assert low.a == pytest.approx(2 * unit / (unit + rhigh_ohms(4e-6, 10e-6)))
@@ -126,8 +134,8 @@ def test_built_ratios_count_the_segments_below_the_tap():
 
 def test_built_ratios_without_the_arrays_fail():
     with pytest.raises(terms.TermsError):
-        terms.built_ratios("", CORE, 16)
+        terms.built_ratios(CORE, 16)
     with pytest.raises(terms.TermsError):
-        terms.built_ratios(NETLIST, CORE, 32)
+        terms.built_ratios(NETLIST + CORE, 32)
     with pytest.raises(terms.TermsError):
-        terms.built_ratios(NETLIST.replace("xseg7 ", "xsegment7 "), CORE, 16)
+        terms.built_ratios(NETLIST.replace("xseg7 ", "xsegment7 ") + CORE, 16)
