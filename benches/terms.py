@@ -123,9 +123,10 @@ def read_sweep(folder, columns):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=int(os.environ.get("BEICOR_TERMS_CODE", trim_bench.UNTRIMMED)))
-    # A DC sweep point stops within reltol of the previous point's solution, so at the decks'
-    # 1e-4 a bipolar's Vbe lags by up to 50 uV behind a fresh operating point. At 1e-5 the
-    # sweeps left the working state near 85 C at tt and ss, and at 1e-6 they stopped.
+    # A DC sweep point stops within reltol of the previous point's solution. One npn13G2 on a
+    # current source lagged a fresh operating point by up to 50 uV at 1e-4, but the whole
+    # reference in 1 C steps agreed with 1e-5 within 1.2 uV up to 80 C, and at 1e-5 the sweeps
+    # left the working state near 85 C at tt and ss (at 1e-6 they stopped).
     parser.add_argument("--reltol", type=float, default=float(os.environ.get("BEICOR_TERMS_RELTOL", 1e-4)))
     args = parser.parse_args()
     code = args.code

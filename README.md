@@ -56,11 +56,11 @@ off, and every unmet row is on signoff/pending with its reason.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
-| function_typical | -3 to +3 % | tt: -0.39 % (0.50 V range), -0.38 % (0.25 V range) | met, schematic |
+| function_typical | -3 to +3 % | tt: -0.37 % (0.50 V range), -0.35 % (0.25 V range) | met, schematic |
 | function_corners | -4 to +4 % | ss: +0.28 and +0.35 %; ff: -6.0 and +112 % | unmet at ff, where the first cut's start-up leaves a low-current state, schematic |
 | supply_current | at most 10 uA | 6.00 uA at tt | met, schematic |
-| tc_box, tc_typical | at most 30 and 12 ppm/C | no figure: the trim bench's temperature sweep lands in a false state at tt | not measured, schematic |
-| trimmed_output, untrimmed_spread, trim_span, trim_step | as locked | no figure for sample 5 at tt; span 9.13 % and step 0.590 % at ss with nominal models | not measured, schematic |
+| tc_box, tc_typical | at most 30 and 12 ppm/C | nominal models: tt 46.0 ppm/C (0.50 V range) and 53.2 ppm/C (0.25 V range) at code 17, ss 21.2 and 24.7 ppm/C at code 15. A1's offset and its drift make most of it (doc/temperature-terms.rst) | unmet at tt, no seeds and no ff, schematic |
+| trimmed_output, untrimmed_spread, trim_span, trim_step | as locked | nominal models: output after trim -0.16 to +0.06 % at tt and -0.01 to +0.26 % at ss from 1.14 to 1.32 V, span 9.14 % and step 0.590 % at both; no seeds run | not measured over seeds, schematic |
 | psrr_1khz | at least 40 dB | ff: 47.9 dB (0.50 V), 53.6 dB (0.25 V); first cut 43.8 dB at tt | ss does not reach its operating point, schematic |
 | settling | at most 1 % | first cut 0.026 % at tt | unmet at ff, schematic |
 | pm_buffer | at least 55 deg | first cut 62.6 to 73.2 deg at tt, 54.0 at ff | unmet at ff, schematic |
@@ -70,8 +70,11 @@ off, and every unmet row is on signoff/pending with its reason.
 | noise_10khz (stretch) | at most 1 uV/rtHz | first cut 0.70 uV/rtHz at tt | schematic |
 | model_agreement | at most 0.5 mV | not built | the model comes later |
 
-The ratio fit on the pair's real dVbe (doc/curvature.rst) gives 0.63, 0.82 and 0.63 ppm/C at
-tt, ss and ff after a 27 C trim in the model of the sum (`make resistors`). The one-hot
+The ratio fit on the pair's real dVbe (doc/curvature.rst) gives 0.77, 0.99 and 0.66 ppm/C at
+tt, ss and ff after a 27 C trim in the model of the sum (`make resistors`), which now counts the
+current that R_NL puts into Q4. On transistors that model agrees with the circuit within about
+1 ppm/C at tt and ss once the amplifiers' offsets, the start-up detectors' gate currents and
+A1's share in Q3's bias are taken out (doc/temperature-terms.rst). The one-hot
 selector took the output at ff, 100 C from -10.2 % to -4.4 % at code 16, with the rest of
 the circuit the same (doc/design_review.rst, F1).
 
@@ -90,11 +93,15 @@ decks at ss running into the benches' 30-minute limit (signoff/pending, op_conve
 core node, and the selector switches' resistance) at the three corners, and `make crossings`
 runs the function, start-up and leakage benches at the five crossings that the locked corners
 leave out (benches/outside_ci.toml). `make resistors` remakes spice/resistors.spice from the
-ratio fit and prints the fit's box TC at the three corners after a 27 C trim.
+ratio fit and prints the fit's box TC at the three corners after a 27 C trim. `make terms
+CODE=17 CORNER=tt_27C_1v20` sweeps one instance from -20 to 100 C at one code and splits its
+output into the terms of the sum (branch currents, amplifier offsets, leakage), each with its
+cost in ppm/C after a 27 C trim.
 
 ## Documents
 
 - doc/design_review.rst: the review findings and what covers them
 - doc/departures.rst: where the design departs from the architecture
 - doc/curvature.rst: the ratio fit on the pair's real dVbe, and why I_NL leaves the sum
+- doc/temperature-terms.rst: what the trimmed temperature curve is made of on transistors
 - doc/failures/: design failures met on the way, with cause and fix
