@@ -17,7 +17,7 @@ import leakage  # noqa: E402
 import resistors  # noqa: E402
 import trim as trim_bench  # noqa: E402
 from beicor import bench, kit, ratios, terms  # noqa: E402
-from beicor.probes import Probe, ProbeError, injected, insert  # noqa: E402
+from beicor.probes import Probe, ProbeError, insert  # noqa: E402
 from beicor.settle import SettleError, read_columns  # noqa: E402
 
 TRIM_C = 27
@@ -97,7 +97,7 @@ def states(log, tag):
 
 def spot(log, tag):
     """A fresh operating point's output, or nan where Newton failed and the transient behind it
-    did not start the reference (at tt, -20 C it did not)."""
+    did not start the reference (at ss, -20 C it did not)."""
     try:
         return states(log, tag)
     except bench.BenchError:
@@ -141,7 +141,7 @@ def main():
         columns = [[expression] for expression in NODES.values()]
         layout = {name: index for index, name in enumerate(NODES)}
         for probe in leakage.LEAKS + FEEDS:
-            # injected() turns each probe's current into the current into its node
+            # signed as the current into the node, as probes.injected() gives it
             sign = "" if probe.rail else "-"
             layout[probe.group] = len(columns)
             columns.append([f"{sign}{path}" for path in paths[probe]])
