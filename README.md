@@ -57,7 +57,7 @@ off, and every unmet row is on signoff/pending with its reason.
 | Row | Limit | Figures | Status |
 |---|---|---|---|
 | function_typical | -3 to +3 % | tt: -0.37 % (0.50 V range), -0.35 % (0.25 V range) | met, schematic |
-| function_corners | -4 to +4 % | ss: +0.28 and +0.35 %; ff: -6.0 and +112 % | unmet at ff, where the first cut's start-up leaves a low-current state, schematic |
+| function_corners | -4 to +4 % | ss: +0.30 and +0.36 %; ff: -6.0 and +112 % | unmet at ff, where the first cut's start-up leaves a low-current state, schematic |
 | supply_current | at most 10 uA | 6.00 uA at tt | met, schematic |
 | tc_box, tc_typical | at most 30 and 12 ppm/C | nominal models: tt 46.0 ppm/C (0.50 V range) and 53.2 ppm/C (0.25 V range) at code 17, ss 21.2 and 24.7 ppm/C at code 15. A1's offset and its drift make most of it (doc/temperature-terms.rst) | unmet at tt, no seeds and no ff, schematic |
 | trimmed_output, untrimmed_spread, trim_span, trim_step | as locked | nominal models: output after trim -0.16 to +0.06 % at tt and -0.01 to +0.26 % at ss from 1.14 to 1.32 V, span 9.14 % and step 0.590 % at both; no seeds run | not measured over seeds, schematic |
