@@ -2,8 +2,8 @@ Terms of the trimmed temperature curve
 ======================================
 
 The ratio fit (doc/curvature.rst) sets R2, R1 and R_NL so that the model of the sum stays
-within about 1 ppm/C after a 27 C trim. On transistors the trim bench read far more at the
-commit that introduced the one-hot selector and the supply-ramp operating points:
+within about 1 ppm/C after a 27 C trim. On transistors the trim bench read far more at commit
+189beb8 (``signoff sim signoff/beicor.toml trim --corner C --samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +82,9 @@ size over 300 K (3.3 ppm/C for every 0.1 % of the output), and a PTAT term costs
 Results
 -------
 
-Terms bench, 0.50 V range, nominal models, on the circuit of the commit above ("before") and
-after the repair below ("after"). The box TC in the first row is the trim bench's figure, on
-the same 10 C grid:
+Terms bench (``make terms``), 0.50 V range, nominal models, on the circuit of commit 189beb8
+("before") and of commit d6d68a6, which carries the repair below ("after"). The box TC in the
+first row is taken on the trim bench's 10 C grid and matches its figure:
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,7 @@ Repair
   ratios give 2.59, 2.19 and 2.95 ppm/C at tt, ss and ff after a 27 C trim, and the new ones
   0.77, 0.99 and 0.66 ppm/C.
 
-Trim bench after the repair (``signoff sim signoff/beicor.toml trim --corner C --samples 0``):
+Trim bench at commit d6d68a6 (``signoff sim signoff/beicor.toml trim --corner C --samples 0``):
 
 .. list-table::
    :header-rows: 1
