@@ -75,13 +75,18 @@ signoff/pending with its reason.
 | model_agreement | at most 0.5 mV | not built | | | the model comes later |
 
 Two figures are given where the two ranges differ (0.50 V range first). The trim bench gives
-the trimmed codes 17 at tt, 15 at ss and 21 at ff with nominal models. The ratio fit on the
-pair's real dVbe (doc/curvature.rst) gives 0.63, 0.82 and 0.63 ppm/C at tt, ss and ff after a
-27 C trim in the model of the sum (`make resistors`); the gap to the transistors' figures is
-not explained yet. At ff_100C_1v32 the first cut's start-up lets go at a MOS threshold and the
-core comes up in a low-current state (PTAT string 0.34 mV against about 73 mV), which the
-benches refuse to measure. The trim bench runs its search at 27 C and 1.2 V, where ff comes
-up, and then falls 1.2 % from 30 to 100 C.
+the trimmed codes 17 at tt, 15 at ss and 21 at ff with nominal models. At ff_100C_1v32 the
+first cut's start-up lets go at a MOS threshold and the core comes up in a low-current state
+(PTAT string 0.34 mV against about 73 mV), which the benches refuse to measure. The trim bench
+runs its search at 27 C and 1.2 V, where ff comes up, and then falls 1.2 % from 30 to 100 C.
+
+The ratio fit on the pair's real dVbe (doc/curvature.rst) gives 0.77, 0.99 and 0.66 ppm/C at
+tt, ss and ff after a 27 C trim in the model of the sum (`make resistors`), which now counts the
+current that R_NL puts into Q4. On transistors that model agrees with the circuit within about
+1 ppm/C at tt and ss once the amplifiers' offsets, the start-up detectors' gate currents and
+A1's share in Q3's bias are taken out (doc/temperature-terms.rst). The one-hot
+selector took the output at ff, 100 C from -10.2 % to -4.4 % at code 16, with the rest of
+the circuit the same (doc/design_review.rst, F1).
 
 ## CI time
 
@@ -98,11 +103,15 @@ doc/failures/op-convergence.rst traces to the dummy collectors and to Newton fro
 core node, and the selector switches' resistance) at the three corners, and `make crossings`
 runs the function, start-up and leakage benches at the five crossings that the locked corners
 leave out (benches/outside_ci.toml). `make resistors` remakes spice/resistors.spice from the
-ratio fit and prints the fit's box TC at the three corners after a 27 C trim.
+ratio fit and prints the fit's box TC at the three corners after a 27 C trim. `make terms
+CODE=17 CORNER=tt_27C_1v20` sweeps one instance from -20 to 100 C at one code and splits its
+output into the terms of the sum (branch currents, amplifier offsets, leakage), each with its
+cost in ppm/C after a 27 C trim.
 
 ## Documents
 
 - doc/design_review.rst: the review findings and what covers them
 - doc/departures.rst: where the design departs from the architecture
 - doc/curvature.rst: the ratio fit on the pair's real dVbe, and why I_NL leaves the sum
+- doc/temperature-terms.rst: what the trimmed temperature curve is made of on transistors
 - doc/failures/: design failures met on the way, with cause and fix
