@@ -15,7 +15,9 @@ NOMINAL = {"high": 0.50, "low": 0.25}
 # comes up: 300 us covers the start-up and the loops' settling at tt and ss. Every later
 # operating point of the same circuit starts Newton from a nodeset on every net of that one
 # (about 3 s at tt against 11 s), with the ramp's transient behind it should Newton fail.
-POWER_UP = "optran 0 0 0 200n 300u 10u"
+# The ramp's transient takes 50 ns steps: the start-up lets go of pg and pv within a few
+# nanoseconds, and with 200 ns steps it stopped with "timestep too small" at ff_100C_1v32.
+POWER_UP = "optran 0 0 0 50n 300u 10u"
 FROM_NODESET = "optran 1 0 0 500n 300u 10u"
 # Another trim code flips the decoder and two selector switches, and Newton from the old code's
 # nodeset did not converge; gmin stepping from the nodeset did, in about 7 s at tt.

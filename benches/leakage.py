@@ -25,13 +25,11 @@ LEAKS = [
     Probe("a", "q1sub", "core", r"xq1_\d+", 3, rail=True),
     Probe("a", "dummysub", "core", r"xdum_\d+", 3, rail=True),
     Probe("a", "swa", "core", "xsw_a", 0, count=1),
-    Probe("a", "detg", "startup", "xdet_g", 1, count=1),
     Probe("bot", "q2sub", "core", r"xq2_\d+", 3, rail=True),
     Probe("c3", "q3sub", "core", r"xq3_\d+", 3, rail=True),
     Probe("c3", "a2inn", "core", "xa2", 3, count=1),
     Probe("c3", "a3inn", "core", "xa3", 3, count=1),
     Probe("e", "a2inp", "core", "xa2", 2, count=1),
-    Probe("e", "detv", "startup", "xdet_v", 1, count=1),
     Probe("e", "r2body", "r_array", r"xr2_\w+", 2, rail=True),
     Probe("e_nl", "a3inp", "core", "xa3", 2, count=1),
     Probe("e_nl", "nlbody", "r_array", r"xnl\d+", 2, rail=True),
@@ -70,7 +68,7 @@ def deck(env, netlist, sources, code):
              "rload vref 0 1meg", "cload vref 0 10p",
              ".control", bench.POWER_UP, "op",
              "let core_ua = -i(vsup) * 1e6", "let vref_v = v(vref)",
-             "let released = (v(xdut.xstartup.hold_g) gt 0.9 * v(vdd)) & (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))",
+             "let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)",
              "let string_mv = (v(xdut.xcore.b) - v(xdut.xcore.bot)) * 1e3",
              "echo \"state $&core_ua $&vref_v $&released $&string_mv\""]
     for index, (subckt, name) in enumerate(sources):

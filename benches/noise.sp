@@ -35,7 +35,7 @@ cload_l vref_l 0 10p
 .control
 * every operating point is the transient of a 10 us supply ramp from the unpowered circuit
 * (doc/failures/op-convergence.rst)
-optran 0 0 0 200n 300u 10u
+optran 0 0 0 50n 300u 10u
 noise v(vref_h) vsup_h lin 1 10k 10k
 let density = onoise_spectrum * 1e6
 set noise_h = "$&density"
@@ -43,9 +43,9 @@ noise v(vref_l) vsup_l lin 1 10k 10k
 let density = onoise_spectrum * 1e6
 set noise_l = "$&density"
 op
-let released_high = (v(xhigh.xstartup.hold_g) gt 0.9 * v(vdd_h)) & (v(xhigh.xstartup.hold_v) gt 0.9 * v(vdd_h))
+let released_high = v(xhigh.xstartup.released) gt 0.9 * v(vdd_h)
 echo "op_released = $&released_high"
-let released_low = (v(xlow.xstartup.hold_g) gt 0.9 * v(vdd_l)) & (v(xlow.xstartup.hold_v) gt 0.9 * v(vdd_l))
+let released_low = v(xlow.xstartup.released) gt 0.9 * v(vdd_l)
 echo "op_released = $&released_low"
 let core_h = -i(vsup_h) * 1e6
 let core_l = -i(vsup_l) * 1e6

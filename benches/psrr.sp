@@ -35,14 +35,14 @@ cload_l vref_l 0 10p
 .control
 * every operating point is the transient of a 10 us supply ramp from the unpowered circuit
 * (doc/failures/op-convergence.rst)
-optran 0 0 0 200n 300u 10u
+optran 0 0 0 50n 300u 10u
 ac lin 1 1k 1k
 let rejection_h = -db(v(vref_h))
 let rejection_l = -db(v(vref_l))
 op
-let released_high = (v(xhigh.xstartup.hold_g) gt 0.9 * v(vdd_h)) & (v(xhigh.xstartup.hold_v) gt 0.9 * v(vdd_h))
+let released_high = v(xhigh.xstartup.released) gt 0.9 * v(vdd_h)
 echo "op_released = $&released_high"
-let released_low = (v(xlow.xstartup.hold_g) gt 0.9 * v(vdd_l)) & (v(xlow.xstartup.hold_v) gt 0.9 * v(vdd_l))
+let released_low = v(xlow.xstartup.released) gt 0.9 * v(vdd_l)
 echo "op_released = $&released_low"
 let core_h = -i(vsup_h) * 1e6
 let core_l = -i(vsup_l) * 1e6

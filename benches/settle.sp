@@ -80,10 +80,10 @@ cload_rl vref_rl 0 10p
 .control
 * The ramped copies are unpowered here. The operating point is the transient of a 10 us supply
 * ramp from the unpowered circuit (doc/failures/op-convergence.rst).
-optran 0 0 0 200n 300u 10u
+optran 0 0 0 50n 300u 10u
 op
-let released_rh = (v(xrh.xstartup.hold_g) gt 0.9 * v(vdd_rh)) & (v(xrh.xstartup.hold_v) gt 0.9 * v(vdd_rh))
-let released_rl = (v(xrl.xstartup.hold_g) gt 0.9 * v(vdd_rl)) & (v(xrl.xstartup.hold_v) gt 0.9 * v(vdd_rl))
+let released_rh = v(xrh.xstartup.released) gt 0.9 * v(vdd_rh)
+let released_rl = v(xrl.xstartup.released) gt 0.9 * v(vdd_rl)
 echo "op_released = $&released_rh"
 echo "op_released = $&released_rl"
 let final_rh = v(vref_rh)

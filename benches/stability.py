@@ -40,7 +40,7 @@ cload vref 0 10p
 
 OP_CHECK = """let core_ua = -i(vsup) * 1e6
 let vref_v = v(vref)
-let released = (v(xdut.xstartup.hold_g) gt 0.9 * v(vdd)) & (v(xdut.xstartup.hold_v) gt 0.9 * v(vdd))
+let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)
 let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)
 echo "op_core_ua = $&core_ua"
 echo "op_string_v = $&string_v"

@@ -10,19 +10,6 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - Architecture
      - First cut
      - Reason
-   * - Start-up
-     - Senses pg through a small PMOS copy and pulls pg and pv down while the copy carries nothing
-     - Watches node a for pg and node e for pv, each pulled by its own PMOS pull-down
-     - A current copy released the lines before A1's and A2's input gates had charged, and the
-       reference sat at a third of its current for over 100 us (doc/failures/startup-early-release.rst)
-   * - Core ports
-     - vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pcas q4 top mid
-     - The same, then a and e
-     - The start-up watches these two nodes
-   * - Start-up ports
-     - vdd vss pg pv
-     - vdd vss pg pv a e
-     - As above
    * - Loop amplifiers
      - Folding devices biased in strong inversion with long L
      - Folding devices are half-unit PMOS (4 um x 40 um) on pg

@@ -6,9 +6,9 @@
 .include buffer.spice
 
 .subckt beicor vdd vss vref range_high trim4 trim3 trim2 trim1 trim0
-xcore vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid a e core
+xcore vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid core
 xsummer vdd vss pg pv pn pcas q4 top mid range_high sense summer
-xstartup vdd vss pg pv a e startup
+xstartup vdd vss pg pv startup
 xbuffer vdd vss pg pv sense vref buffer
 
 * wire loads between blocks

@@ -7,7 +7,7 @@
 .include resistors.spice
 .include decoder.spice
 
-.subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid a e
+.subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid
 
 * Q1, 20 units
 xq1_1 a a vss vss npn13G2 selft=0

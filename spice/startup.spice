@@ -1,29 +1,54 @@
-* BEICOR start-up
+* BEICOR start-up: holds pg and pv low until a copy of each line's current passes a trip current
 * Junction areas: as = ad = W * 0.29u, ps = pd = 2 (W + 0.29u), single finger.
-* Two equal halves, one for each gate line. Each half watches a core node that only a running
-* loop lifts: Q1's node a for pg, the Vbe node e for pv. While the node sits low, a weak pull-up
-* holds the half's detect node high, an inverter takes the hold node low and a PMOS pull-down
-* draws the line towards vss. Once the watched node passes the NMOS threshold, detect falls,
-* hold rises to vdd and the pull-down turns off with its gate about 0.5 V above its source: a
-* reverse drive that leaves only junction leakage on the line at ff, 100 C.
-* Waiting for a and e, rather than for a current copy on the line, keeps the lines pulled until
-* the large input gates of A1 and A2 have charged, so neither loop is left to slew them.
-* A PMOS pull-down cannot take its line below about its threshold.
 
-.subckt startup vdd vss pg pv a e
+* The trip current is (vdd - Vbe) / R_s on rhigh, so it follows the core current over the res
+* corners, and it rises with temperature roughly as the PTAT current does. While a line's copy
+* carries less than the trip, its hold node sits at vss and a PMOS pull-down draws the line
+* down. Once the copy wins, hold goes to vdd and the pull-down's gate sits 0.4 to 0.7 V above
+* its source on the line, so only junction and gate leakage stays on pg and pv.
 
-* pg half, released by node a
-xup_g det_g vss vdd vdd sg13_lv_pmos w=0.15u l=300u as=0.044p ad=0.044p ps=0.88u pd=0.88u  $ weak pull-up, about 18 nA; one long device, since the inner nodes of a stack stalled the transient
-xdet_g det_g a vss vss sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ sinks the pull-up once a passes about its threshold
-xinv_gp hold_g det_g vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter, no static current
-xinv_gn hold_g det_g vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
-xpull_g vss hold_g pg vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ about 20 uA at 0.8 V on pg, none below 0.45 V
+.subckt startup vdd vss pg pv
 
-* pv half, released by node e
-xup_v det_v vss vdd vdd sg13_lv_pmos w=0.15u l=300u as=0.044p ad=0.044p ps=0.88u pd=0.88u  $ weak pull-up, about 18 nA; one long device, since the inner nodes of a stack stalled the transient
-xdet_v det_v e vss vss sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ sinks the pull-up once e passes about its threshold
-xinv_vp hold_v det_v vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
-xinv_vn hold_v det_v vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ inverter
-xpull_v vss hold_v pv vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ pull-down on pv
+* trip reference
+xrs1 vdd rs1 vss rhigh w=0.5u l=100u b=16  $ four 5 Mohm serpentines, about 32 nA at tt
+xrs2 rs1 rs2 vss rhigh w=0.5u l=100u b=16
+xrs3 rs2 rs3 vss rhigh w=0.5u l=100u b=16
+xrs4 rs3 ref vss rhigh w=0.5u l=100u b=16
+xqref1 ref ref vss vss npn13G2 selft=0
+xqref2 ref ref vss vss npn13G2 selft=0
+xqref3 ref ref vss vss npn13G2 selft=0
+xqref4 ref ref vss vss npn13G2 selft=0
+
+* pg detector
+xsink_g1 det_g ref vss vss npn13G2 selft=0  $ trip current, half the reference
+xsink_g2 det_g ref vss vss npn13G2 selft=0
+xcopy_g det_g pg vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ about 0.15 of a core unit; 3 um2, since its gate current stays on pg
+xcdet_g det_g vss cap_cmim w=7u l=7u  $ keeps det_g low while the supply ramps
+xinv_g1p det_gb det_g vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_g1n det_gb det_g vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_g2p hold_g det_gb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_g2n hold_g det_gb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* pv detector
+xsink_v1 det_v ref vss vss npn13G2 selft=0
+xsink_v2 det_v ref vss vss npn13G2 selft=0
+xcopy_v det_v pv vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xcdet_v det_v vss cap_cmim w=7u l=7u
+xinv_v1p det_vb det_v vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_v1n det_vb det_v vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_v2p hold_v det_vb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_v2n hold_v det_vb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* released, both lines above their trip
+xnand_pg released_b hold_g vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xnand_pv released_b hold_v vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xnand_ng released_b hold_g nand_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xnand_nv nand_mid hold_v vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xrel_p released released_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xrel_n released released_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* pull-downs
+xpull_g vss hold_g pg vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ small, since its source junction stays on pg
+xpull_v vss hold_v pv vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 .ends startup
