@@ -18,10 +18,13 @@ NOMINAL = {"high": 0.50, "low": 0.25}
 # The ramp's transient takes 50 ns steps: the start-up lets go of pg and pv within a few
 # nanoseconds, and with 200 ns steps it stopped with "timestep too small" at ff_100C_1v32.
 POWER_UP = "optran 0 0 0 50n 300u 10u"
-FROM_NODESET = "optran 1 0 0 500n 300u 10u"
+# With the current-trip start-up, Newton from the nodeset failed in the stability bench's loop
+# decks at ff_100C_1v32, and the fallback ramp in 500 ns steps ran for over 15 minutes, so the
+# fallbacks take 50 ns steps as well (about a minute each there).
+FROM_NODESET = "optran 1 0 0 50n 300u 10u"
 # Another trim code flips the decoder and two selector switches, and Newton from the old code's
 # nodeset did not converge; gmin stepping from the nodeset did, in about 7 s at tt.
-NEW_CODE = "optran 1 1 0 500n 300u 10u"
+NEW_CODE = "optran 1 1 0 50n 300u 10u"
 
 
 class BenchError(RuntimeError):

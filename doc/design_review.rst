@@ -43,8 +43,11 @@ a clean clone of the commit that carries this file.
    * - R5
      - Start-up pull-down leaks into pg at ff, 100 C
      - serious
-     - PMOS pull-downs held off by a gate 0.5 V above the source once released
-     - startup bench prints pulldown_pa: 0.0015 pA at ff, 100 C, 1.32 V in the whole run
+     - PMOS pull-downs of 0.5 um x 0.5 um held off by a gate 0.4 to 0.7 V above the source once
+       released; each line's copy has 3 um2 of gate
+     - startup bench prints the whole start-up's current into each line (pulldown_pa): 22.9 pA
+       on pg and 17.8 pA on pv at ff_100C_1v32, 4.2 and 5.2 pA at tt, 1.3 and 2.1 pA at ss
+       (commit 431661e), under the 50 pA budget ("Gate current of the start-up's line copies")
    * - R6
      - Tap tree too resistive at ss, -20 C, a pole in one input of A1
      - serious
@@ -59,9 +62,10 @@ a clean clone of the commit that carries this file.
    * - R8
      - A2 alone slewing pv after a fast ramp misses the settling row
      - serious
-     - The start-up pulls both lines until nodes a and e have risen
-     - settle at tt 0.026 % in the whole run; core_startup unmet, and the 10 ms ramp does not
-       start the core (doc/failures/startup-slow-ramp.rst)
+     - The start-up pulls both lines until a copy of each line's current passes its trip
+     - core_startup on commit 431661e: the 1 ms and 10 ms ramps are settled when they end at
+       every corner, but the fast cases take 62 to 64 us at tt, 84 to 86 us at ss and 30 to
+       52 us at ff (unmet; "PTAT current overshoots after the current-trip start-up lets go")
    * - R9
      - Narrow trim segments shift and scatter
      - serious
@@ -96,10 +100,11 @@ Cases from a second review of the plan
      - Where it stands
    * - 1
      - A start that stalls at a wrong current reads as settled against its own final value
-     - settle.sp and startup.sp take the final value from an operating point at the same corner,
-       which must have the start-up released, core current above 1 uA and vref within 10 % of
-       nominal. settle prints the larger of the absolute errors at 100 us and at the end of the
-       run; startup_post.py reports the run as unsettled when it ends outside 1 % of that point.
+     - settle.sp and benches/startup.py take the final value from an operating point at the same
+       corner, which must have the start-up released, core current above 1 uA and vref within
+       10 % of nominal, and startup.py also 30 mV on the PTAT string. settle prints the larger of
+       the absolute errors at 100 us and at the end of the run; startup.py counts a case that
+       ends outside 1 % of that point as unsettled for its whole run.
    * - 2
      - Whole-unit resistors cannot set R_ref/R2 closely enough
      - spice/resistors.py adds a fractional unit to R2, of the unit's width, from the ratio.
@@ -144,10 +149,11 @@ that README.md names.
      - The start-up lets go at an NMOS threshold, so ff, 100 C and a 10 ms ramp end in a
        low-current state
      - fatal
-     - A start-up that trips on a PMOS copy of the PTAT current against (vdd - Vbe)/R_s was
-       built, but its operating points did not solve in the benches and it is not merged
-       (doc/failures/current-trip-startup-op.rst)
-     - not covered in this revision: core_startup and the ff rows stay on signoff/pending
+     - The start-up trips on a PMOS copy of each line's current against (vdd - Vbe)/R_s. It is
+       merged on the ramp operating points, whose transient now takes 50 ns steps
+       ("Operating points with the current-trip start-up")
+     - function at ff_100C_1v32: -2.95 % and -2.65 % with 73.3 mV on the PTAT string
+       (commit 431661e), against -6.0 % and +112 % before
    * - F3
      - Loop gain 38 to 42 dB, systematic offsets 0.35 to 1.4 mV
      - serious
@@ -206,7 +212,8 @@ that README.md names.
      - A trip on a MOS threshold spreads 6 to 1
      - serious
      - As F2
-     - not covered in this revision
+     - startup bench, trip current over the working PTAT current at codes 0 and 31: 0.394 and
+       0.329 at tt, 0.435 and 0.363 at ss, 0.390 and 0.326 at ff (commit 431661e)
    * - G5
      - The leakage rule failed a correct design
      - minor

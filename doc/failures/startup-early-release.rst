@@ -13,3 +13,10 @@ the large gates charge from several microamperes, and the loops then take the cu
 At tt the output is within 1 % about 45 us after the end of a 10 us ramp (the dbg transient of
 the function deck at tt, one instance). This needs a and e as core ports, which the
 architecture's port list does not have; doc/departures.rst records it.
+
+Later, the start-up went back to a current copy, now against a trip current from
+(vdd - Vbe)/R_s at about a third of the working current, because watching node a let go at a
+few nanoamperes on slow ramps and at ff, 100 C ("Start-up lost on a slow supply ramp"), and
+its gate on node a was leakage that no other device matched. a and e are core ports no more.
+The inputs still charge after the release, and what that costs is in "PTAT current overshoots
+after the current-trip start-up lets go".

@@ -11,7 +11,8 @@ past that threshold with Q1 at a few nanoamperes, and the start-up lets go. At t
 A1's tail has almost nothing, so the loop cannot pull itself up, and the core rests in a
 low-current state.
 
-Fix, still to build: release on the core current rather than on a MOS threshold, for example
-with a small npn13G2 copy of Q1 on node a whose collector must outrun the weak pull-up, so the
-trip point sits at a set fraction of I_P at every temperature. core_startup stays on
-signoff/pending until then.
+Fix: the start-up now releases each line on a PMOS copy of its current against
+(vdd - Vbe)/R_s, and takes hold of the line again whenever the copy falls below that trip, so
+there is no latch that a slow ramp can set early. On the 1 ms and 10 ms ramps the PTAT string
+is within 1 % of its final value when the ramp ends at tt_27C_1v20 and ff_100C_1v32 (startup
+bench, commit 431661e).

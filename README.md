@@ -56,17 +56,17 @@ off, and every unmet row is on signoff/pending with its reason.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
-| function_typical | -3 to +3 % | tt: -0.39 % (0.50 V range), -0.38 % (0.25 V range) | met, schematic |
-| function_corners | -4 to +4 % | ss: +0.28 and +0.35 %; ff: -6.0 and +112 % | unmet at ff, where the first cut's start-up leaves a low-current state, schematic |
-| supply_current | at most 10 uA | 6.00 uA at tt | met, schematic |
+| function_typical | -3 to +3 % | tt: -0.40 % (0.50 V range), -0.38 % (0.25 V range) | met, schematic |
+| function_corners | -4 to +4 % | ss: +0.28 and +0.34 %; ff: -2.95 and -2.65 % | met, schematic |
+| supply_current | at most 10 uA | 6.03 uA at tt | met, schematic |
 | tc_box, tc_typical | at most 30 and 12 ppm/C | no figure: the trim bench's temperature sweep lands in a false state at tt | not measured, schematic |
 | trimmed_output, untrimmed_spread, trim_span, trim_step | as locked | no figure for sample 5 at tt; span 9.13 % and step 0.590 % at ss with nominal models | not measured, schematic |
-| psrr_1khz | at least 40 dB | ff: 47.9 dB (0.50 V), 53.6 dB (0.25 V); first cut 43.8 dB at tt | ss does not reach its operating point, schematic |
+| psrr_1khz | at least 40 dB | tt: 45.1 and 51.1 dB; ss: 43.4 and 49.4 dB; ff: 47.4 and 53.0 dB (0.50 V and 0.25 V range) | met, schematic |
 | settling | at most 1 % | first cut 0.026 % at tt | unmet at ff, schematic |
 | pm_buffer | at least 55 deg | first cut 62.6 to 73.2 deg at tt, 54.0 at ff | unmet at ff, schematic |
 | pm_ptat_loop | at least 55 deg | 82.0 to 82.9 deg at ss and ff, 82.3 and 82.7 deg at tt | tt run too slow for the bench's limit, schematic |
 | pm_vbe_loop | at least 55 deg | 66.1 to 69.6 deg at ss, 69 to 72 deg at tt | tt run too slow for the bench's limit, schematic |
-| core_startup | at most 50 us | no start on the 10 ms ramp at tt | unmet, schematic |
+| core_startup | at most 50 us | 1 ms and 10 ms ramps settled when the ramp ends at every corner; zero-current state, 1 us and 10 us ramps: tt 61.7 to 63.8 us, ss 84.1 to 86.0 us, ff 30.1 to 52.5 us | unmet, schematic |
 | noise_10khz (stretch) | at most 1 uV/rtHz | first cut 0.70 uV/rtHz at tt | schematic |
 | model_agreement | at most 0.5 mV | not built | the model comes later |
 
@@ -83,6 +83,12 @@ about 6 minutes before. On this revision's circuit each operating point takes 25
 instead of 3 s, and the two-instance decks at ss stay in gmin stepping, so the whole run is
 expected to take well over 30 minutes, with the stability bench at tt and the psrr and noise
 decks at ss running into the benches' 30-minute limit (signoff/pending, op_convergence).
+
+With the operating points from the supply ramp, whose transient now takes 50 ns steps, single
+`signoff sim` runs of the current-trip start-up's revision took these times: startup 3.4 to
+4.2 minutes a corner, function under 1 minute, psrr about 4 minutes, and settle 16 minutes
+at ff_100C_1v32, where its six instances ramp twice (once for the operating point and once
+for the transient's own).
 
 ## Outside CI
 
