@@ -62,7 +62,7 @@ off, and every unmet row is on signoff/pending with its reason.
 | tc_box, tc_typical | at most 30 and 12 ppm/C | no figure: the trim bench's temperature sweep lands in a false state at tt | not measured, schematic |
 | trimmed_output, untrimmed_spread, trim_span, trim_step | as locked | no figure for sample 5 at tt; span 9.13 % and step 0.590 % at ss with nominal models | not measured, schematic |
 | psrr_1khz | at least 40 dB | tt: 45.1 and 51.1 dB; ss: 43.4 and 49.4 dB; ff: 47.4 and 53.0 dB (0.50 V and 0.25 V range) | met, schematic |
-| settling | at most 1 % | first cut 0.026 % at tt | unmet at ff, schematic |
+| settling | at most 1 % | ff: 0.019 %; tt: 0.033 and 0.038 % after the 10 us ramp, then the six-instance transient stops with "timestep too small" at the start-up's release in the 1 ms ramp of the 0.25 V range; ss stops at 14.7 us | met at ff, not measured at tt and ss, schematic |
 | pm_buffer | at least 55 deg | first cut 62.6 to 73.2 deg at tt, 54.0 at ff | unmet at ff, schematic |
 | pm_ptat_loop | at least 55 deg | 82.0 to 82.9 deg at ss and ff, 82.3 and 82.7 deg at tt | tt run too slow for the bench's limit, schematic |
 | pm_vbe_loop | at least 55 deg | 66.1 to 69.6 deg at ss, 69 to 72 deg at tt | tt run too slow for the bench's limit, schematic |
