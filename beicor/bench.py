@@ -16,8 +16,13 @@ NOMINAL = {"high": 0.50, "low": 0.25}
 # operating point of the same circuit starts Newton from a nodeset on every net of that one
 # (about 3 s at tt against 15 s). Where the point lies further off (another supply or
 # temperature), gmin stepping from the nodeset follows, and the ramp's transient last.
-POWER_UP = "optran 0 0 0 200n 300u 10u"
-FROM_NODESET = "optran 1 1 0 500n 300u 10u"
+# The ramp's transient takes 50 ns steps: the start-up lets go of pg and pv within a few
+# nanoseconds, and with 200 ns steps it stopped with "timestep too small" at ff_100C_1v32.
+# With the current-trip start-up, Newton from the nodeset failed in the stability bench's loop
+# decks at ff_100C_1v32, and the fallback ramp in 500 ns steps ran for over 15 minutes, so the
+# fallbacks take 50 ns steps as well (about a minute each there).
+POWER_UP = "optran 0 0 0 50n 300u 10u"
+FROM_NODESET = "optran 1 1 0 50n 300u 10u"
 
 
 class BenchError(RuntimeError):
