@@ -49,3 +49,28 @@ def phase_margin(freqs, gain):
     crossover = math.exp(math.log(freqs[low]) + share * (math.log(freqs[high]) - math.log(freqs[low])))
     phase_at = phase[low] + share * (phase[high] - phase[low])
     return 180.0 + math.degrees(phase_at), crossover
+
+
+def dc_gain_db(freqs, gain, flat_db=0.1):
+    """|T| at the lowest frequency in dB, once the sweep shows it has flattened there.
+
+    The first decade of the sweep must move |T| by less than flat_db, or the lowest point is still
+    on the dominant pole's slope and is no DC gain.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freqs.ndim != 1 or freqs.size != gain.size or freqs.size < 2:
+        raise LoopError("dc gain: frequencies and gains must be equal-length sweeps")
+    if np.any(np.diff(freqs) <= 0):
+        raise LoopError("dc gain: frequencies must rise")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise LoopError("dc gain: a response is not finite or is zero")
+    decade = np.nonzero(freqs >= 10 * freqs[0])[0]
+    if decade.size == 0:
+        raise LoopError("dc gain: the sweep spans less than a decade")
+    magnitude = 20 * np.log10(np.abs(gain))
+    drop = abs(magnitude[0] - magnitude[decade[0]])
+    if drop > flat_db:
+        raise LoopError(f"dc gain: |T| moves {drop:.2f} dB over the first decade from {freqs[0]:.3g} Hz, "
+                        "so the sweep starts above the dominant pole")
+    return float(magnitude[0])

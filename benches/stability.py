@@ -16,7 +16,7 @@ LOOPS = {
     "ptat": ("core", "xa1", 5, "pg_drive", "pg", "v(xdut.pg)", "i(v.xdut.xcore.vtian)"),
     "vbe": ("core", "xa2", 5, "pv_drive", "pv", "v(xdut.pv)", "i(v.xdut.xcore.vtian)"),
     "curvature": ("core", "xa3", 5, "pn_drive", "pn", "v(xdut.pn)", "i(v.xdut.xcore.vtian)"),
-    "buffer": ("buffer", "xmfb", 2, "out", "fb_tian", "v(xdut.xbuffer.fb_tian)", "i(v.xdut.xbuffer.vtian)"),
+    "buffer": ("buffer", "xfb", 2, "out", "fb_tian", "v(xdut.xbuffer.fb_tian)", "i(v.xdut.xbuffer.vtian)"),
 }
 CASES = [("ptat", 0, True), ("ptat", 16, True), ("ptat", 31, True),
          ("vbe", 0, True), ("vbe", 16, True), ("vbe", 31, True), ("curvature", 16, True),
@@ -73,7 +73,7 @@ set wr_singlescale
 {bench.FROM_NODESET}
 op
 {OP_CHECK}
-ac dec 20 1 1e9
+ac dec 20 10u 1e9
 let vv_re = real({voltage})
 let vv_im = imag({voltage})
 let iv_re = real({current})
@@ -83,7 +83,7 @@ alterparam tian_v=0
 alterparam tian_i=1
 reset
 {bench.FROM_NODESET}
-ac dec 20 1 1e9
+ac dec 20 10u 1e9
 let vi_re = real({voltage})
 let vi_im = imag({voltage})
 let ii_re = real({current})
@@ -155,11 +155,19 @@ def main():
             print(f"stability: {problem}", file=sys.stderr)
             failures += 1
             continue
-        print(f"# {name}: dc gain {20 * np.log10(abs(gain[0])):.1f} dB, crossover {crossover / 1e3:.2f} kHz, "
-              f"margin {margin:.1f} deg, supply {core:.2f} uA")
+        print(f"# {name}: crossover {crossover / 1e3:.2f} kHz, margin {margin:.1f} deg, supply {core:.2f} uA")
         print(f"{loop}_pm_deg = {margin:.2f}")
         print(f"{loop}_crossover_khz = {crossover / 1e3:.3f}")
-        print(f"{loop}_dc_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
+
+        # the sweep starts at 10 uHz so that |T| there is the DC gain, or the case fails
+        try:
+            dc_gain = loopgain.dc_gain_db(run_v[:, 0], gain)
+        except loopgain.LoopError as problem:
+            print(f"stability: {name}: {problem}", file=sys.stderr)
+            failures += 1
+            continue
+        print(f"# {name}: dc gain {dc_gain:.1f} dB")
+        print(f"{loop}_dc_gain_db = {dc_gain:.2f}")
     return 1 if failures else 0
 
 

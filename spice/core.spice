@@ -392,11 +392,12 @@ xdum_139 a a dum_e vss npn13G2 selft=0
 xdum_140 a a dum_e vss npn13G2 selft=0
 
 * PTAT loop amplifier
-xa1 vdd vss tap a_sense pg pg pcas nbias loop_amp_ptat
+xa1 vdd vss tap a_sense pg pcas nbias ncas loop_amp_ptat
 
 * amplifier bias
 xpbias_src nbias_mid pg vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half unit, 0.1 uA
-xpbias_cas nbias pcas nbias_mid vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpbias_cas ncas pcas nbias_mid vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xncas ncas ncas nbias vss sg13_lv_nmos w=2u l=20u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xnbias nbias nbias vss vss sg13_lv_nmos w=2u l=20u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail unit
 
 * Q3, 8 units
@@ -412,12 +413,13 @@ xpc_src c3_mid pg vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd
 xpc_cas c3 pcas c3_mid vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ unit cascode
 
 * Vbe loop amplifier
-* A2 and A3 run their tails from a line at half the current of A1's, because node e carries R2
-* alone (about 1.2 Mohm) and its pole sits near 20 kHz: half the gm keeps the crossover below it.
-xpbias_v_src nbias_v_mid pg vdd vdd sg13_lv_pmos w=2u l=40u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ quarter unit, 0.06 uA
-xpbias_v_cas nbias_v pcas nbias_v_mid vdd sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* A2 and A3 take their bias from pv, so that A2's mirror line follows the pv units over
+* temperature and its leak match holds.
+xpbias_v_src nbias_v_mid pv vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half a pv unit
+xpbias_v_cas ncas_v pcas nbias_v_mid vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xncas_v ncas_v ncas_v nbias_v vss sg13_lv_nmos w=2u l=20u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xnbias_v nbias_v nbias_v vss vss sg13_lv_nmos w=2u l=20u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail unit
-xa2 vdd vss e c3 pv pg pcas nbias_v loop_amp_vbe
+xa2 vdd vss e c3 pv pcas nbias_v ncas_v loop_amp_vbe
 
 * Vbe sources
 xpe1_src e1_mid pv vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ PMOS unit
@@ -431,7 +433,7 @@ xres e e_nl q4 top mid vss r_array
 * curvature cell, I_NL out of the sum
 * The ratio fit on the pair's real dVbe asks for a negative R2/R_NL, so R_NL hangs from its own
 * node e_nl, held at Vbe3 by A3, and the summer sinks a copy of its current from R_ref.
-xa3 vdd vss e_nl c3 pn pg pcas nbias_v loop_amp_vbe
+xa3 vdd vss e_nl c3 pn pcas nbias_v ncas_v loop_amp_nl
 xpn1 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit, 1 to 4 nA
 xpn2 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit
 xpn3 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ I_NL unit
@@ -456,12 +458,8 @@ xcomp_pg1 pg vdd cap_cmim w=70u l=70u
 xcomp_pg2 pg vdd cap_cmim w=70u l=70u
 xcomp_pg3 pg vdd cap_cmim w=70u l=70u
 xcomp_pg4 pg vdd cap_cmim w=70u l=70u
-xcomp_pv1 pv vdd cap_cmim w=60u l=60u $ six of 5.4 pF: node e carries R2 alone, about 1.2 Mohm
+xcomp_pv1 pv vdd cap_cmim w=60u l=60u $ with A2's four, six of 5.4 pF: node e carries R2 alone, about 1.2 Mohm
 xcomp_pv2 pv vdd cap_cmim w=60u l=60u
-xcomp_pv3 pv vdd cap_cmim w=60u l=60u
-xcomp_pv4 pv vdd cap_cmim w=60u l=60u
-xcomp_pv5 pv vdd cap_cmim w=60u l=60u
-xcomp_pv6 pv vdd cap_cmim w=60u l=60u
 xcomp_pn pn vdd cap_cmim w=40u l=40u $ A3 crosses below node e_nl's pole
 
 .ends core

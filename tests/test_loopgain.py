@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from beicor.loopgain import LoopError, phase_margin, tian_gain
+from beicor.loopgain import LoopError, dc_gain_db, phase_margin, tian_gain
 
 FREQS = np.logspace(0, 8, 801)
 
@@ -80,3 +80,24 @@ def test_garbled_input_fails():
         tian_gain([1, 2], [1], [1, 2], [1, 2])
     with pytest.raises(LoopError):
         tian_gain([1, np.nan], [0, 0], [0, 0], [1, 1])
+
+
+def test_dc_gain_of_two_pole():
+    freqs = np.logspace(-3, 8, 1101)
+    assert dc_gain_db(freqs, two_pole(1e3, 1e2, 1e5, freqs)) == pytest.approx(60.0, abs=1e-3)
+    assert dc_gain_db(freqs, two_pole(31.6, 1e2, 1e5, freqs)) == pytest.approx(30.0, abs=0.01)
+
+
+def test_dc_gain_starting_on_the_slope_fails():
+    # dominant pole at 1 Hz and a sweep from 10 Hz: the first point is 20 dB under the DC gain
+    with pytest.raises(LoopError, match="dominant pole"):
+        dc_gain_db(FREQS * 10, two_pole(1e3, 1.0, 1e5, FREQS * 10))
+
+
+def test_dc_gain_garbled_input_fails():
+    with pytest.raises(LoopError):
+        dc_gain_db(FREQS[::-1], two_pole(1e3, 1e2, 1e5))
+    with pytest.raises(LoopError):
+        dc_gain_db(FREQS[:5], two_pole(1e3, 1e2, 1e5)[:5])
+    with pytest.raises(LoopError):
+        dc_gain_db(FREQS, np.zeros_like(FREQS))
