@@ -25,9 +25,9 @@ cload vref 0 10p
 btemp temp_c 0 v=temper
 
 .control
-* Every point comes up from its own 10 us supply ramp, since Newton from nothing does not
-* converge on the whole reference.
-optran 0 0 0 200n 300u 10u
+* Every point tries Newton and gmin stepping before its own 10 us supply ramp: the ramp alone
+* stopped with 'timestep too small' at -20 C on the tt models.
+optran 1 1 0 200n 300u 10u
 let point = 0
 while point < 3
   if point = 1

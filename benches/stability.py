@@ -49,12 +49,18 @@ echo "op_released = $&released"
 """
 
 
-def base_deck(env, netlist, code, high):
+# The supply ramp alone stopped with 'timestep too small' on some codes at tt with the loop
+# amplifiers' mirrors at the top, so a base point that fails is tried again with Newton and gmin
+# stepping ahead of the same ramp.
+RAMP_AFTER_GMIN = "optran 1 1 0 200n 300u 10u"
+
+
+def base_deck(env, netlist, code, high, power_up=bench.POWER_UP):
     """The unbroken reference from its supply ramp, every net written for the loop decks."""
     return f"""* stability: operating point at code {code}, {'0.50' if high else '0.25'} V range
 {circuit(env, netlist, code, high)}
 .control
-{bench.POWER_UP}
+{power_up}
 op
 {OP_CHECK}
 print all > nodes.txt
@@ -115,8 +121,13 @@ def base(env, cells, folder, code, high):
     name = f"op_{code}_{'high' if high else 'low'}"
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    log = bench.run(base_deck(env, cells, code, high), work, "op")
-    working_state(log, name, high)
+    try:
+        log = bench.run(base_deck(env, cells, code, high), work, "op")
+        working_state(log, name, high)
+    except bench.BenchError as problem:
+        print(f"stability: {problem}; again with gmin stepping first", file=sys.stderr)
+        log = bench.run(base_deck(env, cells, code, high, RAMP_AFTER_GMIN), work, "op")
+        working_state(log, name, high)
     return bench.nodeset(work / "nodes.txt")
 
 

@@ -458,8 +458,10 @@ xcomp_pg1 pg vdd cap_cmim w=70u l=70u
 xcomp_pg2 pg vdd cap_cmim w=70u l=70u
 xcomp_pg3 pg vdd cap_cmim w=70u l=70u
 xcomp_pg4 pg vdd cap_cmim w=70u l=70u
-xcomp_pv1 pv vdd cap_cmim w=60u l=60u $ with A2's four, six of 5.4 pF: node e carries R2 alone, about 1.2 Mohm
+xcomp_pv1 pv vdd cap_cmim w=60u l=60u $ with A2's four, eight of 5.4 pF: node e carries R2 alone, about 1.2 Mohm
 xcomp_pv2 pv vdd cap_cmim w=60u l=60u
+xcomp_pv3 pv vdd cap_cmim w=60u l=60u
+xcomp_pv4 pv vdd cap_cmim w=60u l=60u
 xcomp_pn pn vdd cap_cmim w=40u l=40u $ A3 crosses below node e_nl's pole
 
 .ends core

@@ -61,7 +61,7 @@ xin_p fold_d inp tail vss sg13_lv_nmos w=40u l=25u as=11.6p ad=11.6p ps=80.58u p
 xin_n fold_o inn tail vss sg13_lv_nmos w=40u l=25u as=11.6p ad=11.6p ps=80.58u pd=80.58u
 
 * tail
-xtail tail nbias vss vss sg13_lv_nmos w=1.3u l=20u as=0.377p ad=0.377p ps=3.18u pd=3.18u $ about 80 nA, sets the Vbe loop crossover
+xtail tail nbias vss vss sg13_lv_nmos w=0.65u l=20u as=0.1885p ad=0.1885p ps=1.88u pd=1.88u $ about 40 nA, sets the Vbe loop crossover below node e's pole
 
 * mirror sources, one pv unit a side, at the pv units' current density
 xsrc_d1 fold_d mirror vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -75,15 +75,16 @@ xcas_o out pcas fold_o vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=
 
 * cascoded sinks
 * The sinks carry most of the mirror current so that the mirror line's pole stays well above
-* the loop's crossover with the leak devices on it.
-xsinkc_d mirror ncas sink_d vss sg13_lv_nmos w=3u l=20u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-xsinkc_o out ncas sink_o vss sg13_lv_nmos w=3u l=20u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-xsink_d sink_d nbias vss vss sg13_lv_nmos w=3u l=20u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-xsink_o sink_o nbias vss vss sg13_lv_nmos w=3u l=20u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+* the loop's crossover with the leak devices on it. They make up for the small tail, so that
+* the mirror sources keep the pv units' current density and the leak match holds.
+xsinkc_d mirror ncas sink_d vss sg13_lv_nmos w=3.3u l=20u as=0.957p ad=0.957p ps=7.18u pd=7.18u
+xsinkc_o out ncas sink_o vss sg13_lv_nmos w=3.3u l=20u as=0.957p ad=0.957p ps=7.18u pd=7.18u
+xsink_d sink_d nbias vss vss sg13_lv_nmos w=3.3u l=20u as=0.957p ad=0.957p ps=7.18u pd=7.18u
+xsink_o sink_o nbias vss vss sg13_lv_nmos w=3.3u l=20u as=0.957p ad=0.957p ps=7.18u pd=7.18u
 
-* leak match for pv, 630 um2
-xleak1 vdd mirror vdd vdd sg13_lv_pmos w=8u l=39.4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xleak2 vdd mirror vdd vdd sg13_lv_pmos w=8u l=39.4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* leak match for pv, 612 um2
+xleak1 vdd mirror vdd vdd sg13_lv_pmos w=8u l=38.25u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xleak2 vdd mirror vdd vdd sg13_lv_pmos w=8u l=38.25u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * compensation on the gate line, 22 pF
 xcomp1 out vdd cap_cmim w=60u l=60u
@@ -94,6 +95,7 @@ xcomp4 out vdd cap_cmim w=60u l=60u
 
 * curvature loop (A3)
 * A2's first stage without the leak match, since pn carries only the gates of a few small units.
+* Small mirror sources keep their own gate leak off the offset.
 .subckt loop_amp_nl vdd vss inp inn out pcas nbias ncas
 
 * input pair
@@ -103,11 +105,11 @@ xin_n fold_o inn tail vss sg13_lv_nmos w=40u l=25u as=11.6p ad=11.6p ps=80.58u p
 * tail
 xtail tail nbias vss vss sg13_lv_nmos w=1.3u l=20u as=0.377p ad=0.377p ps=3.18u pd=3.18u $ about 80 nA
 
-* mirror sources, one pv unit a side, at the pv units' current density
-xsrc_d1 fold_d mirror vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsrc_d2 fold_d mirror vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsrc_o1 fold_o mirror vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xsrc_o2 fold_o mirror vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* mirror sources, short, since nothing on pn needs their gate leak matched
+xsrc_d1 fold_d mirror vdd vdd sg13_lv_pmos w=1u l=10u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsrc_d2 fold_d mirror vdd vdd sg13_lv_pmos w=1u l=10u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsrc_o1 fold_o mirror vdd vdd sg13_lv_pmos w=1u l=10u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsrc_o2 fold_o mirror vdd vdd sg13_lv_pmos w=1u l=10u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * folded cascodes
 xcas_d mirror pcas fold_d vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
