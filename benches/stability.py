@@ -50,8 +50,8 @@ echo "op_released = $&released"
 
 
 # The supply ramp alone stopped with 'timestep too small' on some codes at tt with the loop
-# amplifiers' mirrors at the top, so a base point that fails is tried again with Newton and gmin
-# stepping ahead of the same ramp.
+# amplifiers' mirrors at the top, so a base point tries Newton and gmin stepping ahead of the
+# same ramp first, and the plain ramp only if that fails.
 RAMP_AFTER_GMIN = "optran 1 1 0 200n 300u 10u"
 
 
@@ -122,11 +122,11 @@ def base(env, cells, folder, code, high):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     try:
-        log = bench.run(base_deck(env, cells, code, high), work, "op")
+        log = bench.run(base_deck(env, cells, code, high, RAMP_AFTER_GMIN), work, "op")
         working_state(log, name, high)
     except bench.BenchError as problem:
-        print(f"stability: {problem}; again with gmin stepping first", file=sys.stderr)
-        log = bench.run(base_deck(env, cells, code, high, RAMP_AFTER_GMIN), work, "op")
+        print(f"stability: {problem}; again from the plain supply ramp", file=sys.stderr)
+        log = bench.run(base_deck(env, cells, code, high), work, "op")
         working_state(log, name, high)
     return bench.nodeset(work / "nodes.txt")
 

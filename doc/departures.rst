@@ -24,10 +24,30 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - vdd vss pg pv a e
      - As above
    * - Loop amplifiers
-     - Folding devices biased in strong inversion with long L
-     - Folding devices are half-unit PMOS (4 um x 40 um) on pg
-     - A separate fold bias line came up too slowly (doc/failures/fold-bias-line.rst). Their
-       share of A1's offset is about 0.06 mV sigma
+     - Folding devices biased in strong inversion with long L, NMOS mirror under the cascodes
+     - The folding sources are the mirror, with their gate line closed through the d-side
+       cascode onto a cascoded NMOS sink, and PMOS leak devices on that line in A1 and A2. A1's
+       sinks carry 1.5 unit currents so that the PTAT loop recovers quickly after a slow supply
+       ramp. A3 is A2 with small mirror sources and no leak devices
+     - The PMOS gates on pg and pv leak nA at ff, 100 C, and this arrangement cancels that
+       current in the amplifier (failure note "Gate leakage on the gate lines limits the loop
+       gain"). The mirror line is local to each amplifier and comes down with the core current
+   * - A2 and A3 bias
+     - PTAT tail
+     - Tail and sinks from half a pv unit. A2's tail about 40 nA and A3's about 80 nA at tt
+     - A2's mirror line must follow the pv units over temperature for the leak match to hold,
+       and A2's small tail keeps the Vbe loop's crossover below node e's pole
+   * - Loop compensation
+     - At the gate lines, by the matched PMOS devices on them
+     - The same, plus 22 pF of cap_cmim on each line inside A1 and A2, and eight 5.4 pF
+       capacitors in all on pv
+     - Moving the folding sources off pg and pv took their capacitance off the lines
+   * - Core loops' DC gain
+     - At least 60 dB
+     - 44 to 46 dB at tt and 42 to 52 dB at ss; no figure at ff
+     - The gate leak on pg and pv acts as a conductance that bounds a single-stage amplifier's
+       gain, and two-stage amplifiers tried in this revision failed (failure note "Gate
+       leakage on the gate lines limits the loop gain"). It stays on signoff/pending
    * - Summer
      - Two pg units and one pv unit into R_ref
      - Two pg units and two pv units into R_ref, with e fed by two pv units
@@ -36,9 +56,9 @@ The first cut on transistors follows the architecture's numbers, with the depart
    * - Curvature cell
      - I_NL enters the sum through the pv sources, R_NL from e to q4, Q4 16 units
      - I_NL leaves the sum. R_NL (26 units) hangs from its own node e_nl, which a third
-       amplifier A3 (a copy of A2) holds at Vbe3 with eight small PMOS units on the line pn.
-       The summer copies one of those units into an NMOS mirror that sinks from R_ref. Q4 has
-       27 units (p = 3.375)
+       amplifier A3 (A2 without its leak devices) holds at Vbe3 with eight small PMOS units on
+       the line pn. The summer copies one of those units into an NMOS mirror that sinks from
+       R_ref. Q4 has 27 units (p = 3.375)
      - The fit on the pair's real dVbe gives R2/R_NL = -0.219 (doc/curvature.rst), and the
        architecture asks for I_NL out of the sum when the ratio is negative. R_NL is eight
        times smaller than the ratio and the copy one unit in eight, to save resistor area. p
@@ -49,6 +69,13 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - The I_NL line runs from the core to the summer
    * - Buffer output stage
      - Biased from a copy of the output current (finding R1)
-     - Biased from four pg units and five pv units, about 1.7 uA at tt
-     - Not built yet; the pv share tracks 1/R like the output current, but the copy itself is
-       still to come. It stays on the pending list
+     - Five pg and five pv copies of 2 um x 10 um, about 2.5 times the output current
+     - Short copies keep the buffer's gate area on pg and pv small; their ratio to the core
+       units needs no precision
+   * - Buffer first stage
+     - Tail from pg
+     - Tail from one small pg copy and one small pv copy; load mirror of 10 um x 200 um NMOS
+       drawn as twenty 10 um segments; leak devices on the mirror node
+     - The tail then tracks the output stage's current, and the segmented load shares the
+       output device's threshold, so the output stage sits at the mirror's voltage from -20
+       to 100 C. The leak devices return the load's gate current to the mirror node

@@ -18,16 +18,19 @@ a clean clone of the commit that carries this file.
    * - R1
      - Buffer second stage from 0.8 uA of pg starves under the 1 Mohm load at ss, -20 C
      - fatal
-     - Second stage from four pg and five pv units, about 1.7 uA at tt. The copy of the output
-       current is not built yet (signoff/pending, buffer_output_copy)
-     - stability (pm_buffer) in the whole run: 62.6 to 73.2 deg at tt, 54.0 to 64.0 deg at ff
-       (unmet), no figure at ss. function at ss, -20 C, 1.14 V: +0.38 and +0.44 %
+     - Second stage from five pg and five pv copies of 2 um x 10 um, a copy of 2.5 times the
+       output current. Cc 6.1 pF with about 0.5 Mohm of rhigh in series
+     - stability (pm_buffer) on commit 5accc00, ``signoff sim`` at tt and the bench's own script
+       with each corner's models at ss and ff: 76.4 to 85.7 deg at tt, 81.8 to 93.4 deg at ss, no
+       figure at ff (low-current state in the loop decks). Offsets bench: the buffer's systematic
+       offset is -0.015 to +0.010 mV at tt and ss and -0.070 to -0.033 mV at ff
    * - R2
      - Vbe loop with a Miller capacitor crosses too high, with little phase margin
      - fatal
-     - A2 tail 0.1 uA, compensated at pv (two cap_cmim of 60 um x 60 um)
-     - stability (pm_vbe_loop) in the whole run: 71.0 to 73.4 deg at tt, crossover 15.6 to
-       18.7 kHz; 76.0 to 77.1 deg at ff; no figure at ss
+     - A2 tail about 40 nA, compensated at pv (eight cap_cmim of 60 um x 60 um, four of them
+       inside A2)
+     - stability (pm_vbe_loop) on commit 5accc00, as R1: 61.4 deg at tt, crossover 9.8 to 10.1 kHz;
+       58.5 deg at ss; no figure at ff (low-current state in the loop decks)
    * - R3
      - Sign of the cancelling R2/R_NL taken from a wrong curvature estimate
      - serious
@@ -54,8 +57,11 @@ a clean clone of the commit that carries this file.
    * - R7
      - Plain five-transistor amplifiers lose gain at ss, -20 C, 1.14 V
      - serious
-     - Folded PMOS cascode outputs in A1 and A2
-     - stability dc loop gain in the whole run: 38 to 42 dB at tt, 42 to 44 dB at ss
+     - Folded PMOS cascodes with the mirror at the top and cascoded NMOS sinks in A1, A2 and A3
+     - stability DC loop gain on commit 5accc00, as R1: 44.1 to 44.3 dB (PTAT), 45.4 to 46.0 dB
+       (Vbe), 43.6 dB (curvature) at tt; 49.1 to 49.2, 51.2 to 52.3 and 42.5 dB at ss; no figure at
+       ff (low-current state in the loop decks). The 60 dB of the architecture is not met (failure
+       note "Gate leakage on the gate lines limits the loop gain", signoff/pending)
    * - R8
      - A2 alone slewing pv after a fast ramp misses the settling row
      - serious
@@ -151,11 +157,15 @@ that README.md names.
    * - F3
      - Loop gain 38 to 42 dB, systematic offsets 0.35 to 1.4 mV
      - serious
-     - Worked on a branch of its own (cascoded mirrors in the folded cascodes, the buffer's
-       bias from a copy of the output current); not merged in this revision
-     - stability prints each loop's DC gain in its comments: 36.8 dB (PTAT) at tt, 28.2 dB at
-       ff, 42.6 to 50.4 dB at ss. A1's offset drifts from -0.18 mV at -20 C to -0.82 mV at
-       100 C (one instance, tt, before the selector)
+     - Mirror at the top of the folded cascodes, with PMOS leak devices on A1's and A2's
+       mirror lines that match the gate leak on pg and pv; buffer load with leak-return
+       devices. Two-stage loop amplifiers were tried for the gain and dropped
+     - offsets bench (code 16, 0.50 V range, -20 C, the corner's temperature and 100 C) with
+       ``signoff sim`` on commit 5accc00: A1 0.012 to 0.043 mV at tt, 0.017 to 0.041 mV at ss,
+       -0.020 to 0.041 mV at ff, A2 -0.048 to 0.024 mV at tt, -0.032 to 0.054 mV at ss, -0.043 to
+       0.068 mV at ff, buffer -0.015 to +0.010 mV at tt and ss and -0.070 to -0.033 mV at ff; A3
+       -0.98 to -0.22 mV at tt, -0.38 to -0.25 mV at ss, -2.80 to -0.33 mV at ff, unmet. DC loop
+       gain as R7
    * - F4
      - The ratio fit takes VT ln 8 for the pair, which reads 1.016 to 1.036 times that
      - serious
