@@ -16,7 +16,7 @@ LOOPS = {
     "ptat": ("core", "xa1", 5, "pg_drive", "pg", "v(xdut.pg)", "i(v.xdut.xcore.vtian)"),
     "vbe": ("core", "xa2", 5, "pv_drive", "pv", "v(xdut.pv)", "i(v.xdut.xcore.vtian)"),
     "curvature": ("core", "xa3", 5, "pn_drive", "pn", "v(xdut.pn)", "i(v.xdut.xcore.vtian)"),
-    "buffer": ("buffer", "xmfb", 2, "out", "fb_tian", "v(xdut.xbuffer.fb_tian)", "i(v.xdut.xbuffer.vtian)"),
+    "buffer": ("buffer", "xfb", 2, "out", "fb_tian", "v(xdut.xbuffer.fb_tian)", "i(v.xdut.xbuffer.vtian)"),
 }
 CASES = [("ptat", 0, True), ("ptat", 16, True), ("ptat", 31, True),
          ("vbe", 0, True), ("vbe", 16, True), ("vbe", 31, True), ("curvature", 16, True),
@@ -49,12 +49,18 @@ echo "op_released = $&released"
 """
 
 
-def base_deck(env, netlist, code, high):
+# The supply ramp alone stopped with 'timestep too small' on some codes at tt with the loop
+# amplifiers' mirrors at the top, so a base point tries Newton and gmin stepping ahead of the
+# same ramp first, and the plain ramp only if that fails.
+RAMP_AFTER_GMIN = "optran 1 1 0 200n 300u 10u"
+
+
+def base_deck(env, netlist, code, high, power_up=bench.POWER_UP):
     """The unbroken reference from its supply ramp, every net written for the loop decks."""
     return f"""* stability: operating point at code {code}, {'0.50' if high else '0.25'} V range
 {circuit(env, netlist, code, high)}
 .control
-{bench.POWER_UP}
+{power_up}
 op
 {OP_CHECK}
 print all > nodes.txt
@@ -73,7 +79,7 @@ set wr_singlescale
 {bench.FROM_NODESET}
 op
 {OP_CHECK}
-ac dec 20 1 1e9
+ac dec 20 10u 1e9
 let vv_re = real({voltage})
 let vv_im = imag({voltage})
 let iv_re = real({current})
@@ -83,7 +89,7 @@ alterparam tian_v=0
 alterparam tian_i=1
 reset
 {bench.FROM_NODESET}
-ac dec 20 1 1e9
+ac dec 20 10u 1e9
 let vi_re = real({voltage})
 let vi_im = imag({voltage})
 let ii_re = real({current})
@@ -115,8 +121,13 @@ def base(env, cells, folder, code, high):
     name = f"op_{code}_{'high' if high else 'low'}"
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    log = bench.run(base_deck(env, cells, code, high), work, "op")
-    working_state(log, name, high)
+    try:
+        log = bench.run(base_deck(env, cells, code, high, RAMP_AFTER_GMIN), work, "op")
+        working_state(log, name, high)
+    except bench.BenchError as problem:
+        print(f"stability: {problem}; again from the plain supply ramp", file=sys.stderr)
+        log = bench.run(base_deck(env, cells, code, high), work, "op")
+        working_state(log, name, high)
     return bench.nodeset(work / "nodes.txt")
 
 
@@ -155,11 +166,19 @@ def main():
             print(f"stability: {problem}", file=sys.stderr)
             failures += 1
             continue
-        print(f"# {name}: dc gain {20 * np.log10(abs(gain[0])):.1f} dB, crossover {crossover / 1e3:.2f} kHz, "
-              f"margin {margin:.1f} deg, supply {core:.2f} uA")
+        print(f"# {name}: crossover {crossover / 1e3:.2f} kHz, margin {margin:.1f} deg, supply {core:.2f} uA")
         print(f"{loop}_pm_deg = {margin:.2f}")
         print(f"{loop}_crossover_khz = {crossover / 1e3:.3f}")
-        print(f"{loop}_dc_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
+
+        # the sweep starts at 10 uHz so that |T| there is the DC gain, or the case fails
+        try:
+            dc_gain = loopgain.dc_gain_db(run_v[:, 0], gain)
+        except loopgain.LoopError as problem:
+            print(f"stability: {name}: {problem}", file=sys.stderr)
+            failures += 1
+            continue
+        print(f"# {name}: dc gain {dc_gain:.1f} dB")
+        print(f"{loop}_dc_gain_db = {dc_gain:.2f}")
     return 1 if failures else 0
 
 
