@@ -33,9 +33,9 @@ rload_l vref_l 0 1meg
 cload_l vref_l 0 10p
 
 .control
-* every operating point is the transient of a 10 us supply ramp from the unpowered circuit
-* (doc/failures/op-convergence.rst)
-optran 0 0 0 50n 300u 10u
+* Newton and gmin stepping first, then the transient of a 10 us supply ramp: the ramp alone
+* stopped with "timestep too small" at ff_100C_1v32 (doc/failures/op-convergence.rst)
+optran 1 1 0 50n 300u 10u
 ac lin 1 1k 1k
 let rejection_h = -db(v(vref_h))
 let rejection_l = -db(v(vref_l))

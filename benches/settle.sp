@@ -78,9 +78,9 @@ rload_rl vref_rl 0 1meg
 cload_rl vref_rl 0 10p
 
 .control
-* The ramped copies are unpowered here. The operating point is the transient of a 10 us supply
-* ramp from the unpowered circuit (doc/failures/op-convergence.rst).
-optran 0 0 0 50n 300u 10u
+* The ramped copies are unpowered here. Newton and gmin stepping first, then the transient of a
+* 10 us supply ramp (doc/failures/op-convergence.rst).
+optran 1 1 0 50n 300u 10u
 op
 let released_rh = v(xrh.xstartup.released) gt 0.9 * v(vdd_rh)
 let released_rl = v(xrl.xstartup.released) gt 0.9 * v(vdd_rl)
