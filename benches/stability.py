@@ -54,6 +54,11 @@ echo "op_released = $&released"
 # same ramp first, and the plain ramp only if that fails.
 RAMP_AFTER_GMIN = "optran 1 1 0 200n 300u 10u"
 
+# At ff Newton from the base point's nodeset did not converge once the probe was in, and the
+# supply ramp behind it ended in the low-current state, so the loop decks allow gmin stepping
+# from the nodeset before the ramp.
+FROM_NODESET_GMIN = "optran 1 1 0 500n 300u 10u"
+
 
 def base_deck(env, netlist, code, high, power_up=bench.POWER_UP):
     """The unbroken reference from its supply ramp, every net written for the loop decks."""
@@ -76,7 +81,7 @@ def loop_deck(env, netlist, loop, code, high, start):
 {start}
 .control
 set wr_singlescale
-{bench.FROM_NODESET}
+{FROM_NODESET_GMIN}
 op
 {OP_CHECK}
 ac dec 20 10u 1e9
@@ -88,7 +93,7 @@ wrdata run_v.txt vv_re vv_im iv_re iv_im
 alterparam tian_v=0
 alterparam tian_i=1
 reset
-{bench.FROM_NODESET}
+{FROM_NODESET_GMIN}
 ac dec 20 10u 1e9
 let vi_re = real({voltage})
 let vi_im = imag({voltage})

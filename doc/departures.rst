@@ -44,7 +44,7 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - Moving the folding sources off pg and pv took their capacitance off the lines
    * - Core loops' DC gain
      - At least 60 dB
-     - 44 to 46 dB at tt and 42 to 52 dB at ss; no figure at ff
+     - 44 to 46 dB at tt, 42 to 52 dB at ss and 18 to 36 dB at ff
      - The gate leak on pg and pv acts as a conductance that bounds a single-stage amplifier's
        gain, and two-stage amplifiers tried in this revision failed (failure note "Gate
        leakage on the gate lines limits the loop gain"). It stays on signoff/pending

@@ -21,8 +21,8 @@ a clean clone of the commit that carries this file.
      - Second stage from five pg and five pv copies of 2 um x 10 um, a copy of 2.5 times the
        output current. Cc 6.1 pF with about 0.5 Mohm of rhigh in series
      - stability (pm_buffer) on commit 5accc00, ``signoff sim`` at tt and the bench's own script
-       with each corner's models at ss and ff: 76.4 to 85.7 deg at tt, 81.8 to 93.4 deg at ss, no
-       figure at ff (low-current state in the loop decks). Offsets bench: the buffer's systematic
+       with each corner's models at ss and ff: 76.4 to 85.7 deg at tt, 81.8 to 93.4 deg at ss, 70.6
+       deg at ff (code 16 only; the other ff cases did not finish). Offsets bench: the buffer's systematic
        offset is -0.015 to +0.010 mV at tt and ss and -0.070 to -0.033 mV at ff
    * - R2
      - Vbe loop with a Miller capacitor crosses too high, with little phase margin
@@ -30,7 +30,7 @@ a clean clone of the commit that carries this file.
      - A2 tail about 40 nA, compensated at pv (eight cap_cmim of 60 um x 60 um, four of them
        inside A2)
      - stability (pm_vbe_loop) on commit 5accc00, as R1: 61.4 deg at tt, crossover 9.8 to 10.1 kHz;
-       58.5 deg at ss; no figure at ff (low-current state in the loop decks)
+       58.5 deg at ss; 67.4 deg at ff (code 16 only)
    * - R3
      - Sign of the cancelling R2/R_NL taken from a wrong curvature estimate
      - serious
@@ -59,8 +59,8 @@ a clean clone of the commit that carries this file.
      - serious
      - Folded PMOS cascodes with the mirror at the top and cascoded NMOS sinks in A1, A2 and A3
      - stability DC loop gain on commit 5accc00, as R1: 44.1 to 44.3 dB (PTAT), 45.4 to 46.0 dB
-       (Vbe), 43.6 dB (curvature) at tt; 49.1 to 49.2, 51.2 to 52.3 and 42.5 dB at ss; no figure at
-       ff (low-current state in the loop decks). The 60 dB of the architecture is not met (failure
+       (Vbe), 43.6 dB (curvature) at tt; 49.1 to 49.2, 51.2 to 52.3 and 42.5 dB at ss; 35.2 to 35.7,
+       35.1 and 18.1 dB at ff. The 60 dB of the architecture is not met (failure
        note "Gate leakage on the gate lines limits the loop gain", signoff/pending)
    * - R8
      - A2 alone slewing pv after a fast ramp misses the settling row

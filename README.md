@@ -57,24 +57,27 @@ off, and every unmet row is on signoff/pending with its reason.
 | Row | Limit | Figures | Status |
 |---|---|---|---|
 | function_typical | -3 to +3 % | tt: +0.24 % (0.50 V range), +0.25 % (0.25 V range) | met, schematic |
-| function_corners | -4 to +4 % | tt: +0.24 and +0.25 %; ss and ff not run on this revision's loop amplifiers (before them, ss +0.28 and +0.35 %, ff -6.0 and +112 %) | unmet at ff, where the first cut's start-up leaves a low-current state, schematic |
+| function_corners | -4 to +4 % | tt: +0.24 and +0.25 %; ss: +0.40 and +0.41 %; ff: -70.2 and -52.4 % (PTAT string 0.44 mV) | unmet at ff, where the first cut's start-up leaves a low-current state, schematic |
 | supply_current | at most 10 uA | 7.98 uA at tt | met, schematic |
 | tc_box, tc_typical | at most 30 and 12 ppm/C | no figure: the trim bench's temperature sweep lands in a false state at tt | not measured, schematic |
 | trimmed_output, untrimmed_spread, trim_span, trim_step | as locked | no figure for sample 5 at tt; span 9.13 % and step 0.590 % at ss with nominal models | not measured, schematic |
 | psrr_1khz | at least 40 dB | ff: 47.9 dB (0.50 V), 53.6 dB (0.25 V); first cut 43.8 dB at tt | ss does not reach its operating point, schematic |
 | settling | at most 1 % | first cut 0.026 % at tt | unmet at ff, schematic |
-| pm_buffer | at least 55 deg | tt 76.4 to 85.7 deg, ss 81.8 to 93.4 deg (buffer biased from a copy of the output current); no figure at ff | ff not measured, schematic |
-| pm_ptat_loop | at least 55 deg | tt 64.8 deg, ss 66.2 to 66.4 deg at codes 0, 16 and 31; no figure at ff | ff not measured, schematic |
-| pm_vbe_loop | at least 55 deg | tt 61.4 deg, ss 58.5 deg at codes 0, 16 and 31; no figure at ff | ff not measured, schematic |
+| pm_buffer | at least 55 deg | tt 76.4 to 85.7 deg, ss 81.8 to 93.4 deg, ff 70.6 deg at code 16 (buffer biased from a copy of the output current) | met where measured, ff only at code 16, schematic |
+| pm_ptat_loop | at least 55 deg | tt 64.8 deg, ss 66.2 to 66.4 deg, ff 64.0 to 64.2 deg at codes 0, 16 and 31 | met, schematic; no whole run |
+| pm_vbe_loop | at least 55 deg | tt 61.4 deg, ss 58.5 deg at codes 0, 16 and 31, ff 67.4 deg at code 16 | met where measured, ff only at code 16, schematic |
 | core_startup | at most 50 us | no start on the 10 ms ramp at tt | unmet, schematic |
 | noise_10khz (stretch) | at most 1 uV/rtHz | first cut 0.70 uV/rtHz at tt | schematic |
 | model_agreement | at most 0.5 mV | not built | the model comes later |
 
 The stability figures at tt come from `signoff sim`, and those at ss and ff from
-benches/stability.py run with each corner's models outside signoff (commit 5accc00). At ff
-every loop case's operating point fell into the low-current state of the first cut's
-start-up, so ff gives no figure. The stability bench also prints each loop's DC gain, which
-stays at 44 to 46 dB at tt and 42 to 52 dB at ss against the architecture's 60 dB. The offsets
+benches/stability.py run with each corner's models outside signoff (circuit of commit
+5accc00). At ff the loop cases' operating points fell into the low-current state of the first
+cut's start-up until the loop decks were allowed gmin stepping from their nodeset, and the ff
+cases for the Vbe loop at codes 0 and 31 and for the buffer at codes 0 and 31 and in the 0.25
+V range did not finish in time. The stability bench also prints each loop's DC gain, which
+stays at 44 to 46 dB at tt, 42 to 52 dB at ss and 18 to 36 dB at ff against the
+architecture's 60 dB. The offsets
 bench (`signoff sim signoff/beicor.toml offsets --corner CORNER`, code 16, 0.50 V range) prints
 each amplifier's systematic input offset at -20 C, the corner's temperature and 100 C:
 
