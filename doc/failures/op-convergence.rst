@@ -64,13 +64,16 @@ Supply ramp with the mirror-at-top loop amplifiers
 
 With the loop amplifiers' mirrors at the top (commit 62d60bb and after), the supply-ramp
 transient alone (``optran 0 0 0``) stopped with "timestep too small, trouble with xq1_1" on
-two of the stability bench's four base points at tt and at -20 C in the offsets deck at tt,
+all four of the stability bench's base points at tt and at -20 C in the offsets deck at tt,
 while a plain transient of the same 10 us ramp settled. With Newton and gmin stepping ahead of
 the ramp (``optran 1 1 0 200n 300u 10u``) the working state was found at every corner and
 temperature that was run. The offsets deck uses that setting throughout, and the stability
-bench tries it first for its base points and falls back on the plain ramp. The trim and
-leakage benches and the noise deck still use the plain ramp and were not run on this
-revision.
+bench tries it first for its base points and falls back on the plain ramp. At ff Newton from
+a base point's nodeset failed once the Tian probe was in and the ramp behind it ended in the
+low-current state, so the loop decks also allow gmin stepping from the nodeset
+(``optran 1 1 0 500n 300u 10u``), which reached the working state. The trim and
+leakage benches and the psrr and noise decks still use the plain ramp. They were not run on
+this revision, except psrr at tt, which was stopped after 9 minutes in its operating point.
 
 Earlier attempts, kept for the record
 -------------------------------------
