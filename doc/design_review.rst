@@ -30,7 +30,7 @@ a clean clone of the commit that carries this file.
      - A2 tail about 40 nA, compensated at pv (eight cap_cmim of 60 um x 60 um, four of them
        inside A2)
      - stability (pm_vbe_loop) on commit 5accc00, as R1: 61.4 deg at tt, crossover 9.8 to 10.1 kHz;
-       58.5 deg at ss; 67.4 deg at ff (code 16 only)
+       58.5 deg at ss; 67.3 to 67.5 deg at ff (codes 0, 16 and 31)
    * - R3
      - Sign of the cancelling R2/R_NL taken from a wrong curvature estimate
      - serious
@@ -60,7 +60,7 @@ a clean clone of the commit that carries this file.
      - Folded PMOS cascodes with the mirror at the top and cascoded NMOS sinks in A1, A2 and A3
      - stability DC loop gain on commit 5accc00, as R1: 44.1 to 44.3 dB (PTAT), 45.4 to 46.0 dB
        (Vbe), 43.6 dB (curvature) at tt; 49.1 to 49.2, 51.2 to 52.3 and 42.5 dB at ss; 35.2 to 35.7,
-       35.1 and 18.1 dB at ff. The 60 dB of the architecture is not met (failure
+       35.0 to 35.2 and 18.1 dB at ff. The 60 dB of the architecture is not met (failure
        note "Gate leakage on the gate lines limits the loop gain", signoff/pending)
    * - R8
      - A2 alone slewing pv after a fast ramp misses the settling row

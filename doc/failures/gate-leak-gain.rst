@@ -100,15 +100,15 @@ temperature and 100 C) and the stability bench read, on commit 5accc00:
      - -0.043 to 0.068 mV
      - -2.80 to -0.33 mV
      - -0.070 to -0.033 mV
-     - 35.2 to 35.7 / 35.1 / 18.1 dB
+     - 35.2 to 35.7 / 35.0 to 35.2 / 18.1 dB
 
 The offsets come from ``signoff sim signoff/beicor.toml offsets --corner CORNER --samples 0``.
 The loop gains at tt come from ``signoff sim`` of the stability bench, and those at ss and ff
 from the same script (benches/stability.py) run with the corner's models outside signoff,
-because signoff runs the corners one after another and time ran short. At ff the loop decks'
+so that they could run alongside it. At ff the loop decks'
 operating points first fell into the low-current state (vref 0.15 V, PTAT string 0.4 mV)
 once Newton from the base point's nodeset had failed, and they reached the working state
-after gmin stepping from the nodeset was allowed. The ff Vbe gain is at code 16 only. The
+after gmin stepping from the nodeset was allowed. The
 curvature loop's 18 dB at ff, 100 C fits the reading that A3's large offset there is the
 loop's own error rather than the amplifier's.
 

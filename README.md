@@ -65,7 +65,7 @@ off, and every unmet row is on signoff/pending with its reason.
 | settling | at most 1 % | first cut 0.026 % at tt | unmet at ff, schematic |
 | pm_buffer | at least 55 deg | tt 76.4 to 85.7 deg, ss 81.8 to 93.4 deg, ff 70.6 deg at code 16 (buffer biased from a copy of the output current) | met where measured, ff only at code 16, schematic |
 | pm_ptat_loop | at least 55 deg | tt 64.8 deg, ss 66.2 to 66.4 deg, ff 64.0 to 64.2 deg at codes 0, 16 and 31 | met, schematic; no whole run |
-| pm_vbe_loop | at least 55 deg | tt 61.4 deg, ss 58.5 deg at codes 0, 16 and 31, ff 67.4 deg at code 16 | met where measured, ff only at code 16, schematic |
+| pm_vbe_loop | at least 55 deg | tt 61.4 deg, ss 58.5 deg, ff 67.3 to 67.5 deg at codes 0, 16 and 31 | met, schematic; no whole run |
 | core_startup | at most 50 us | no start on the 10 ms ramp at tt | unmet, schematic |
 | noise_10khz (stretch) | at most 1 uV/rtHz | first cut 0.70 uV/rtHz at tt | schematic |
 | model_agreement | at most 0.5 mV | not built | the model comes later |
@@ -74,8 +74,7 @@ The stability figures at tt come from `signoff sim`, and those at ss and ff from
 benches/stability.py run with each corner's models outside signoff (circuit of commit
 5accc00). At ff the loop cases' operating points fell into the low-current state of the first
 cut's start-up until the loop decks were allowed gmin stepping from their nodeset, and the ff
-cases for the Vbe loop at codes 0 and 31 and for the buffer at codes 0 and 31 and in the 0.25
-V range did not finish in time. The stability bench also prints each loop's DC gain, which
+cases for the buffer at codes 0 and 31 and in the 0.25 V range did not finish in time. The stability bench also prints each loop's DC gain, which
 stays at 44 to 46 dB at tt, 42 to 52 dB at ss and 18 to 36 dB at ff against the
 architecture's 60 dB. The offsets
 bench (`signoff sim signoff/beicor.toml offsets --corner CORNER`, code 16, 0.50 V range) prints
