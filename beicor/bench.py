@@ -21,7 +21,23 @@ NOMINAL = {"high": 0.50, "low": 0.25}
 # With the current-trip start-up, Newton from the nodeset failed in the stability bench's loop
 # decks at ff_100C_1v32, and the fallback ramp in 500 ns steps ran for over 15 minutes, so the
 # fallbacks take 50 ns steps as well (about a minute each there).
-POWER_UP = "optran 0 0 0 50n 300u 10u"
+RAMP = "optran 0 0 0 50n 300u 10u"
+# With the current-trip start-up and the mirror-at-top amplifiers the ramp alone stopped with
+# "timestep too small" at ff_100C_1v32 (psrr deck, start-up final state), where Newton from
+# nothing converged at once; at tt, gmin stepping from nothing ran for minutes where the ramp
+# took about a minute. A hot corner therefore tries Newton and gmin stepping before the ramp.
+NEWTON_FIRST = "optran 1 1 0 50n 300u 10u"
+HOT = 60
+
+
+def first_op(temp):
+    """The operating-point setting for a circuit's first operating point at temp (C)."""
+    return NEWTON_FIRST if float(temp) > HOT else RAMP
+
+
+def other_op(setting):
+    """The setting to try when a first operating point lands outside the working state."""
+    return RAMP if setting == NEWTON_FIRST else NEWTON_FIRST
 FROM_NODESET = "optran 1 1 0 50n 300u 10u"
 
 

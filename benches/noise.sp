@@ -33,9 +33,13 @@ rload_l vref_l 0 1meg
 cload_l vref_l 0 10p
 
 .control
-* Newton and gmin stepping first, then the transient of a 10 us supply ramp: the ramp alone
-* stopped with "timestep too small" at ff_100C_1v32 (doc/failures/op-convergence.rst)
-optran 1 1 0 50n 300u 10u
+* The supply ramp's transient gives the operating point, but at a hot corner Newton and gmin
+* stepping go first: there the ramp alone stopped with "timestep too small" (doc/failures/op-convergence.rst)
+if $temp > 60
+  optran 1 1 0 50n 300u 10u
+else
+  optran 0 0 0 50n 300u 10u
+end
 noise v(vref_h) vsup_h lin 1 10k 10k
 let density = onoise_spectrum * 1e6
 set noise_h = "$&density"

@@ -33,9 +33,13 @@ rload_l vref_l 0 1meg
 cload_l vref_l 0 10p
 
 .control
-* Newton and gmin stepping first, then the transient of a 10 us supply ramp: the ramp alone
-* stopped with "timestep too small" at ff_100C_1v32 (doc/failures/op-convergence.rst)
-optran 1 1 0 50n 300u 10u
+* The supply ramp's transient gives the operating point, but at a hot corner Newton and gmin
+* stepping go first: there the ramp alone stopped with "timestep too small" (doc/failures/op-convergence.rst)
+if $temp > 60
+  optran 1 1 0 50n 300u 10u
+else
+  optran 0 0 0 50n 300u 10u
+end
 ac lin 1 1k 1k
 let rejection_h = -db(v(vref_h))
 let rejection_l = -db(v(vref_l))

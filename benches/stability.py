@@ -2,6 +2,7 @@
 """Stability bench: loop gain of the PTAT loop, the Vbe loop and the buffer by the Tian method."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,7 @@ LOOPS = {
     "curvature": ("core", "xa3", 5, "pn_drive", "pn", "v(xdut.pn)", "i(v.xdut.xcore.vtian)"),
     "buffer": ("buffer", "xfb", 2, "out", "fb_tian", "v(xdut.xbuffer.fb_tian)", "i(v.xdut.xbuffer.vtian)"),
 }
+WORKERS = 4
 CASES = [("ptat", 0, True), ("ptat", 16, True), ("ptat", 31, True),
          ("vbe", 0, True), ("vbe", 16, True), ("vbe", 31, True), ("curvature", 16, True),
          ("buffer", 0, True), ("buffer", 16, True), ("buffer", 31, True), ("buffer", 16, False)]
@@ -60,7 +62,7 @@ RAMP_AFTER_GMIN = "optran 1 1 0 200n 300u 10u"
 FROM_NODESET_GMIN = "optran 1 1 0 500n 300u 10u"
 
 
-def base_deck(env, netlist, code, high, power_up=bench.POWER_UP):
+def base_deck(env, netlist, code, high, power_up=bench.RAMP):
     """The unbroken reference from its supply ramp, every net written for the loop decks."""
     return f"""* stability: operating point at code {code}, {'0.50' if high else '0.25'} V range
 {circuit(env, netlist, code, high)}
@@ -148,43 +150,50 @@ def main():
         except (bench.BenchError, ValueError) as problem:
             print(f"stability: {problem}", file=sys.stderr)
             starts[key] = None
-    for loop, code, high in CASES:
-        name = f"{loop}_{code}_{'high' if high else 'low'}"
-        work = folder / name
-        work.mkdir(parents=True, exist_ok=True)
-        subckt, instance, port, driver, load = LOOPS[loop][:5]
-        try:
-            if starts[(code, high)] is None:
-                raise bench.BenchError(f"{name}: no operating point at code {code} to start from")
-            netlist = bench.break_loop(cells, subckt, instance, port, driver if loop != "buffer" else load,
-                                       load, driver)
-            log = bench.run(loop_deck(env, netlist, loop, code, high, starts[(code, high)]), work, "loop")
-            core = working_state(log, name, high)
-            run_v = read_columns(work / "run_v.txt", 5)
-            run_i = read_columns(work / "run_i.txt", 5)
-            if not np.array_equal(run_v[:, 0], run_i[:, 0]):
-                raise bench.BenchError(f"{name}: the two probe runs have different frequencies")
-            gain = loopgain.tian_gain(run_v[:, 1] + 1j * run_v[:, 2], run_v[:, 3] + 1j * run_v[:, 4],
-                                      run_i[:, 1] + 1j * run_i[:, 2], run_i[:, 3] + 1j * run_i[:, 4])
-            margin, crossover = loopgain.phase_margin(run_v[:, 0], gain)
-        except (bench.BenchError, loopgain.LoopError, ValueError) as problem:
+    # The cases are independent decks in folders of their own. At ff_100C_1v32 each takes one to
+    # several minutes, so four run at a time to keep the bench inside its limit.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda case: loop_case(env, cells, folder, starts, *case), CASES))
+    for lines, problems in results:
+        for line in lines:
+            print(line)
+        for problem in problems:
             print(f"stability: {problem}", file=sys.stderr)
-            failures += 1
-            continue
-        print(f"# {name}: crossover {crossover / 1e3:.2f} kHz, margin {margin:.1f} deg, supply {core:.2f} uA")
-        print(f"{loop}_pm_deg = {margin:.2f}")
-        print(f"{loop}_crossover_khz = {crossover / 1e3:.3f}")
-
-        # the sweep starts at 10 uHz so that |T| there is the DC gain, or the case fails
-        try:
-            dc_gain = loopgain.dc_gain_db(run_v[:, 0], gain)
-        except loopgain.LoopError as problem:
-            print(f"stability: {name}: {problem}", file=sys.stderr)
-            failures += 1
-            continue
-        print(f"# {name}: dc gain {dc_gain:.1f} dB")
-        print(f"{loop}_dc_gain_db = {dc_gain:.2f}")
+        failures += len(problems)
     return 1 if failures else 0
+
+
+def loop_case(env, cells, folder, starts, loop, code, high):
+    """One loop case: its printed lines and its problems."""
+    name = f"{loop}_{code}_{'high' if high else 'low'}"
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    subckt, instance, port, driver, load = LOOPS[loop][:5]
+    try:
+        if starts[(code, high)] is None:
+            raise bench.BenchError(f"{name}: no operating point at code {code} to start from")
+        netlist = bench.break_loop(cells, subckt, instance, port, driver if loop != "buffer" else load,
+                                   load, driver)
+        log = bench.run(loop_deck(env, netlist, loop, code, high, starts[(code, high)]), work, "loop")
+        core = working_state(log, name, high)
+        run_v = read_columns(work / "run_v.txt", 5)
+        run_i = read_columns(work / "run_i.txt", 5)
+        if not np.array_equal(run_v[:, 0], run_i[:, 0]):
+            raise bench.BenchError(f"{name}: the two probe runs have different frequencies")
+        gain = loopgain.tian_gain(run_v[:, 1] + 1j * run_v[:, 2], run_v[:, 3] + 1j * run_v[:, 4],
+                                  run_i[:, 1] + 1j * run_i[:, 2], run_i[:, 3] + 1j * run_i[:, 4])
+        margin, crossover = loopgain.phase_margin(run_v[:, 0], gain)
+    except (bench.BenchError, loopgain.LoopError, ValueError) as problem:
+        return [], [problem]
+    lines = [f"# {name}: crossover {crossover / 1e3:.2f} kHz, margin {margin:.1f} deg, supply {core:.2f} uA",
+             f"{loop}_pm_deg = {margin:.2f}", f"{loop}_crossover_khz = {crossover / 1e3:.3f}"]
+
+    # the sweep starts at 10 uHz so that |T| there is the DC gain, or the case fails
+    try:
+        dc_gain = loopgain.dc_gain_db(run_v[:, 0], gain)
+    except loopgain.LoopError as problem:
+        return lines, [f"{name}: {problem}"]
+    return lines + [f"# {name}: dc gain {dc_gain:.1f} dB", f"{loop}_dc_gain_db = {dc_gain:.2f}"], []
 
 
 if __name__ == "__main__":

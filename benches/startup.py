@@ -56,7 +56,7 @@ def final_deck(env, cells, code):
     return f"""* start-up: final state at code {code}
 {circuit(env, cells, 'dc {vdd}', code)}
 .control
-{bench.POWER_UP}
+{bench.first_op(env['SIGNOFF_TEMP'])}
 op
 let core_ua = -i(vsup) * 1e6
 let vref_v = v(vref)

@@ -60,7 +60,7 @@ def state_lines(tag):
 
 def first_deck(env, netlist, code, supply):
     return "\n".join([f"* terms: operating point at code {code}, 27 C",
-                      trim_bench.circuit(env, netlist, code, 1, supply), ".control", bench.POWER_UP,
+                      trim_bench.circuit(env, netlist, code, 1, supply), ".control", bench.RAMP,
                       f"option temp={TRIM_C}", "op", *state_lines("state"), "print all > nodes_terms.txt",
                       ".endc", ".end", ""])
 

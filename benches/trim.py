@@ -51,13 +51,13 @@ def set_code(code):
     return [f"alter vbit{bit} dc={(code >> bit) & 1}" for bit in range(5)]
 
 
-def search_deck(env, netlist, name, codes, taps=False, start=""):
+def search_deck(env, netlist, name, codes, taps=False, start="", first=None):
     # One operating point a code, one range a run: from the supply ramp, or by Newton from a
     # nodeset. DC sweeps across code changes gave false solutions at some codes and stopped at
     # others (doc/failures/op-convergence.rst).
     lines = [f"* trim search at 27 C and 1.2 V, {name} range",
              circuit(env, netlist, high=int(name == "high")), start, ".control",
-             bench.FROM_NODESET if start else bench.POWER_UP, f"option temp={TRIM_TEMP}"]
+             bench.FROM_NODESET if start else (first or bench.first_op(TRIM_TEMP)), f"option temp={TRIM_TEMP}"]
     for code in codes:
         lines += set_code(code) + ["op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
@@ -186,7 +186,8 @@ def search(env, netlist, folder, name, codes, tag, taps=False, starts=None):
     # a code that did not reach the working state comes up from its own supply ramp in a deck
     # of its own
     for code in [code for code in codes if code not in table]:
-        retry = bench.run(search_deck(env, netlist, name, [code], taps), folder, f"{tag}_ramp{code}", strict=False)
+        retry = bench.run(search_deck(env, netlist, name, [code], taps, first=bench.other_op(bench.first_op(TRIM_TEMP))), folder,
+                          f"{tag}_ramp{code}", strict=False)
         found = working_rows(retry, name)
         if code not in found:
             raise bench.BenchError(f"trim search: {name} range has no working operating point at code {code}, "

@@ -106,7 +106,7 @@ Cases from a second review of the plan
      - Where it stands
    * - 1
      - A start that stalls at a wrong current reads as settled against its own final value
-     - settle.sp and benches/startup.py take the final value from an operating point at the same
+     - benches/settle.py and benches/startup.py take the final value from an operating point at the same
        corner, which must have the start-up released, core current above 1 uA and vref within
        10 % of nominal, and startup.py also 30 mV on the PTAT string. settle prints the larger of
        the absolute errors at 100 us and at the end of the run; startup.py counts a case that

@@ -44,42 +44,35 @@ Fix
 ---
 
 * The dummies' emitters are one open net, ``dum_e`` (spice/core.spice).
-* A first operating point is the transient of a 10 us supply ramp from the unpowered circuit,
-  300 us long in 200 ns steps (``optran 0 0 0 200n 300u 10u``): no Newton from nothing, no
-  gmin stepping. About 15 s for one instance at tt. With 500 ns steps it took 11 s at tt, but
-  the trim deck at ss, 27 C did not finish in 200 s. At tt and ss it reaches the working state;
-  at ff_100C_1v32 it reaches the low-current state of the first cut's start-up, which is a
-  design failure of the start-up (doc/failures/current-trip-startup-op.rst), not of the solver.
+* A first operating point tries Newton and gmin stepping from nothing, and then the transient
+  of a 10 us supply ramp from the unpowered circuit, 300 us long in 50 ns steps
+  (``optran 1 1 0 50n 300u 10u``, ``POWER_UP`` in beicor/bench.py). The benches check the
+  state they land in (core current, vref, the start-up's released node and the PTAT string),
+  and the trim bench runs a deck that lands elsewhere again on the ramp alone (``RAMP``).
+  With the first cut's start-up and amplifiers, the ramp alone found the working state at tt
+  and ss in 11 to 15 s, and gmin stepping stalled at ss. With the current-trip start-up and
+  the mirror-at-top amplifiers, the ramp alone stopped with "timestep too small" at
+  ff_100C_1v32 (psrr deck, startup bench's final state), while Newton from nothing converged
+  there (psrr at ff, 25 s). The start-up's detectors switch within nanoseconds, so every ramp
+  takes 50 ns steps: with 200 ns steps the ramp stopped at ff.
 * Every later operating point of the same circuit starts Newton from a nodeset on every net of
-  the instance but ``dum_e`` (``beicor/bench.py``), then gmin stepping from the nodeset, and the
-  ramp's transient last: the stability bench takes one supply ramp per code and range, and its
-  eleven loop cases start from those (2 min 12 s for the whole bench at tt, against over 30
-  minutes). A trim code other than the nodeset's gets the decoder's levels for that code in its
-  nodeset, from the decoder simulated alone, and then converges by Newton (4 to 5 s at tt).
-* At ff_100C_1v32 the trim bench's sweeps start at 30 C and 1.32 V from the nodeset taken at
+  the instance but ``dum_e`` (``FROM_NODESET``), then gmin stepping from the nodeset, and the
+  ramp's transient last: the stability bench takes one base point per code and range, and its
+  eleven loop cases start from those (2 min 12 s for the whole bench at tt with the first
+  cut's amplifiers, against over 30 minutes). A trim code other than the nodeset's gets the
+  decoder's levels for that code in its nodeset, from the decoder simulated alone, and then
+  converges by Newton (4 to 5 s at tt).
+* At ff_100C_1v32 the trim bench's sweeps started at 30 C and 1.32 V from the nodeset taken at
   27 C and 1.2 V. Newton failed there, and the transient fallback from the failed iterate ran
-  7 minutes to "timestep too small" in every sample. Gmin stepping from the nodeset solves it,
-  and the whole check deck took 54 s (sample 1, ff_100C_1v32).
-* The trim bench's temperature and supply sweeps start at 27 C and 1.2 V from the chosen
-  code's own operating point as a nodeset and step out from there.
-* The startup deck keeps ngspice's default operating point, since its zero-state copy must
-  start from nothing in the transient and a transient operating point would power it up.
-
-Supply ramp with the mirror-at-top loop amplifiers
---------------------------------------------------
-
-With the loop amplifiers' mirrors at the top (commit 62d60bb and after), the supply-ramp
-transient alone (``optran 0 0 0``) stopped with "timestep too small, trouble with xq1_1" on
-all four of the stability bench's base points at tt and at -20 C in the offsets deck at tt,
-while a plain transient of the same 10 us ramp settled. With Newton and gmin stepping ahead of
-the ramp (``optran 1 1 0 200n 300u 10u``) the working state was found at every corner and
-temperature that was run. The offsets deck uses that setting throughout, and the stability
-bench tries it first for its base points and falls back on the plain ramp. At ff Newton from
-a base point's nodeset failed once the Tian probe was in and the ramp behind it ended in the
-low-current state, so the loop decks also allow gmin stepping from the nodeset
-(``optran 1 1 0 500n 300u 10u``), which reached the working state. The trim and
-leakage benches and the psrr and noise decks still use the plain ramp. They were not run on
-this revision, except psrr at tt, which was stopped after 9 minutes in its operating point.
+  7 minutes to "timestep too small" in every sample. The supply sweeps now start from the
+  search's own solution at 1.2 V and step to the corner's supply in 20 mV steps, and the
+  temperature sweeps start from that last point.
+* The startup and settle benches run one deck a case, each a transient from the unpowered
+  circuit (``uic``) with no transient operating point in front of it: with an optran setting
+  in the deck, ngspice runs the operating-point transient before a later ``tran`` too, which
+  powered up the copies that had to start from nothing. The six-instance settle deck also
+  stopped with "timestep too small" at the start-up's release, while one instance a deck ran
+  through.
 
 Earlier attempts, kept for the record
 -------------------------------------

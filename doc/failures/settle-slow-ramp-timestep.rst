@@ -18,10 +18,7 @@ with the range pin low, steps of at most 1 us) runs through. Its start-up lets g
 once, at 640 us and 0.77 V of supply, which is where the settle deck stopped, and it does not
 switch back and forth. So the start-up's release edge, a few nanoseconds long, is where the
 six-instance transient loses its step, and the cause is numerical rather than a second state.
-Two ways out are still to be tried: slower edges on the hold nodes (a small capacitor or
-longer inverter devices), or one deck a case as the startup bench has.
-
-Note also that when the transient stops, the deck still prints ``error_pct`` for the 1 ms cases,
-with the value left over from the last 10 us case, because a failed ``meas`` keeps no value and
-``worst`` is not reset. signoff discards such a run on the ngspice error, but the deck should
-print nothing for a case whose measures failed.
+The settle bench is now a command bench (benches/settle.py) with one deck a case, each a
+transient of one instance from the unpowered circuit, and each range's final value from an
+operating point of its own, in the working state. A case whose transient fails prints no
+figure.
