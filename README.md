@@ -47,47 +47,51 @@ signoff/pending, which CI prints.
 
 ## Results
 
-The figures below come from the whole CI run of commit 8f0758e that the next section names
-(the trim rows, function and supply current) and from `signoff sim signoff/beicor.toml BENCH
---corner CORNER` runs of the same circuit at commit 189beb8 (nominal models) for the rows that
-the CI run could not judge at every corner. Every figure is from the
-schematic: nothing is drawn yet. Nothing here is signed off, and every unmet row is on
-signoff/pending with its reason.
+Figures of this revision, from `signoff sim signoff/beicor.toml BENCH --corner CORNER
+--samples 0` runs of the merged circuit (nominal models) and from the whole run of commit
+a4c3b1a where it had finished a bench when this page was written (function, and 14 of the 20
+trim samples at tt). Every figure is from the schematic: nothing is drawn yet. Nothing here is
+signed off, and every unmet or unseen row is on signoff/pending with its reason. Two figures
+are given where the two ranges differ (0.50 V range first).
 
 | Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Status |
 |---|---|---|---|---|---|
-| function_typical | -3 to +3 % | -0.39, -0.38 % | | | met |
-| function_corners | -4 to +4 % | -0.39, -0.38 % | +0.28, +0.35 % | -6.0, +112 % | unmet at ff: low-current state |
-| supply_current | at most 10 uA | 6.00 uA | | | met |
-| tc_box | at most 30 ppm/C | 20.1 to 78.4 (20 samples) | 3.8 to 55.6 (20 samples) | 107.3 to 172.8 (20 samples) | unmet |
-| tc_typical (stretch) | at most 12 ppm/C | 51.3, 58.5 | | | unmet |
-| trimmed_output | -0.4 to +0.4 % | -0.21 to +0.26 % (20 samples) | -0.22 to +0.28 % (20 samples) | -0.21 to +0.26 % (20 samples) | met |
-| untrimmed_spread | sigma/mean at most 0.833 % | 0.627 % (20 samples) | 0.628 % (20 samples) | 0.629 % (20 samples) | met |
-| trim_span | at least 9 % | 9.12 to 9.17 % (20 samples) | 9.12 to 9.16 % (20 samples) | 9.14 to 9.18 % (20 samples) | met |
-| trim_step | at most 0.6 % | 0.592 to 0.596 % (20 samples) | 0.591 to 0.595 % (20 samples) | 0.593 to 0.596 % (20 samples) | met |
-| psrr_1khz | at least 40 dB | 44.2, 50.2 dB | 43.2, 49.2 dB | no figure: low-current state | unmet at ff |
-| settling | at most 1 % | 0.36 % | 0.18 % | no figure: low-current state | unmet at ff |
-| pm_buffer | at least 55 deg | 62.3 deg | 68.9 deg | no figure: low-current state | unmet at ff |
-| pm_ptat_loop | at least 55 deg | 80.0 deg | 79.3 deg | no figure: low-current state | unmet at ff |
-| pm_vbe_loop | at least 55 deg | 68.6 deg | 66.1 deg | no figure: low-current state | unmet at ff |
-| core_startup | at most 50 us | 218.6 us | run stops (timestep) | 2769 us | unmet |
-| noise_10khz (stretch) | at most 1 uV/rtHz | 0.62 uV/rtHz | 0.65 uV/rtHz | no figure: low-current state | unmet at ff |
+| function_typical | -3 to +3 % | +0.25, +0.26 % | | | met |
+| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | met |
+| supply_current | at most 10 uA | 8.00 uA | | | met |
+| tc_box | at most 30 ppm/C | nominal 8.1, 4.9; samples 1.5 to 59.4 (14 of 20) | not seen | not seen | unmet |
+| tc_typical (stretch) | at most 12 ppm/C | 8.1, 4.9 | | | met, nominal |
+| trimmed_output | -0.4 to +0.4 % | nominal -0.03 to -0.01 % | not seen | not seen | samples not seen |
+| untrimmed_spread, trim_span, trim_step | as locked | nominal 501.26 mV, span 9.14 %, step 0.590 % | | | samples not seen |
+| psrr_1khz | at least 40 dB | 65.7, 70.6 dB | 64.7, 65.8 dB | no figure | unmet at ff |
+| settling | at most 1 % | 0.18, 0.43 % (10 us ramps) | 10 us ramp stops | 0.19, 0.39 % (10 us); 1 ms ramp stops | unmet |
+| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.6 deg at code 16 | ff not finished |
+| pm_ptat_loop | at least 55 deg | 64.7 to 64.8 deg | 66.1 to 66.3 deg | 63.9 to 64.1 deg | met where run |
+| pm_vbe_loop | at least 55 deg | 62.4 deg | 59.7 to 59.8 deg | 67.8 to 68.0 deg | met where run |
+| core_startup | at most 50 us | 61.3 to 63.8 us | 84.1 to 86.0 us | 30.1 to 52.5 us | unmet |
+| noise_10khz (stretch) | at most 1 uV/rtHz | not run on this revision | | no figure | |
 | model_agreement | at most 0.5 mV | not built | | | the model comes later |
+
+The trim bench picks code 15 in both ranges at tt with nominal models. The amplifiers' offsets
+made most of the trimmed drift before this revision (doc/temperature-terms.rst): A1, A2 and the
+buffer now read under 0.1 mV of systematic offset at every corner from -20 to 100 C (offsets
+bench), and A3 up to -2.8 mV at ff, 100 C. The core loops' DC gain is 44 to 46 dB at tt and 35
+to 36 dB at ff against the 60 dB of the plan, bounded by the gate leak on pg and pv
+(doc/failures/gate-leak-gain.rst). The current-trip start-up trips at 0.33 to 0.44 of the
+working PTAT current at every corner, and at ff_100C_1v32 the core now comes up in its working
+state (75.8 mV on the PTAT string). The ratio fit on the pair's real dVbe (doc/curvature.rst)
+gives 0.77, 0.99 and 0.66 ppm/C at tt, ss and ff after a 27 C trim in the model of the sum.
 
 ## CI time
 
 The whole CI run of commit 8f0758e on a clean clone (`CI=true HOME= bash .ci/run`, 8 cores,
 nothing else running) took 21 min 27 s and ended SIGNOFF OPEN: the 61 trim runs (20 samples at
 each corner and the nominal tt run) took about 12 minutes, and the settle and startup
-transients at ss set the tail. The first cut's whole run took 39 minutes, and the revision
-before this one did not finish in two hours: its operating points took minutes each, which
-doc/failures/op-convergence.rst traces to the dummy collectors and to Newton from nothing.
-
-With the operating points from the supply ramp, whose transient now takes 50 ns steps, single
-`signoff sim` runs of the current-trip start-up's revision took these times: startup 3.4 to
-4.2 minutes a corner, function under 1 minute, psrr about 4 minutes, and settle 16 minutes
-at ff_100C_1v32, where its six instances ramp twice (once for the operating point and once
-for the transient's own).
+transients at ss set the tail. The revision before it did not finish in two hours
+(doc/failures/op-convergence.rst). This revision's start-up needs 50 ns steps in every
+supply-ramp operating point, and its whole run (commit a4c3b1a) had finished 22 of the 61
+trim runs after 9 minutes, so it is expected to take over 30 minutes (signoff/pending,
+ci_time); that run had not ended when this page was written.
 
 ## Outside CI
 
