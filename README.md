@@ -49,8 +49,8 @@ signoff/pending, which CI prints.
 
 Figures of this revision, from `signoff sim signoff/beicor.toml BENCH --corner CORNER
 --samples 0` runs of the merged circuit (nominal models) and from the whole run of commit
-a4c3b1a where it had finished a bench when this page was written (function, and 14 of the 20
-trim samples at tt). Every figure is from the schematic: nothing is drawn yet. Nothing here is
+a4c3b1a where it had finished a bench when this page was written (function, the trim samples
+at tt and ss and 11 of 20 at ff; sigma/mean here is the population figure of the run's logs). Every figure is from the schematic: nothing is drawn yet. Nothing here is
 signed off, and every unmet or unseen row is on signoff/pending with its reason. Two figures
 are given where the two ranges differ (0.50 V range first).
 
@@ -59,10 +59,12 @@ are given where the two ranges differ (0.50 V range first).
 | function_typical | -3 to +3 % | +0.25, +0.26 % | | | met |
 | function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | met |
 | supply_current | at most 10 uA | 8.00 uA | | | met |
-| tc_box | at most 30 ppm/C | nominal 8.1, 4.9; samples 1.5 to 59.4 (14 of 20) | not seen | not seen | unmet |
+| tc_box | at most 30 ppm/C | nominal 8.1, 4.9; samples 1.5 to 59.4 | 2.9 to 73.2 (20 samples) | 3.5 to 40.8 (11 of 20 samples) | unmet |
 | tc_typical (stretch) | at most 12 ppm/C | 8.1, 4.9 | | | met, nominal |
-| trimmed_output | -0.4 to +0.4 % | nominal -0.03 to -0.01 % | not seen | not seen | samples not seen |
-| untrimmed_spread, trim_span, trim_step | as locked | nominal 501.26 mV, span 9.14 %, step 0.590 % | | | samples not seen |
+| trimmed_output | -0.4 to +0.4 % | -0.15 to +0.15 % (20 samples) | -0.11 to +0.14 % (20 samples) | -0.14 to +0.14 % (11 of 20) | met where seen |
+| untrimmed_spread | sigma/mean at most 0.833 % | 0.75 % (20 samples) | 0.81 % (20 samples) | | met where seen |
+| trim_span | at least 9 % | 9.12 to 9.17 % (20 samples) | 9.12 to 9.16 % (20 samples) | 9.14 to 9.18 % (11 of 20) | met where seen |
+| trim_step | at most 0.6 % | 0.592 to 0.595 % (20 samples) | 0.591 to 0.595 % (20 samples) | 0.593 to 0.596 % (11 of 20) | met where seen |
 | psrr_1khz | at least 40 dB | 65.7, 70.6 dB | 64.7, 65.8 dB | no figure | unmet at ff |
 | settling | at most 1 % | 0.18, 0.43 % (10 us ramps) | 10 us ramp stops | 0.19, 0.39 % (10 us); 1 ms ramp stops | unmet |
 | pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.6 deg at code 16 | ff not finished |
