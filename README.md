@@ -65,7 +65,7 @@ are given where the two ranges differ (0.50 V range first).
 | untrimmed_spread | sigma/mean at most 0.833 % | 0.75 % (20 samples) | 0.81 % (20 samples) | | met where seen |
 | trim_span | at least 9 % | 9.12 to 9.17 % (20 samples) | 9.12 to 9.16 % (20 samples) | 9.14 to 9.18 % (11 of 20) | met where seen |
 | trim_step | at most 0.6 % | 0.592 to 0.595 % (20 samples) | 0.591 to 0.595 % (20 samples) | 0.593 to 0.596 % (11 of 20) | met where seen |
-| psrr_1khz | at least 40 dB | 65.7, 70.6 dB | 64.7, 65.8 dB | no figure | unmet at ff |
+| psrr_1khz | at least 40 dB | 65.7, 70.6 dB | 64.7, 65.8 dB | 55.6, 62.5 dB | met |
 | settling | at most 1 % | 0.18, 0.43 % (10 us ramps) | 10 us ramp stops | 0.19, 0.39 % (10 us); 1 ms ramp stops | unmet |
 | pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.6 deg at code 16 | ff not finished |
 | pm_ptat_loop | at least 55 deg | 64.7 to 64.8 deg | 66.1 to 66.3 deg | 63.9 to 64.1 deg | met where run |
