@@ -67,9 +67,9 @@ are given where the two ranges differ (0.50 V range first).
 | trim_step | at most 0.6 % | 0.592 to 0.595 % (20 samples) | 0.591 to 0.595 % (20 samples) | 0.593 to 0.596 % (11 of 20) | met where seen |
 | psrr_1khz | at least 40 dB | 65.7, 70.6 dB | 64.7, 65.8 dB | 55.6, 62.5 dB | met |
 | settling | at most 1 % | 0.18, 0.43 % (10 us ramps) | 10 us ramp stops | 0.19, 0.39 % (10 us); 1 ms ramp stops | unmet |
-| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.6 deg at code 16 | ff not finished |
-| pm_ptat_loop | at least 55 deg | 64.7 to 64.8 deg | 66.1 to 66.3 deg | 63.9 to 64.1 deg | met where run |
-| pm_vbe_loop | at least 55 deg | 62.4 deg | 59.7 to 59.8 deg | 67.8 to 68.0 deg | met where run |
+| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.5 to 77.7 deg | met |
+| pm_ptat_loop | at least 55 deg | 64.7 to 64.8 deg | 66.1 to 66.3 deg | 63.9 to 64.1 deg | met |
+| pm_vbe_loop | at least 55 deg | 62.4 deg | 59.7 to 59.8 deg | 67.8 to 68.0 deg | met |
 | core_startup | at most 50 us | 61.3 to 63.8 us | 84.1 to 86.0 us | 30.1 to 52.5 us | unmet |
 | noise_10khz (stretch) | at most 1 uV/rtHz | not run on this revision | | no figure | |
 | model_agreement | at most 0.5 mV | not built | | | the model comes later |
