@@ -92,8 +92,9 @@ each corner and the nominal tt run) took about 12 minutes, and the settle and st
 transients at ss set the tail. The revision before it did not finish in two hours
 (doc/failures/op-convergence.rst). This revision's start-up needs 50 ns steps in every
 supply-ramp operating point, and its whole run (commit a4c3b1a) had finished 22 of the 61
-trim runs after 9 minutes, so it is expected to take over 30 minutes (signoff/pending,
-ci_time); that run had not ended when this page was written.
+trim runs after 9 minutes; it took 38 min 8 s in all and ended SIGNOFF FAIL, because the
+planted range-select fault made the function transient stop with 'timestep too small' instead of
+failing the row (signoff/pending, ci_time and the fault's row).
 
 ## Outside CI
 
