@@ -12,33 +12,51 @@ NOMINAL = {"high": 0.50, "low": 0.25}
 # Operating points (doc/failures/op-convergence.rst). Newton from nothing does not converge on
 # the whole reference, and gmin stepping stalled for minutes at ss, so a first operating point
 # is the transient of a 10 us supply ramp from the unpowered circuit, as the reference itself
-# comes up: 300 us covers the start-up and the loops' settling at tt and ss. Every later
-# operating point of the same circuit starts Newton from a nodeset on every net of that one
-# (about 3 s at tt against 15 s). Where the point lies further off (another supply or
-# temperature), gmin stepping from the nodeset follows, and the ramp's transient last.
-# The ramp's transient takes 50 ns steps: the start-up lets go of pg and pv within a few
-# nanoseconds, and with 200 ns steps it stopped with "timestep too small" at ff_100C_1v32.
-# With the current-trip start-up, Newton from the nodeset failed in the stability bench's loop
-# decks at ff_100C_1v32, and the fallback ramp in 500 ns steps ran for over 15 minutes, so the
-# fallbacks take 50 ns steps as well (about a minute each there).
+# comes up. ngspice takes the transient's last point as the operating point, without Newton,
+# so it must be settled: at 150 us the 0.50 V output still sat 0.13 % above the 300 us point
+# (settle bench, ss_m20C_1v14). Every later operating point
+# of the same circuit starts Newton from a nodeset on every net of that one (about 3 s at tt
+# against 15 s). Where the point lies further off (another supply or temperature), gmin
+# stepping from the nodeset follows, and the ramp's transient last.
+# The ramp's transient takes 50 ns steps: with 200 ns steps it stopped with "timestep too
+# small" at ff_100C_1v32 and at tt. With the current-trip start-up, Newton from the nodeset
+# failed in the stability bench's loop decks at ff_100C_1v32, and the fallback ramp in 500 ns
+# steps ran for over 15 minutes, so the fallbacks take 50 ns steps as well.
 RAMP = "optran 0 0 0 50n 300u 10u"
 # With the current-trip start-up and the mirror-at-top amplifiers the ramp alone stopped with
 # "timestep too small" at ff_100C_1v32 (psrr deck, start-up final state), where Newton from
 # nothing converged at once; at tt, gmin stepping from nothing ran for minutes where the ramp
-# took about a minute. A hot corner therefore tries Newton and gmin stepping before the ramp.
+# took about a minute. A hot corner therefore tries Newton and gmin stepping before the ramp,
+# and so does the ff process at any temperature: the trim bench's ramp at 27 C stopped in Q1
+# there, where Newton converged in 8 s (trim bench, ff_100C_1v32, nominal).
 NEWTON_FIRST = "optran 1 1 0 50n 300u 10u"
 HOT = 60
 
 
-def first_op(temp):
+def first_op(temp, process="tt"):
     """The operating-point setting for a circuit's first operating point at temp (C)."""
-    return NEWTON_FIRST if float(temp) > HOT else RAMP
+    return NEWTON_FIRST if float(temp) > HOT or process == "ff" else RAMP
 
 
 def other_op(setting):
     """The setting to try when a first operating point lands outside the working state."""
     return RAMP if setting == NEWTON_FIRST else NEWTON_FIRST
+
+
 FROM_NODESET = "optran 1 1 0 50n 300u 10u"
+
+# The working-state check printed at every operating point of the whole reference: the core
+# current, vref, the start-up's state and the PTAT string, which the low-current state leaves
+# under a millivolt.
+OP_CHECK = """let core_ua = -i(vsup) * 1e6
+let vref_v = v(vref)
+let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)
+let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)
+echo "op_core_ua = $&core_ua"
+echo "op_vref_v = $&vref_v"
+echo "op_released = $&released"
+echo "op_string_v = $&string_v"
+"""
 
 
 class BenchError(RuntimeError):
@@ -57,18 +75,12 @@ def environment():
     return env
 
 
-# Nets left out of a nodeset: the dummy collectors' shared open emitter has only junction
-# leakage to hold it, and with a nodeset on it Newton never converged.
-FLOATING = ("dum_e",)
-
-
 def nodeset(path, prefix="xdut."):
     """.nodeset lines for every net under prefix, from the 'print all' file of an operating point."""
     lines = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if (len(words) == 3 and words[1] == "=" and words[0].startswith(prefix) and "#" not in words[0]
-                and words[0].split(".")[-1] not in FLOATING):
+        if len(words) == 3 and words[1] == "=" and words[0].startswith(prefix) and "#" not in words[0]:
             try:
                 lines.append(f".nodeset v({words[0]})={float(words[2]):.9g}")
             except ValueError:
@@ -108,7 +120,7 @@ def raw_last_point(path):
 def nodeset_lines(voltages, prefix="xdut."):
     """.nodeset lines for every net under prefix in {net: voltage}, but the floating ones."""
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())
-             if name.startswith(prefix) and "#" not in name and name.split(".")[-1] not in FLOATING]
+             if name.startswith(prefix) and "#" not in name]
     if len(lines) < 100:
         raise BenchError(f"only {len(lines)} node voltages under {prefix}")
     return "\n".join(lines) + "\n"
@@ -140,8 +152,29 @@ def break_loop(netlist, subckt, instance, port, node, load, driver):
             hits += 1
         out.append(line)
     if hits == 0:
+        out, hits = break_flat(out, subckt, instance, load, node)
+    if hits == 0:
         raise BenchError(f"no instance {instance}* found in subckt {subckt}")
     return "\n".join(out) + "\n"
+
+
+def break_flat(lines, subckt, instance, load, node):
+    """break_loop on an extracted subckt, where the instance is flattened into devices whose
+    inner nets start with instance_: each such device's terminal on load moves to node."""
+    inside, hits, out = False, 0, []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+        elif (inside and words and words[0][0] in "xXmM" and load in words[1:]
+              and any(word.startswith(f"{instance}_") for word in words[1:] if "=" not in word)):
+            words = [node if index and word == load else word for index, word in enumerate(words)]
+            line = " ".join(words)
+            hits += 1
+        out.append(line)
+    return out, hits
 
 
 def run(deck, folder, name, strict=True):
@@ -176,6 +209,28 @@ def values(log, name):
         return [float(item) for item in found]
     except ValueError:
         raise BenchError(f"unreadable value for {name}: {found}") from None
+
+
+def tied_pins(code, high):
+    """Range and trim pins tied through 10 kohm to the supply or to ground, so they follow a ramp."""
+    lines = [f"rrange range {'vdd' if high else '0'} 10k"]
+    lines += [f"rtrim{bit} trim{bit} {'vdd' if (code >> bit) & 1 else '0'} 10k" for bit in range(5)]
+    return "\n".join(lines) + "\n"
+
+
+def ramped(env, cells, supply, code, high):
+    """The whole reference on supply (a source's value) with its pins tied, loaded as in use."""
+    return f""".include {env['SIGNOFF_HEADER']}
+{cells}
+{top_subckt()}
+.options method=gear reltol=1e-4 rshunt=1e14
+vsup vdd_drive 0 {supply}
+rsup vdd_drive vdd 1
+{tied_pins(code, high)}
+xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor
+rload vref 0 1meg
+cload vref 0 10p
+"""
 
 
 def pins(code, high):

@@ -24,14 +24,20 @@ def tian_gain(vv, iv, vi, ii):
     return -1.0 / (1.0 - 1.0 / (2.0 * (iv * vi - vv * ii) + vv + ii))
 
 
-def phase_margin(freqs, gain):
-    """(phase margin in degrees, crossover in Hz) at the first fall of |T| through 1."""
+def sweep(freqs, gain, what):
+    """freqs and gain as arrays, once they form one rising sweep."""
     freqs = np.asarray(freqs, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if freqs.ndim != 1 or freqs.size != gain.size or freqs.size < 2:
-        raise LoopError("phase margin: frequencies and gains must be equal-length sweeps")
+        raise LoopError(f"{what}: frequencies and gains must be equal-length sweeps")
     if np.any(np.diff(freqs) <= 0):
-        raise LoopError("phase margin: frequencies must rise")
+        raise LoopError(f"{what}: frequencies must rise")
+    return freqs, gain
+
+
+def phase_margin(freqs, gain):
+    """(phase margin in degrees, crossover in Hz) at the first fall of |T| through 1."""
+    freqs, gain = sweep(freqs, gain, "phase margin")
     magnitude = np.abs(gain)
     if magnitude[0] <= 1.0:
         raise LoopError(f"phase margin: |T| is {magnitude[0]:.3g} at {freqs[0]:.3g} Hz, so the loop has no gain")
@@ -57,12 +63,7 @@ def dc_gain_db(freqs, gain, flat_db=0.1):
     The first decade of the sweep must move |T| by less than flat_db, or the lowest point is still
     on the dominant pole's slope and is no DC gain.
     """
-    freqs = np.asarray(freqs, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if freqs.ndim != 1 or freqs.size != gain.size or freqs.size < 2:
-        raise LoopError("dc gain: frequencies and gains must be equal-length sweeps")
-    if np.any(np.diff(freqs) <= 0):
-        raise LoopError("dc gain: frequencies must rise")
+    freqs, gain = sweep(freqs, gain, "dc gain")
     if not np.all(np.isfinite(gain)) or np.any(gain == 0):
         raise LoopError("dc gain: a response is not finite or is zero")
     decade = np.nonzero(freqs >= 10 * freqs[0])[0]

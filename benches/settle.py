@@ -24,37 +24,16 @@ CASES = {
 
 
 def circuit(env, cells, supply, high):
-    # range and trim pins through 10 kohm to the supply or ground, so that they follow a ramp
-    pins = [f"rrange range {'vdd' if high else '0'} 10k"]
-    pins += [f"rtrim{bit} trim{bit} {'vdd' if (CODE >> bit) & 1 else '0'} 10k" for bit in range(5)]
-    pins = "\n".join(pins)
-    return f""".include {env['SIGNOFF_HEADER']}
-{cells}
-{bench.top_subckt()}
-.options method=gear reltol=1e-4 rshunt=1e14
-vsup vdd_drive 0 {supply}
-rsup vdd_drive vdd 1
-{pins}
-xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor
-rload vref 0 1meg
-cload vref 0 10p
-"""
+    return bench.ramped(env, cells, supply, CODE, high)
 
 
 def final_deck(env, cells, high):
     return f"""* settle: final state, {'0.50' if high else '0.25'} V range
 {circuit(env, cells, 'dc {vdd}', high)}
 .control
-{bench.first_op(env['SIGNOFF_TEMP'])}
+{bench.first_op(env['SIGNOFF_TEMP'], env['SIGNOFF_PROCESS'])}
 op
-let core_ua = -i(vsup) * 1e6
-let vref_v = v(vref)
-let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)
-let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)
-echo "op_core_ua = $&core_ua"
-echo "op_vref_v = $&vref_v"
-echo "op_released = $&released"
-echo "op_string_v = $&string_v"
+{bench.OP_CHECK}
 .endc
 .end
 """
@@ -90,6 +69,8 @@ def final_state(log, name):
 def value_at(table, time):
     """vref at time, from the transient's rows, interpolated."""
     times, vrefs = table[:, 0], table[:, 1]
+    # the deck's stop time, summed in floating point, may pass the last row by an ulp
+    time = min(time, times[-1]) if time - times[-1] < 1e-9 * time else time
     if time < times[0] or time > times[-1]:
         raise bench.BenchError(f"the transient ends at {times[-1]:g} s, before {time:g} s")
     index = int((times < time).sum())

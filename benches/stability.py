@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""Stability bench: loop gain of the PTAT loop, the Vbe loop and the buffer by the Tian method."""
+"""Stability bench: loop gain of the PTAT loop, the Vbe loop and the buffer by the Tian method.
 
+With --core it runs the core's own two loops alone (core_stability): the configuration then
+lists the core only, and the other blocks come from their schematics.
+"""
+
+import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,6 +25,8 @@ LOOPS = {
     "buffer": ("buffer", "xfb", 2, "out", "fb_tian", "v(xdut.xbuffer.fb_tian)", "i(v.xdut.xbuffer.vtian)"),
 }
 WORKERS = 4
+CORE_LOOPS = ("ptat", "vbe")
+BLOCKS = ("summer", "startup", "buffer")
 CASES = [("ptat", 0, True), ("ptat", 16, True), ("ptat", 31, True),
          ("vbe", 0, True), ("vbe", 16, True), ("vbe", 31, True), ("curvature", 16, True),
          ("buffer", 0, True), ("buffer", 16, True), ("buffer", 31, True), ("buffer", 16, False)]
@@ -40,15 +47,6 @@ cload vref 0 10p
 """
 
 
-OP_CHECK = """let core_ua = -i(vsup) * 1e6
-let vref_v = v(vref)
-let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)
-let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)
-echo "op_core_ua = $&core_ua"
-echo "op_string_v = $&string_v"
-echo "op_vref_v = $&vref_v"
-echo "op_released = $&released"
-"""
 
 
 # The supply ramp alone stopped with 'timestep too small' on some codes at tt with the loop
@@ -69,11 +67,20 @@ def base_deck(env, netlist, code, high, power_up=bench.RAMP):
 .control
 {power_up}
 op
-{OP_CHECK}
+{bench.OP_CHECK}
 print all > nodes.txt
 .endc
 .end
 """
+
+
+def sweep(drive, voltage, current):
+    """The probe's AC sweep with its voltage or current source on, written to run_DRIVE.txt."""
+    names = [f"v{drive}_re", f"v{drive}_im", f"i{drive}_re", f"i{drive}_im"]
+    return "\n".join(["ac dec 20 10u 1e9"]
+                     + [f"let {name} = {part}({probe})" for name, (part, probe) in
+                        zip(names, [("real", voltage), ("imag", voltage), ("real", current), ("imag", current)])]
+                     + [f"wrdata run_{drive}.txt " + " ".join(names)])
 
 
 def loop_deck(env, netlist, loop, code, high, start):
@@ -85,23 +92,13 @@ def loop_deck(env, netlist, loop, code, high, start):
 set wr_singlescale
 {FROM_NODESET_GMIN}
 op
-{OP_CHECK}
-ac dec 20 10u 1e9
-let vv_re = real({voltage})
-let vv_im = imag({voltage})
-let iv_re = real({current})
-let iv_im = imag({current})
-wrdata run_v.txt vv_re vv_im iv_re iv_im
+{bench.OP_CHECK}
+{sweep("v", voltage, current)}
 alterparam tian_v=0
 alterparam tian_i=1
 reset
 {FROM_NODESET_GMIN}
-ac dec 20 10u 1e9
-let vi_re = real({voltage})
-let vi_im = imag({voltage})
-let ii_re = real({current})
-let ii_im = imag({current})
-wrdata run_i.txt vi_re vi_im ii_re ii_im
+{sweep("i", voltage, current)}
 .endc
 .end
 """
@@ -138,13 +135,27 @@ def base(env, cells, folder, code, high):
     return bench.nodeset(work / "nodes.txt")
 
 
-def main():
+def with_schematics(cells):
+    """cells with the schematic of each block of the top that the configuration does not list."""
+    listed = {line.split()[1].lower() for line in cells.splitlines()
+              if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    missing = [block for block in BLOCKS if block not in listed]
+    return cells + "".join((bench.ROOT / "spice" / f"{block}.spice").read_text() for block in missing)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--core", action="store_true", help="the PTAT and Vbe loops alone")
+    core_only = parser.parse_args(argv).core
+    cases = [case for case in CASES if case[0] in CORE_LOOPS] if core_only else CASES
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+    if core_only:
+        cells = with_schematics(cells)
     failures = 0
     starts = {}
-    for key in sorted({(code, high) for _, code, high in CASES}):
+    for key in sorted({(code, high) for _, code, high in cases}):
         try:
             starts[key] = base(env, cells, folder, *key)
         except (bench.BenchError, ValueError) as problem:
@@ -153,10 +164,12 @@ def main():
     # The cases are independent decks in folders of their own. At ff_100C_1v32 each takes one to
     # several minutes, so four run at a time to keep the bench inside its limit.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda case: loop_case(env, cells, folder, starts, *case), CASES))
+        results = list(pool.map(lambda case: loop_case(env, cells, folder, starts, *case), cases))
     for lines, problems in results:
         for line in lines:
             print(line)
+            if core_only and line.split()[0].endswith("_pm_deg"):
+                print(f"pm_deg = {line.split()[-1]}")
         for problem in problems:
             print(f"stability: {problem}", file=sys.stderr)
         failures += len(problems)

@@ -30,25 +30,8 @@ CASES = {
 }
 
 
-def pins(code):
-    """Range and trim pins tied through 10 kohm to the supply or to ground, so they follow a ramp."""
-    lines = ["rrange range vdd 10k"]
-    lines += [f"rtrim{bit} trim{bit} {'vdd' if (code >> bit) & 1 else '0'} 10k" for bit in range(5)]
-    return "\n".join(lines) + "\n"
-
-
 def circuit(env, cells, supply, code):
-    return f""".include {env['SIGNOFF_HEADER']}
-{cells}
-{bench.top_subckt()}
-.options method=gear reltol=1e-4 rshunt=1e14
-vsup vdd_drive 0 {supply}
-rsup vdd_drive vdd 1
-{pins(code)}
-xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor
-rload vref 0 1meg
-cload vref 0 10p
-"""
+    return bench.ramped(env, cells, supply, code, True)
 
 
 def final_deck(env, cells, code):
@@ -56,21 +39,14 @@ def final_deck(env, cells, code):
     return f"""* start-up: final state at code {code}
 {circuit(env, cells, 'dc {vdd}', code)}
 .control
-{bench.first_op(env['SIGNOFF_TEMP'])}
+{bench.first_op(env['SIGNOFF_TEMP'], env['SIGNOFF_PROCESS'])}
 op
-let core_ua = -i(vsup) * 1e6
-let vref_v = v(vref)
-let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)
-let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)
+{bench.OP_CHECK}
 let e_v = v(xdut.xcore.e)
 let pg_v = v(xdut.pg)
 let pv_v = v(xdut.pv)
 let pcas_v = v(xdut.pcas)
 let a_v = v(xdut.xcore.a)
-echo "op_core_ua = $&core_ua"
-echo "op_vref_v = $&vref_v"
-echo "op_released = $&released"
-echo "op_string_v = $&string_v"
 echo "op_e_v = $&e_v"
 echo "op_pg_v = $&pg_v"
 echo "op_pv_v = $&pv_v"

@@ -25,13 +25,7 @@ LOW_C, HIGH_C = -20, 100
 REPORT_C = (-20, 0, 27, 50, 70, 100)
 
 # the feeds and branch currents of the sum; leakage.LEAKS gives the rest
-FEEDS = [
-    Probe("ptat", "feedb", "core", "xpb_cas", 0, count=1),
-    Probe("a", "feeda", "core", "xpa_cas", 0, count=1),
-    Probe("c3", "feedc", "core", "xpc_cas", 0, count=1),
-    Probe("e", "feede", "core", r"xpe\d_cas", 0, count=2),
-    Probe("e_nl", "feednl", "core", r"xpn\d", 0, count=8),
-    Probe("q4", "feedq", "summer", r"xq4_[pv]c", 0, count=2),
+FEEDS = leakage.FEEDS[:6] + [
     Probe("top", "topp", "summer", r"xtop_pc\d", 0, count=2),
     Probe("top", "topv", "summer", r"xtop_vc\d", 0, count=2),
     Probe("top", "sink", "summer", "xnl_s", 0, count=1),

@@ -57,7 +57,8 @@ def search_deck(env, netlist, name, codes, taps=False, start="", first=None):
     # others (doc/failures/op-convergence.rst).
     lines = [f"* trim search at 27 C and 1.2 V, {name} range",
              circuit(env, netlist, high=int(name == "high")), start, ".control",
-             bench.FROM_NODESET if start else (first or bench.first_op(TRIM_TEMP)), f"option temp={TRIM_TEMP}"]
+             bench.FROM_NODESET if start else (first or bench.first_op(TRIM_TEMP, env["SIGNOFF_PROCESS"])),
+             f"option temp={TRIM_TEMP}"]
     for code in codes:
         lines += set_code(code) + ["op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
@@ -102,7 +103,7 @@ def code_start(base, levels, code):
     if voltages.get(f"xdut.xcore.sel{code}", 0) < 0.9 * TRIM_VDD:
         raise bench.BenchError(f"{levels}: select line sel{code} is not high")
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())
-             if name.startswith("xdut.") and name.split(".")[-1] not in bench.FLOATING]
+             if name.startswith("xdut.")]
     return "\n".join(lines) + "\n"
 
 
@@ -186,7 +187,8 @@ def search(env, netlist, folder, name, codes, tag, taps=False, starts=None):
     # a code that did not reach the working state comes up from its own supply ramp in a deck
     # of its own
     for code in [code for code in codes if code not in table]:
-        retry = bench.run(search_deck(env, netlist, name, [code], taps, first=bench.other_op(bench.first_op(TRIM_TEMP))), folder,
+        other = bench.other_op(bench.first_op(TRIM_TEMP, env["SIGNOFF_PROCESS"]))
+        retry = bench.run(search_deck(env, netlist, name, [code], taps, first=other), folder,
                           f"{tag}_ramp{code}", strict=False)
         found = working_rows(retry, name)
         if code not in found:

@@ -6,6 +6,8 @@
 * carries less than the trip, its hold node sits at vss and a PMOS pull-down draws the line
 * down. Once the copy wins, hold goes to vdd and the pull-down's gate sits 0.4 to 0.7 V above
 * its source on the line, so only junction and gate leakage stays on pg and pv.
+* The pull-downs let go over a fraction of a microsecond: released in a few nanoseconds, the
+* loops' step stopped ngspice's transients with "timestep too small" in Q1.
 
 .subckt startup vdd vss pg pv
 
@@ -26,7 +28,8 @@ xcopy_g det_g pg vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.087p ad=0.087p ps=1.18u 
 xcdet_g det_g vss cap_cmim w=7u l=7u  $ keeps det_g low while the supply ramps
 xinv_g1p det_gb det_g vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xinv_g1n det_gb det_g vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_g2p hold_g det_gb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_g2p hold_g det_gb vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ weak, with xchold_g: hold_g rises over about 0.3 us
+xchold_g hold_g vss cap_cmim w=7u l=7u
 xinv_g2n hold_g det_gb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * pv detector
@@ -36,7 +39,8 @@ xcopy_v det_v pv vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.087p ad=0.087p ps=1.18u 
 xcdet_v det_v vss cap_cmim w=7u l=7u
 xinv_v1p det_vb det_v vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xinv_v1n det_vb det_v vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_v2p hold_v det_vb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_v2p hold_v det_vb vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xchold_v hold_v vss cap_cmim w=7u l=7u
 xinv_v2n hold_v det_vb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * released, both lines above their trip

@@ -43,20 +43,21 @@ ramp gives (0.499442 V at code 17 both ways).
 Fix
 ---
 
-* The dummies' emitters are one open net, ``dum_e`` (spice/core.spice).
-* A first operating point tries Newton and gmin stepping from nothing, and then the transient
-  of a 10 us supply ramp from the unpowered circuit, 300 us long in 50 ns steps
-  (``optran 1 1 0 50n 300u 10u``, ``POWER_UP`` in beicor/bench.py). The benches check the
-  state they land in (core current, vref, the start-up's released node and the PTAT string),
-  and the trim bench runs a deck that lands elsewhere again on the ramp alone (``RAMP``).
-  With the first cut's start-up and amplifiers, the ramp alone found the working state at tt
-  and ss in 11 to 15 s, and gmin stepping stalled at ss. With the current-trip start-up and
-  the mirror-at-top amplifiers, the ramp alone stopped with "timestep too small" at
-  ff_100C_1v32 (psrr deck, startup bench's final state), while Newton from nothing converged
-  there (psrr at ff, 25 s). The start-up's detectors switch within nanoseconds, so every ramp
-  takes 50 ns steps: with 200 ns steps the ramp stopped at ff.
+* The dummies' emitters left node a, first for one open net of their own and later for
+  a_sense (doc/failures/dummy-emitter-net.rst).
+* A first operating point is the transient of a 10 us supply ramp from the unpowered circuit,
+  300 us long in 50 ns steps (``RAMP`` in beicor/bench.py), whose last point ngspice takes as
+  the operating point. At a hot corner and at the ff process it is Newton and gmin stepping
+  from nothing, with the same ramp behind them (``NEWTON_FIRST``), and a deck that lands
+  outside the working state tries the other. The benches check the state they land in (core
+  current, vref, the start-up's released node and the PTAT string). With the first cut's
+  start-up and amplifiers, the ramp alone found the working state at tt and ss in 11 to 15 s,
+  and gmin stepping stalled at ss. With the current-trip start-up and the mirror-at-top
+  amplifiers, the ramp alone stopped with "timestep too small" at ff_100C_1v32 (psrr deck,
+  startup bench's final state), while Newton from nothing converged there (psrr at ff, 25 s).
+  With 200 ns steps the ramp stopped at ff and at tt.
 * Every later operating point of the same circuit starts Newton from a nodeset on every net of
-  the instance but ``dum_e`` (``FROM_NODESET``), then gmin stepping from the nodeset, and the
+  the instance (``FROM_NODESET``), then gmin stepping from the nodeset, and the
   ramp's transient last: the stability bench takes one base point per code and range, and its
   eleven loop cases start from those (2 min 12 s for the whole bench at tt with the first
   cut's amplifiers, against over 30 minutes). A trim code other than the nodeset's gets the
