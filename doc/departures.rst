@@ -68,10 +68,10 @@ The first cut on transistors follows the architecture's numbers, with the depart
        to 100 C. The leak devices return the load's gate current to the mirror node
    * - Dummy collectors on node a
      - 140 units with collector, base and emitter on node a
-     - Collectors on node a, bases and emitters on a_sense, A1's input behind the matched
-       switch
+     - Collector and base on node a, the 140 emitters on a_sense, A1's input behind the
+       matched switch
      - With all three terminals on one net, ngspice's Newton did not converge on even one
        npn13G2 (doc/failures/op-convergence.rst). With the emitters on one open net, transients
        at ss stopped with "timestep too small" in Q1 (doc/failures/dummy-emitter-net.rst).
        a_sense carries no current and sits at a's voltage, so the dummies pass none, and each
-       collector's substrate leak is that of a Q2 unit (a Q2 unit's base sits on its collector)
+       collector's substrate leak is that of a Q2 unit

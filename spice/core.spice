@@ -247,150 +247,150 @@ xsw_a a vdd a_sense vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2
 * dummy collectors on node a
 * Q2's 160 collectors leak to the substrate at 100 C and Q1's 20 only an eighth of that. These
 * 140 units carry no current but give node a the same collector area, so the leak cancels in dVbe.
-* Collectors sit on a, bases and emitters on a_sense, which the matched switch holds at a's
-* voltage, so no current flows through them. An open emitter net stopped transients at ss with
-* "timestep too small", emitters on bot passed 0.7 pA a unit at ff, 100 C, all three terminals
-* on a stopped Newton, and bases on a slowed the first operating point at ff to 6 minutes.
-xdum_1 a a_sense a_sense vss npn13G2 selft=0
-xdum_2 a a_sense a_sense vss npn13G2 selft=0
-xdum_3 a a_sense a_sense vss npn13G2 selft=0
-xdum_4 a a_sense a_sense vss npn13G2 selft=0
-xdum_5 a a_sense a_sense vss npn13G2 selft=0
-xdum_6 a a_sense a_sense vss npn13G2 selft=0
-xdum_7 a a_sense a_sense vss npn13G2 selft=0
-xdum_8 a a_sense a_sense vss npn13G2 selft=0
-xdum_9 a a_sense a_sense vss npn13G2 selft=0
-xdum_10 a a_sense a_sense vss npn13G2 selft=0
-xdum_11 a a_sense a_sense vss npn13G2 selft=0
-xdum_12 a a_sense a_sense vss npn13G2 selft=0
-xdum_13 a a_sense a_sense vss npn13G2 selft=0
-xdum_14 a a_sense a_sense vss npn13G2 selft=0
-xdum_15 a a_sense a_sense vss npn13G2 selft=0
-xdum_16 a a_sense a_sense vss npn13G2 selft=0
-xdum_17 a a_sense a_sense vss npn13G2 selft=0
-xdum_18 a a_sense a_sense vss npn13G2 selft=0
-xdum_19 a a_sense a_sense vss npn13G2 selft=0
-xdum_20 a a_sense a_sense vss npn13G2 selft=0
-xdum_21 a a_sense a_sense vss npn13G2 selft=0
-xdum_22 a a_sense a_sense vss npn13G2 selft=0
-xdum_23 a a_sense a_sense vss npn13G2 selft=0
-xdum_24 a a_sense a_sense vss npn13G2 selft=0
-xdum_25 a a_sense a_sense vss npn13G2 selft=0
-xdum_26 a a_sense a_sense vss npn13G2 selft=0
-xdum_27 a a_sense a_sense vss npn13G2 selft=0
-xdum_28 a a_sense a_sense vss npn13G2 selft=0
-xdum_29 a a_sense a_sense vss npn13G2 selft=0
-xdum_30 a a_sense a_sense vss npn13G2 selft=0
-xdum_31 a a_sense a_sense vss npn13G2 selft=0
-xdum_32 a a_sense a_sense vss npn13G2 selft=0
-xdum_33 a a_sense a_sense vss npn13G2 selft=0
-xdum_34 a a_sense a_sense vss npn13G2 selft=0
-xdum_35 a a_sense a_sense vss npn13G2 selft=0
-xdum_36 a a_sense a_sense vss npn13G2 selft=0
-xdum_37 a a_sense a_sense vss npn13G2 selft=0
-xdum_38 a a_sense a_sense vss npn13G2 selft=0
-xdum_39 a a_sense a_sense vss npn13G2 selft=0
-xdum_40 a a_sense a_sense vss npn13G2 selft=0
-xdum_41 a a_sense a_sense vss npn13G2 selft=0
-xdum_42 a a_sense a_sense vss npn13G2 selft=0
-xdum_43 a a_sense a_sense vss npn13G2 selft=0
-xdum_44 a a_sense a_sense vss npn13G2 selft=0
-xdum_45 a a_sense a_sense vss npn13G2 selft=0
-xdum_46 a a_sense a_sense vss npn13G2 selft=0
-xdum_47 a a_sense a_sense vss npn13G2 selft=0
-xdum_48 a a_sense a_sense vss npn13G2 selft=0
-xdum_49 a a_sense a_sense vss npn13G2 selft=0
-xdum_50 a a_sense a_sense vss npn13G2 selft=0
-xdum_51 a a_sense a_sense vss npn13G2 selft=0
-xdum_52 a a_sense a_sense vss npn13G2 selft=0
-xdum_53 a a_sense a_sense vss npn13G2 selft=0
-xdum_54 a a_sense a_sense vss npn13G2 selft=0
-xdum_55 a a_sense a_sense vss npn13G2 selft=0
-xdum_56 a a_sense a_sense vss npn13G2 selft=0
-xdum_57 a a_sense a_sense vss npn13G2 selft=0
-xdum_58 a a_sense a_sense vss npn13G2 selft=0
-xdum_59 a a_sense a_sense vss npn13G2 selft=0
-xdum_60 a a_sense a_sense vss npn13G2 selft=0
-xdum_61 a a_sense a_sense vss npn13G2 selft=0
-xdum_62 a a_sense a_sense vss npn13G2 selft=0
-xdum_63 a a_sense a_sense vss npn13G2 selft=0
-xdum_64 a a_sense a_sense vss npn13G2 selft=0
-xdum_65 a a_sense a_sense vss npn13G2 selft=0
-xdum_66 a a_sense a_sense vss npn13G2 selft=0
-xdum_67 a a_sense a_sense vss npn13G2 selft=0
-xdum_68 a a_sense a_sense vss npn13G2 selft=0
-xdum_69 a a_sense a_sense vss npn13G2 selft=0
-xdum_70 a a_sense a_sense vss npn13G2 selft=0
-xdum_71 a a_sense a_sense vss npn13G2 selft=0
-xdum_72 a a_sense a_sense vss npn13G2 selft=0
-xdum_73 a a_sense a_sense vss npn13G2 selft=0
-xdum_74 a a_sense a_sense vss npn13G2 selft=0
-xdum_75 a a_sense a_sense vss npn13G2 selft=0
-xdum_76 a a_sense a_sense vss npn13G2 selft=0
-xdum_77 a a_sense a_sense vss npn13G2 selft=0
-xdum_78 a a_sense a_sense vss npn13G2 selft=0
-xdum_79 a a_sense a_sense vss npn13G2 selft=0
-xdum_80 a a_sense a_sense vss npn13G2 selft=0
-xdum_81 a a_sense a_sense vss npn13G2 selft=0
-xdum_82 a a_sense a_sense vss npn13G2 selft=0
-xdum_83 a a_sense a_sense vss npn13G2 selft=0
-xdum_84 a a_sense a_sense vss npn13G2 selft=0
-xdum_85 a a_sense a_sense vss npn13G2 selft=0
-xdum_86 a a_sense a_sense vss npn13G2 selft=0
-xdum_87 a a_sense a_sense vss npn13G2 selft=0
-xdum_88 a a_sense a_sense vss npn13G2 selft=0
-xdum_89 a a_sense a_sense vss npn13G2 selft=0
-xdum_90 a a_sense a_sense vss npn13G2 selft=0
-xdum_91 a a_sense a_sense vss npn13G2 selft=0
-xdum_92 a a_sense a_sense vss npn13G2 selft=0
-xdum_93 a a_sense a_sense vss npn13G2 selft=0
-xdum_94 a a_sense a_sense vss npn13G2 selft=0
-xdum_95 a a_sense a_sense vss npn13G2 selft=0
-xdum_96 a a_sense a_sense vss npn13G2 selft=0
-xdum_97 a a_sense a_sense vss npn13G2 selft=0
-xdum_98 a a_sense a_sense vss npn13G2 selft=0
-xdum_99 a a_sense a_sense vss npn13G2 selft=0
-xdum_100 a a_sense a_sense vss npn13G2 selft=0
-xdum_101 a a_sense a_sense vss npn13G2 selft=0
-xdum_102 a a_sense a_sense vss npn13G2 selft=0
-xdum_103 a a_sense a_sense vss npn13G2 selft=0
-xdum_104 a a_sense a_sense vss npn13G2 selft=0
-xdum_105 a a_sense a_sense vss npn13G2 selft=0
-xdum_106 a a_sense a_sense vss npn13G2 selft=0
-xdum_107 a a_sense a_sense vss npn13G2 selft=0
-xdum_108 a a_sense a_sense vss npn13G2 selft=0
-xdum_109 a a_sense a_sense vss npn13G2 selft=0
-xdum_110 a a_sense a_sense vss npn13G2 selft=0
-xdum_111 a a_sense a_sense vss npn13G2 selft=0
-xdum_112 a a_sense a_sense vss npn13G2 selft=0
-xdum_113 a a_sense a_sense vss npn13G2 selft=0
-xdum_114 a a_sense a_sense vss npn13G2 selft=0
-xdum_115 a a_sense a_sense vss npn13G2 selft=0
-xdum_116 a a_sense a_sense vss npn13G2 selft=0
-xdum_117 a a_sense a_sense vss npn13G2 selft=0
-xdum_118 a a_sense a_sense vss npn13G2 selft=0
-xdum_119 a a_sense a_sense vss npn13G2 selft=0
-xdum_120 a a_sense a_sense vss npn13G2 selft=0
-xdum_121 a a_sense a_sense vss npn13G2 selft=0
-xdum_122 a a_sense a_sense vss npn13G2 selft=0
-xdum_123 a a_sense a_sense vss npn13G2 selft=0
-xdum_124 a a_sense a_sense vss npn13G2 selft=0
-xdum_125 a a_sense a_sense vss npn13G2 selft=0
-xdum_126 a a_sense a_sense vss npn13G2 selft=0
-xdum_127 a a_sense a_sense vss npn13G2 selft=0
-xdum_128 a a_sense a_sense vss npn13G2 selft=0
-xdum_129 a a_sense a_sense vss npn13G2 selft=0
-xdum_130 a a_sense a_sense vss npn13G2 selft=0
-xdum_131 a a_sense a_sense vss npn13G2 selft=0
-xdum_132 a a_sense a_sense vss npn13G2 selft=0
-xdum_133 a a_sense a_sense vss npn13G2 selft=0
-xdum_134 a a_sense a_sense vss npn13G2 selft=0
-xdum_135 a a_sense a_sense vss npn13G2 selft=0
-xdum_136 a a_sense a_sense vss npn13G2 selft=0
-xdum_137 a a_sense a_sense vss npn13G2 selft=0
-xdum_138 a a_sense a_sense vss npn13G2 selft=0
-xdum_139 a a_sense a_sense vss npn13G2 selft=0
-xdum_140 a a_sense a_sense vss npn13G2 selft=0
+* Collector and base sit on a as in Q1 and the emitters on a_sense, which the matched switch
+* holds at a's voltage, so no current flows through them. An open emitter net stopped
+* transients at ss with "timestep too small", emitters on bot passed 0.7 pA a unit at ff, 100 C,
+* and all three terminals on a stopped Newton.
+xdum_1 a a a_sense vss npn13G2 selft=0
+xdum_2 a a a_sense vss npn13G2 selft=0
+xdum_3 a a a_sense vss npn13G2 selft=0
+xdum_4 a a a_sense vss npn13G2 selft=0
+xdum_5 a a a_sense vss npn13G2 selft=0
+xdum_6 a a a_sense vss npn13G2 selft=0
+xdum_7 a a a_sense vss npn13G2 selft=0
+xdum_8 a a a_sense vss npn13G2 selft=0
+xdum_9 a a a_sense vss npn13G2 selft=0
+xdum_10 a a a_sense vss npn13G2 selft=0
+xdum_11 a a a_sense vss npn13G2 selft=0
+xdum_12 a a a_sense vss npn13G2 selft=0
+xdum_13 a a a_sense vss npn13G2 selft=0
+xdum_14 a a a_sense vss npn13G2 selft=0
+xdum_15 a a a_sense vss npn13G2 selft=0
+xdum_16 a a a_sense vss npn13G2 selft=0
+xdum_17 a a a_sense vss npn13G2 selft=0
+xdum_18 a a a_sense vss npn13G2 selft=0
+xdum_19 a a a_sense vss npn13G2 selft=0
+xdum_20 a a a_sense vss npn13G2 selft=0
+xdum_21 a a a_sense vss npn13G2 selft=0
+xdum_22 a a a_sense vss npn13G2 selft=0
+xdum_23 a a a_sense vss npn13G2 selft=0
+xdum_24 a a a_sense vss npn13G2 selft=0
+xdum_25 a a a_sense vss npn13G2 selft=0
+xdum_26 a a a_sense vss npn13G2 selft=0
+xdum_27 a a a_sense vss npn13G2 selft=0
+xdum_28 a a a_sense vss npn13G2 selft=0
+xdum_29 a a a_sense vss npn13G2 selft=0
+xdum_30 a a a_sense vss npn13G2 selft=0
+xdum_31 a a a_sense vss npn13G2 selft=0
+xdum_32 a a a_sense vss npn13G2 selft=0
+xdum_33 a a a_sense vss npn13G2 selft=0
+xdum_34 a a a_sense vss npn13G2 selft=0
+xdum_35 a a a_sense vss npn13G2 selft=0
+xdum_36 a a a_sense vss npn13G2 selft=0
+xdum_37 a a a_sense vss npn13G2 selft=0
+xdum_38 a a a_sense vss npn13G2 selft=0
+xdum_39 a a a_sense vss npn13G2 selft=0
+xdum_40 a a a_sense vss npn13G2 selft=0
+xdum_41 a a a_sense vss npn13G2 selft=0
+xdum_42 a a a_sense vss npn13G2 selft=0
+xdum_43 a a a_sense vss npn13G2 selft=0
+xdum_44 a a a_sense vss npn13G2 selft=0
+xdum_45 a a a_sense vss npn13G2 selft=0
+xdum_46 a a a_sense vss npn13G2 selft=0
+xdum_47 a a a_sense vss npn13G2 selft=0
+xdum_48 a a a_sense vss npn13G2 selft=0
+xdum_49 a a a_sense vss npn13G2 selft=0
+xdum_50 a a a_sense vss npn13G2 selft=0
+xdum_51 a a a_sense vss npn13G2 selft=0
+xdum_52 a a a_sense vss npn13G2 selft=0
+xdum_53 a a a_sense vss npn13G2 selft=0
+xdum_54 a a a_sense vss npn13G2 selft=0
+xdum_55 a a a_sense vss npn13G2 selft=0
+xdum_56 a a a_sense vss npn13G2 selft=0
+xdum_57 a a a_sense vss npn13G2 selft=0
+xdum_58 a a a_sense vss npn13G2 selft=0
+xdum_59 a a a_sense vss npn13G2 selft=0
+xdum_60 a a a_sense vss npn13G2 selft=0
+xdum_61 a a a_sense vss npn13G2 selft=0
+xdum_62 a a a_sense vss npn13G2 selft=0
+xdum_63 a a a_sense vss npn13G2 selft=0
+xdum_64 a a a_sense vss npn13G2 selft=0
+xdum_65 a a a_sense vss npn13G2 selft=0
+xdum_66 a a a_sense vss npn13G2 selft=0
+xdum_67 a a a_sense vss npn13G2 selft=0
+xdum_68 a a a_sense vss npn13G2 selft=0
+xdum_69 a a a_sense vss npn13G2 selft=0
+xdum_70 a a a_sense vss npn13G2 selft=0
+xdum_71 a a a_sense vss npn13G2 selft=0
+xdum_72 a a a_sense vss npn13G2 selft=0
+xdum_73 a a a_sense vss npn13G2 selft=0
+xdum_74 a a a_sense vss npn13G2 selft=0
+xdum_75 a a a_sense vss npn13G2 selft=0
+xdum_76 a a a_sense vss npn13G2 selft=0
+xdum_77 a a a_sense vss npn13G2 selft=0
+xdum_78 a a a_sense vss npn13G2 selft=0
+xdum_79 a a a_sense vss npn13G2 selft=0
+xdum_80 a a a_sense vss npn13G2 selft=0
+xdum_81 a a a_sense vss npn13G2 selft=0
+xdum_82 a a a_sense vss npn13G2 selft=0
+xdum_83 a a a_sense vss npn13G2 selft=0
+xdum_84 a a a_sense vss npn13G2 selft=0
+xdum_85 a a a_sense vss npn13G2 selft=0
+xdum_86 a a a_sense vss npn13G2 selft=0
+xdum_87 a a a_sense vss npn13G2 selft=0
+xdum_88 a a a_sense vss npn13G2 selft=0
+xdum_89 a a a_sense vss npn13G2 selft=0
+xdum_90 a a a_sense vss npn13G2 selft=0
+xdum_91 a a a_sense vss npn13G2 selft=0
+xdum_92 a a a_sense vss npn13G2 selft=0
+xdum_93 a a a_sense vss npn13G2 selft=0
+xdum_94 a a a_sense vss npn13G2 selft=0
+xdum_95 a a a_sense vss npn13G2 selft=0
+xdum_96 a a a_sense vss npn13G2 selft=0
+xdum_97 a a a_sense vss npn13G2 selft=0
+xdum_98 a a a_sense vss npn13G2 selft=0
+xdum_99 a a a_sense vss npn13G2 selft=0
+xdum_100 a a a_sense vss npn13G2 selft=0
+xdum_101 a a a_sense vss npn13G2 selft=0
+xdum_102 a a a_sense vss npn13G2 selft=0
+xdum_103 a a a_sense vss npn13G2 selft=0
+xdum_104 a a a_sense vss npn13G2 selft=0
+xdum_105 a a a_sense vss npn13G2 selft=0
+xdum_106 a a a_sense vss npn13G2 selft=0
+xdum_107 a a a_sense vss npn13G2 selft=0
+xdum_108 a a a_sense vss npn13G2 selft=0
+xdum_109 a a a_sense vss npn13G2 selft=0
+xdum_110 a a a_sense vss npn13G2 selft=0
+xdum_111 a a a_sense vss npn13G2 selft=0
+xdum_112 a a a_sense vss npn13G2 selft=0
+xdum_113 a a a_sense vss npn13G2 selft=0
+xdum_114 a a a_sense vss npn13G2 selft=0
+xdum_115 a a a_sense vss npn13G2 selft=0
+xdum_116 a a a_sense vss npn13G2 selft=0
+xdum_117 a a a_sense vss npn13G2 selft=0
+xdum_118 a a a_sense vss npn13G2 selft=0
+xdum_119 a a a_sense vss npn13G2 selft=0
+xdum_120 a a a_sense vss npn13G2 selft=0
+xdum_121 a a a_sense vss npn13G2 selft=0
+xdum_122 a a a_sense vss npn13G2 selft=0
+xdum_123 a a a_sense vss npn13G2 selft=0
+xdum_124 a a a_sense vss npn13G2 selft=0
+xdum_125 a a a_sense vss npn13G2 selft=0
+xdum_126 a a a_sense vss npn13G2 selft=0
+xdum_127 a a a_sense vss npn13G2 selft=0
+xdum_128 a a a_sense vss npn13G2 selft=0
+xdum_129 a a a_sense vss npn13G2 selft=0
+xdum_130 a a a_sense vss npn13G2 selft=0
+xdum_131 a a a_sense vss npn13G2 selft=0
+xdum_132 a a a_sense vss npn13G2 selft=0
+xdum_133 a a a_sense vss npn13G2 selft=0
+xdum_134 a a a_sense vss npn13G2 selft=0
+xdum_135 a a a_sense vss npn13G2 selft=0
+xdum_136 a a a_sense vss npn13G2 selft=0
+xdum_137 a a a_sense vss npn13G2 selft=0
+xdum_138 a a a_sense vss npn13G2 selft=0
+xdum_139 a a a_sense vss npn13G2 selft=0
+xdum_140 a a a_sense vss npn13G2 selft=0
 
 * PTAT loop amplifier
 xa1 vdd vss tap a_sense pg pcas nbias ncas loop_amp_ptat

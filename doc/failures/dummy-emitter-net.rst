@@ -20,17 +20,10 @@ gmin=1e-11 removed them but moved the 0.25 V output by 0.2 %. A 1 Gohm resistor 
 Fix
 ---
 
-The dummies' bases and emitters are on a_sense, A1's input behind the matched switch, which
-sits at node a's voltage and carries no current, so the dummies pass none, and each collector
-keeps its substrate junction on node a. Emitters on bot ran through
+The dummies' emitters are on a_sense, A1's input behind the matched switch, which sits at
+node a's voltage and carries no current, so the dummies pass none. Emitters on bot ran through
 as well but put about 60 mV across each dummy's base and emitter, 0.70 pA a unit (98 pA in
 all) from a to bot at ff, 100 C, against 8.65 pA of substrate leak a unit.
-
-With the bases still on node a and only the emitters on a_sense, Newton and gmin stepping
-from nothing failed at ff_100C_1v32 and the transient behind them took the trim bench's first
-operating point to 352 s (8 s with the open net). With the bases on a_sense as well it took
-129 s. The supply-ramp transient alone still stops in Q1 at ff (124 s), so ff keeps Newton
-first.
 
 The start-up's hold nodes now rise over about 0.3 us (a long-channel pull-up and a 75 fF MIM
 each), so the pull-downs let go of pg and pv gradually instead of within nanoseconds. That
