@@ -26,10 +26,11 @@ RAMP = "optran 0 0 0 50n 300u 10u"
 # With the current-trip start-up and the mirror-at-top amplifiers the ramp alone stopped with
 # "timestep too small" at ff_100C_1v32 (psrr deck, start-up final state), where Newton from
 # nothing converged at once; at tt, gmin stepping from nothing ran for minutes where the ramp
-# took about a minute. A hot corner therefore tries Newton and gmin stepping before the ramp,
-# and so does the ff process at any temperature: the trim bench's ramp at 27 C stopped in Q1
-# there, where Newton converged in 8 s (trim bench, ff_100C_1v32, nominal).
-NEWTON_FIRST = "optran 1 1 0 50n 300u 10u"
+# took about a minute. A hot corner therefore takes another setting of the same transient,
+# and so does the ff process at any temperature, where the ramp stopped in Q1 at 27 C. Gmin
+# stepping is left out there: from nothing it failed at ff and cost minutes before the
+# transient (trim bench at ff_100C_1v32, nominal: 55 s without it, 352 s with it).
+NEWTON_FIRST = "optran 1 0 0 50n 300u 10u"
 HOT = 60
 
 

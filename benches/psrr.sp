@@ -36,7 +36,7 @@ cload_l vref_l 0 10p
 * The supply ramp's transient gives the operating point, but at a hot corner Newton and gmin
 * stepping go first: there the ramp alone stopped with "timestep too small" (doc/failures/op-convergence.rst)
 if $temp > 60
-  optran 1 1 0 50n 300u 10u
+  optran 1 0 0 50n 300u 10u
 else
   optran 0 0 0 50n 300u 10u
 end

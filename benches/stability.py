@@ -49,11 +49,6 @@ cload vref 0 10p
 
 
 
-# The supply ramp alone stopped with 'timestep too small' on some codes at tt with the loop
-# amplifiers' mirrors at the top, so a base point tries Newton and gmin stepping ahead of the
-# same ramp first, and the plain ramp only if that fails.
-RAMP_AFTER_GMIN = "optran 1 1 0 200n 300u 10u"
-
 # At ff Newton from the base point's nodeset did not converge once the probe was in, and the
 # supply ramp behind it ended in the low-current state, so the loop decks allow gmin stepping
 # from the nodeset before the ramp.
@@ -126,11 +121,12 @@ def base(env, cells, folder, code, high):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     try:
-        log = bench.run(base_deck(env, cells, code, high, RAMP_AFTER_GMIN), work, "op")
+        first = bench.first_op(env["SIGNOFF_TEMP"], env["SIGNOFF_PROCESS"])
+        log = bench.run(base_deck(env, cells, code, high, first), work, "op")
         working_state(log, name, high)
     except bench.BenchError as problem:
-        print(f"stability: {problem}; again from the plain supply ramp", file=sys.stderr)
-        log = bench.run(base_deck(env, cells, code, high), work, "op")
+        print(f"stability: {problem}; again with the other first operating point", file=sys.stderr)
+        log = bench.run(base_deck(env, cells, code, high, bench.other_op(first)), work, "op")
         working_state(log, name, high)
     return bench.nodeset(work / "nodes.txt")
 

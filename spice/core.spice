@@ -445,15 +445,6 @@ xpn7 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpn8 e_nl pn vdd vdd sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ eight units, the summer copies one
 xq4 q4 vss q4_array
 
-* wire loads
-xwire_pg pg vss cparasitic c=50f
-xwire_pv pv vss cparasitic c=50f
-xwire_b b vss cparasitic c=20f
-xwire_e e vss cparasitic c=30f
-xwire_e_nl e_nl vss cparasitic c=30f
-xwire_tap tap vss cparasitic c=20f
-xwire_a_sense a_sense vss cparasitic c=20f
-
 * compensation
 xcomp_pg1 pg vdd cap_cmim w=70u l=70u
 xcomp_pg2 pg vdd cap_cmim w=70u l=70u
