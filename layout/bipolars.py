@@ -3,7 +3,7 @@
 import os
 import sys
 
-import klayout.db as db
+import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -79,7 +79,7 @@ def kit_cell(layout, name):
     """The kit's fixed cell, copied once into the layout."""
     if layout.has_cell(name):
         return layout.cell(name)
-    kit = db.Layout()
+    kit = pya.Layout()
     kit.read(KIT_GDS)
     cell = layout.create_cell(name)
     cell.copy_tree(kit.cell(name))
@@ -93,14 +93,14 @@ class Painter:
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        self.cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def text(self, layer, name, x, y):
         index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+        self.cell.shapes(index).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
 
 
 def draw_unit(paint, x, y):
@@ -132,7 +132,7 @@ def draw(layout):
         if role is None:
             continue
         x, y = col * PITCH_X, row * PITCH_Y
-        cell.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(db.DVector(x, y))))
+        cell.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(pya.DVector(x, y))))
         draw_unit(paint, x, y)
         collector, emitter = ROLES[role]
         stub(paint, x + COLLECTOR_X, y + 0.3, y + TRACK_Y[collector])
@@ -238,7 +238,7 @@ ports = "a bot c3 q4 vss"
 
 
 def main():
-    layout = db.Layout()
+    layout = pya.Layout()
     layout.dbu = 0.001
     cell = draw(layout)
     out = os.path.join(ROOT, "build", "layout", "bipolars")
