@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup reference test pytest signoff resistors terms decoder clean
+.PHONY: setup reference test pytest signoff resistors terms decoder layout clean
 
 setup: $(VENV)/done
 
@@ -51,6 +51,10 @@ terms: setup
 
 decoder:
 	python3 spice/decoder.py
+
+# drawn core: build/layout/core.gds with its check files, and doc/layout/core.png
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 clean:
 	rm -rf build

@@ -208,7 +208,8 @@ def schematic():
     return "\n".join(lines) + "\n"
 
 
-CHECK = """kind = "analog"
+CHECK = """name = "core_bipolars"
+kind = "analog"
 kit = "ihp-sg13g2"
 
 [[corner]]

@@ -1,0 +1,351 @@
+"""Top of the drawn core: the blocks in rows, wired by net name in the channels between them."""
+
+import importlib
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+
+PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "pg", "pv", "pn", "pcas", "q4", "top", "mid"]
+SUPPLIES = ("vdd", "vss")
+
+# Rows from south to north, each a list of (block, mirrored about the x axis). A mirrored block
+# turns its north pins to the south, so that they face the channel below it.
+FLOORPLAN = [
+    [("mos", False), ("bipolars", False)],
+    [("passives", False)],
+]
+
+BLOCK_GAP = 10.0
+CHANNEL_MARGIN = 3.0
+SIGNAL_TRACK = 0.6
+SUPPLY_TRACK = 3.0
+TRACK_SPACE = 0.6
+SIGNAL_RISER = 1.0
+SUPPLY_RISER = 3.0
+RISER_SPACE = 1.5
+VIA = 0.19
+VIA_PITCH = 0.5
+CLEARANCE = 0.4
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def track_width(net):
+    return SUPPLY_TRACK if net in SUPPLIES else SIGNAL_TRACK
+
+
+def riser_width(net):
+    return SUPPLY_RISER if net in SUPPLIES else SIGNAL_RISER
+
+
+class Painter:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(pya.DBox(grid(min(x1, x2)), grid(min(y1, y2)),
+                                                grid(max(x1, x2)), grid(max(y1, y2))))
+
+    def text(self, layer, name, x, y):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(pya.DText(name, pya.DTrans(pya.DVector(grid(x), grid(y)))))
+
+    def vias(self, x1, y1, x2, y2):
+        """Via3 on a grid over the overlap of a stub and a track, 0.1 um inside it."""
+        x1, x2 = min(x1, x2) + 0.1, max(x1, x2) - 0.1
+        y1, y2 = min(y1, y2) + 0.1, max(y1, y2) - 0.1
+        columns = max(1, int((x2 - x1 - VIA) / VIA_PITCH) + 1)
+        rows = max(1, int((y2 - y1 - VIA) / VIA_PITCH) + 1)
+        x0 = (x1 + x2) / 2 - (columns - 1) * VIA_PITCH / 2
+        y0 = (y1 + y2) / 2 - (rows - 1) * VIA_PITCH / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y = x0 + column * VIA_PITCH, y0 + row * VIA_PITCH
+                self.box(VIA3, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+# blocks and their pins
+
+def block_pins(layout, cell):
+    """Pins of a block as (net, x1, x2, edge): labelled Metal3 that touches the north or south edge."""
+    box = cell.dbbox()
+    pin_shapes = pya.Region(cell.begin_shapes_rec(layout.layer(*METAL3_PIN)))
+    metal = pya.Region(cell.begin_shapes_rec(layout.layer(*METAL3))).merged()
+    dbu = layout.dbu
+    pins = []
+    for shape in cell.shapes(layout.layer(*METAL3_TEXT)).each():
+        if not shape.is_text():
+            continue
+        point = shape.text.trans.disp
+        probe = pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        found = pin_shapes.interacting(probe)
+        if found.is_empty():
+            found = metal.interacting(probe)
+        if found.is_empty():
+            sys.exit(f"{cell.name}: label {shape.text.string} is on no Metal3")
+        outline = found.bbox().to_dtype(dbu)
+        if abs(outline.top - box.top) < 1e-3:
+            edge, band = "north", pya.DBox(box.left, box.top - 2.0, box.right, box.top)
+        elif abs(outline.bottom - box.bottom) < 1e-3:
+            edge, band = "south", pya.DBox(box.left, box.bottom, box.right, box.bottom + 2.0)
+        else:
+            sys.exit(f"{cell.name}: pin {shape.text.string} touches neither the north nor the south edge")
+        part = (found & pya.Region(band.to_itype(dbu))).bbox().to_dtype(dbu)
+        pins.append((shape.text.string, part.left, part.right, edge))
+    return pins
+
+
+def load_blocks(layout):
+    blocks = {}
+    for row in FLOORPLAN:
+        for name, _ in row:
+            try:
+                module = importlib.import_module(name)
+            except ImportError:
+                module = None
+            if not hasattr(module, "draw"):
+                print(f"core: layout/{name}.py draws nothing yet, its place stays empty")
+                continue
+            cell = module.draw(layout)
+            blocks[name] = (cell, block_pins(layout, cell))
+    return blocks
+
+
+# tracks
+
+def order_tracks(nets, below, above):
+    """Track levels of a channel, lowest first. A stub rising from the row below must end on a
+    lower track than any other net's stub that comes down over the same place from the row above."""
+    after = {net: set() for net in nets}
+    for net_low, x1, x2 in below:
+        for net_high, u1, u2 in above:
+            if net_low != net_high and x1 < u2 + CLEARANCE and u1 < x2 + CLEARANCE:
+                after[net_low].add(net_high)
+    waiting = {net: 0 for net in nets}
+    for net in nets:
+        for later in after[net]:
+            waiting[later] += 1
+    centre = {}
+    for net, x1, x2 in below + above:
+        centre.setdefault(net, []).append((x1 + x2) / 2)
+    ready = sorted((net for net in nets if waiting[net] == 0), key=lambda net: min(centre[net]))
+    order = []
+    while ready:
+        net = ready.pop(0)
+        order.append(net)
+        for later in after[net]:
+            waiting[later] -= 1
+            if waiting[later] == 0:
+                ready.append(later)
+        ready.sort(key=lambda net: min(centre[net]))
+    if len(order) != len(nets):
+        return None
+    return order
+
+
+def draw(layout):
+    top = layout.create_cell("core")
+    paint = Painter(layout, top)
+    blocks = load_blocks(layout)
+
+    # rows and their pins in top coordinates
+    rows = []
+    for row in FLOORPLAN:
+        placed = []
+        x = 0.0
+        for name, mirrored in row:
+            if name not in blocks:
+                continue
+            cell, pins = blocks[name]
+            box = cell.dbbox()
+            dx = grid(x - box.left)
+            placed.append({"cell": cell, "mirrored": mirrored, "dx": dx, "height": box.height(), "box": box,
+                           "pins": [(net, x1 + dx, x2 + dx,
+                                     {"north": "south", "south": "north"}[edge] if mirrored else edge)
+                                    for net, x1, x2, edge in pins]})
+            x += box.width() + BLOCK_GAP
+        if placed:
+            rows.append(placed)
+
+    # channel k lies below row k, channel len(rows) above the last row
+    channels = []
+    for k in range(len(rows) + 1):
+        below = [(net, x1, x2) for block in (rows[k - 1] if k > 0 else [])
+                 for net, x1, x2, edge in block["pins"] if edge == "north"]
+        above = [(net, x1, x2) for block in (rows[k] if k < len(rows) else [])
+                 for net, x1, x2, edge in block["pins"] if edge == "south"]
+        nets = sorted({net for net, _, _ in below + above})
+        order = order_tracks(nets, below, above)
+        if order is None:
+            sys.exit(f"core: the stubs of channel {k} cross in a cycle; move a row or a pin")
+        channels.append({"below": below, "above": above, "order": order})
+
+    # heights: each channel's tracks, then the rows stacked on them
+    y = 0.0
+    for k, channel in enumerate(channels):
+        if channel["order"]:
+            level = y + CHANNEL_MARGIN
+            channel["y"] = {}
+            for net in channel["order"]:
+                width = track_width(net)
+                channel["y"][net] = level + width / 2
+                level += width + TRACK_SPACE
+            y = level - TRACK_SPACE + CHANNEL_MARGIN
+        if k < len(rows):
+            for block in rows[k]:
+                block["y"] = y
+            y += max(block["height"] for block in rows[k])
+
+    # blocks, each flush with the channel below its row
+    for row in rows:
+        for block in row:
+            box = block["box"]
+            if block["mirrored"]:
+                dy = grid(block["y"] + box.top)
+                block["south_y"] = dy - box.top
+            else:
+                dy = grid(block["y"] - box.bottom)
+                block["south_y"] = dy + box.bottom
+            block["north_y"] = block["south_y"] + block["height"]
+            trans = pya.DCplxTrans(1.0, 0.0, block["mirrored"], block["dx"], dy)
+            top.insert(pya.DCellInstArray(block["cell"].cell_index(), trans))
+
+    # stubs from every pin to its net's track
+    # (the stubs reach 0.1 um into the pins, over any rounding of a block's outline)
+    for k, row in enumerate(rows):
+        for block in row:
+            for net, x1, x2, edge in block["pins"]:
+                if edge == "north":
+                    track_y = channels[k + 1]["y"][net]
+                    half = track_width(net) / 2
+                    paint.box(METAL3, x1, block["north_y"] - 0.1, x2, track_y + half)
+                else:
+                    track_y = channels[k]["y"][net]
+                    half = track_width(net) / 2
+                    paint.box(METAL3, x1, track_y - half, x2, block["south_y"] + 0.1)
+                paint.vias(x1, track_y - half, x2, track_y + half)
+
+    # nets of several channels rise on Metal3 west of the rows
+    spans = {}
+    for k, channel in enumerate(channels):
+        for net in channel["order"]:
+            spans.setdefault(net, []).append(k)
+    risen = [net for net in sorted(spans) if len(spans[net]) > 1]
+    riser_x = {}
+    x = -CHANNEL_MARGIN
+    for net in risen:
+        width = riser_width(net)
+        riser_x[net] = x - width / 2
+        x -= width + RISER_SPACE
+
+    for k, channel in enumerate(channels):
+        xs = {}
+        for net, x1, x2 in channel["below"] + channel["above"]:
+            low, high = xs.get(net, (x1, x2))
+            xs[net] = (min(low, x1), max(high, x2))
+        for net, (x1, x2) in xs.items():
+            y = channel["y"][net]
+            half = track_width(net) / 2
+            if net in riser_x:
+                x1 = riser_x[net] - riser_width(net) / 2
+                paint.vias(x1, y - half, x1 + riser_width(net), y + half)
+            paint.box(METAL4, x1, y - half, x2, y + half)
+    for net, x in riser_x.items():
+        ys = [channels[k]["y"][net] for k in spans[net]]
+        half = track_width(net) / 2
+        paint.box(METAL3, x - riser_width(net) / 2, min(ys) - half, x + riser_width(net) / 2, max(ys) + half)
+
+    # ports, labelled on their lowest track at its west end
+    for net in PORTS:
+        if net not in spans:
+            print(f"core: port {net} has no pin in any block yet")
+            continue
+        channel = channels[spans[net][0]]
+        y = channel["y"][net]
+        half = track_width(net) / 2
+        xs = [x1 for name, x1, _ in channel["below"] + channel["above"] if name == net]
+        x = riser_x[net] - riser_width(net) / 2 if net in riser_x else min(xs)
+        paint.box(METAL4_PIN, x, y - half, x + 2.0, y + half)
+        paint.text(METAL4_TEXT, net, x + 1.0, y)
+    return top
+
+
+def schematic():
+    """The core's schematic in one file, without the estimated wire loads that the layout replaces."""
+    spice = os.path.join(ROOT, "spice")
+    parts = []
+    for name in ("loop_amp.spice", "resistors.spice", "decoder.spice"):
+        with open(os.path.join(spice, name)) as included:
+            parts.append(included.read())
+    with open(os.path.join(spice, "core.spice")) as core:
+        parts.append("".join(line for line in core
+                             if not line.startswith(".include") and not line.startswith("xwire_")))
+    return "* core schematic for the layout check, written by layout/core.py\n" + "\n".join(parts)
+
+
+CHECK = """include = "signoff/core.limits.toml"
+
+[[cell]]
+name = "core"
+layout = "build/layout/core.gds"
+schematic = "build/layout/core_schematic.spice"
+ports = "vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid"
+"""
+
+
+def render(path, width=1000, height=800):
+    """PNG of the written GDS with the metals, vias, poly and active area shown."""
+    view = pya.LayoutView()
+    view.load_layout(path)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (49, 0), (50, 0), (67, 0), (126, 0)}
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current()
+        properties.visible = (properties.source_layer, properties.source_datatype) in shown
+        view.set_layer_properties(layers, properties)
+        layers.next()
+    view.zoom_fit()
+    return view.get_image(width, height)
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout)
+    out = os.path.join(ROOT, "build", "layout")
+    os.makedirs(out, exist_ok=True)
+    path = os.path.join(out, "core.gds")
+    layout.write(path)
+    with open(os.path.join(out, "core_schematic.spice"), "w") as netlist:
+        netlist.write(schematic())
+    with open(os.path.join(out, "core.toml"), "w") as check:
+        check.write(CHECK)
+
+    picture = os.path.join(ROOT, "doc", "layout", "core.png")
+    os.makedirs(os.path.dirname(picture), exist_ok=True)
+    render(path).save(picture, "PNG")
+    box = cell.dbbox()
+    print(f"{path}: {box.width():.1f} um x {box.height():.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
