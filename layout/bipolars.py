@@ -28,7 +28,7 @@ COLUMNS = 21
 ROWS = 17
 
 # tracks in the channel above each device row, offsets from the row
-TRACK_Y = {"a": 1.23, "bot": 1.95, "dum_e": 2.64, "vss": RING_Y, "c3": 4.06, "q4": 4.79}
+TRACK_Y = {"a": 1.23, "dum_e": 1.95, "c3": 2.64, "vss": RING_Y, "bot": 4.06, "q4": 4.79}
 TRACK_WIDTH = 0.4
 
 # vertical buses at the array's sides, as (net, centre x, width)
