@@ -1,0 +1,184 @@
+Drawn core
+==========
+
+The core is drawn by short KLayout scripts, one a block, and a top script that places the
+blocks in rows and wires them by net name. ``make layout`` runs the top script, which writes
+``build/layout/core.gds`` (top cell ``core``), the check files beside it and the picture below.
+
+.. image:: layout/core.png
+
+Floorplan
+---------
+
+Two rows of blocks face one routing channel between them, and a second channel lies above the
+top row for the MIM bank's pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Block (cell)
+     - Contents
+     - Pins
+   * - South
+     - MOS block (``core_mos``)
+     - loop amplifiers, bias, PMOS sources, tap selector and decoder
+     - north
+   * - South
+     - bipolar array (``core_bipolars``)
+     - Q1, Q2, the 140 dummy collectors, Q3 and Q4
+     - north
+   * - North
+     - passives (``core_passives``)
+     - R1 string, R2, R_NL and R_ref array, MIM bank
+     - south, and the MIM bank's on the north
+
+Each block keeps to Metal1 to Metal3 inside its outline (the MIM bank also uses Metal5 and
+TopMetal1) and ends every net that leaves it in a labelled Metal3 pin on its north or south
+edge. The top script finds the pins by their labels, so a block can move its pins without a
+change at the top.
+
+In a channel, every net has one horizontal Metal4 track, 3 um wide for vdd and vss and 0.6 um
+for the rest. Each pin drops a Metal3 stub of its own width straight into the channel and meets
+its net's track with a field of Via3. Where a stub coming up from the south row passes under the
+place of a stub coming down from the north row, the southern net must take the lower track, and
+the script orders the tracks to suit. It stops with a message if those constraints form a loop,
+which a shift of one row would then resolve. A net that appears in both channels (vdd, pg,
+pv and pn) climbs between them on a Metal3 riser west of the rows.
+
+The ports (vdd, vss, trim4 to trim0, pg, pv, pn, pcas, q4, top, mid) are labelled on Metal4 at
+the west end of their tracks. A block can be drawn mirrored about its x axis, which turns its
+north pins to the south, when a floorplan needs it.
+
+Bipolar array
+-------------
+
+All 355 units are the kit's fixed ``npn13G2`` cell (one 0.07 um x 0.9 um emitter) from the
+kit's primitive library, placed on a grid of 21 columns and 17 rows. At a pitch of 5.8 um x
+6.21 um the p+ rings of neighbouring cells fall on top of each other, so each ring row is
+shared by two device rows. Every ring row is contacted along its length and strapped to vss,
+which ties the substrate within 3 um of every emitter and collector.
+
+Columns are counted from the west and rows from the south of the unmirrored block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Collector and base
+     - Emitter
+     - Places
+   * - Q1
+     - 20
+     - a
+     - vss
+     - columns 2, 5, 8, 11 in rows 2, 5, 8, 11, 14
+   * - Q2
+     - 160
+     - bot
+     - vss
+     - the rest of columns 1 to 12, rows 1 to 15
+   * - Q3
+     - 8
+     - c3
+     - vss
+     - (15, 6), (17, 6), (15, 10), (17, 10), (14, 8), (18, 8), (16, 7), (16, 9)
+   * - Q4
+     - 27
+     - q4
+     - vss
+     - the rest of columns 14 to 18, rows 5 to 11
+   * - dummies
+     - 140
+     - a
+     - dum_e (open)
+     - every other place
+
+The two corner places of column 20 (rows 0 and 16) stay empty, because the grid holds 357
+places for 355 units.
+
+Q1 sits on every third place of the 12 x 15 block of Q2, so the two share one centroid and Q1
+samples the whole area that Q2 covers. Q3's units lie in point-symmetric pairs about the centre
+of the 5 x 7 block of Q4. The dummy collectors on node a surround both blocks and fill the
+column between them, so every active unit has a neighbour on each side. The same dummies serve
+Q3 and Q4, so no extra bipolar has to be shorted out of the comparison. Node a carries 20 + 140
+collectors and node bot 160, and their substrate leaks stay balanced as the schematic intends.
+
+Each unit ties its base to its collector with a Metal1 strap beside the emitter and brings
+both terminals up to Metal3. Short Metal3 stubs then reach the Metal2 tracks in the channel
+above the unit's row, one track a net. The vss track lies over the shared ring, and the tracks
+of a and bot lie on either side of it. With a and bot on neighbouring tracks, the extracted
+core showed 209 fF between the two PTAT nodes (commit f982f0c); with vss between them it is
+46 fF (commit a129523). Vertical
+Metal3 buses at the west (vss, a, bot, dum_e) and east (c3, q4, vss) edges collect the tracks
+and end in the pins.
+
+Checks
+------
+
+The block check lists ``core_bipolars`` against its own part of the core schematic (the npn13G2
+lines of the core and the units of ``q4_array``, written out flat). The core check lists
+``core`` against the core schematic with the estimated wire loads (the ``xwire_*`` lines)
+removed, since the layout now carries its own wiring. ``python3 layout/bipolars.py`` and
+``make layout`` write both configurations and schematics under ``build/layout/``. The results
+below are from commit a129523.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Command
+     - drc
+     - lvs
+   * - core_bipolars
+     - ``signoff run build/layout/bipolars/check.toml --only drc,lvs``
+     - no violation
+     - 355 devices and 5 ports match
+   * - core
+     - ``signoff run build/layout/core.toml``
+     - no violation
+     - 818 devices and 14 ports match
+
+The core measures 789 um x 610 um (481,600 um2). Its spec row core_loops_pm stays failing until
+the stability bench of the drawn core exists.
+
+Wire loads
+----------
+
+The extracted core (the pex netlist of the core check at commit a129523, capacitance only) carries far more on
+the loop nodes than the estimated wire loads did. The figures below add up each net's wiring
+capacitances in that netlist, coupling to every other net included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimated load
+     - Extracted
+   * - pg
+     - 50 fF
+     - 618 fF
+   * - pv
+     - 50 fF
+     - 591 fF
+   * - b
+     - 20 fF
+     - 127 fF
+   * - e
+     - 30 fF
+     - 295 fF
+   * - e_nl
+     - 30 fF
+     - 385 fF
+   * - tap
+     - 20 fF
+     - 469 fF
+   * - a_sense
+     - 20 fF
+     - 393 fF
+
+On pg and pv the difference is about 1 % of the compensation. Node e carries R2 alone, about
+1.2 Mohm, and its wiring alone now puts a pole near 0.45 MHz where the estimate put it near
+4.4 MHz. The loops' phase margins must therefore be read again on the extracted netlist, and
+the same holds for e_nl, tap and a_sense at the inputs of A1 and A3.
