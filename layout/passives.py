@@ -214,8 +214,13 @@ def draw_r1(sheet):
             sheet.via(tracks[k], y, 1, 2)
             taps[4 * j + k] = (tracks[k], y)
 
-        # top bar onto the next column's tap, or t31 on the right
+        # The two taps inside the column run on over its upper segments to the top bar, so that
+        # every segment lies under the same Metal2.
         top = bars[-1][1]
+        for k in range(1, 3):
+            sheet.track(tracks[k], taps[4 * j + k][1], top)
+
+        # top bar onto the next column's tap, or t31 on the right
         reach = columns[j + 1] - R1_GAP / 2 if count == 4 else right
         sheet.rect(METAL1, x + 1, top - 0.13, reach + 0.25, top + 0.13)
         sheet.via(reach, top, 1, 2)
