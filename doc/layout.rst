@@ -146,9 +146,9 @@ the stability bench of the drawn core exists.
 Wire loads
 ----------
 
-The extracted core (the pex netlist of the core check at commit a129523, capacitance only) carries far more on
-the loop nodes than the estimated wire loads did. The figures below add up each net's wiring
-capacitances in that netlist, coupling to every other net included.
+The extracted core (the pex netlist of the core check at commit a129523, capacitance only)
+carries far more on the loop nodes than the estimated wire loads did. The figures below add up
+each net's wiring capacitances in that netlist, coupling to every other net included.
 
 .. list-table::
    :header-rows: 1

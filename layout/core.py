@@ -17,7 +17,8 @@ METAL4 = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_TEXT = (50, 25)
 
-PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "pg", "pv", "pn", "pcas", "q4", "top", "mid"]
+PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0",
+         "pg", "pv", "pn", "pcas", "q4", "top", "mid"]
 SUPPLIES = ("vdd", "vss")
 
 # Rows from south to north, each a list of (block, mirrored about the x axis). A mirrored block
@@ -83,7 +84,7 @@ class Painter:
 # blocks and their pins
 
 def block_pins(layout, cell):
-    """Pins of a block as (net, x1, x2, edge): labelled Metal3 that touches the north or south edge."""
+    """Pins of a block as (net, x1, x2, edge): labelled Metal3 on its north or south edge."""
     box = cell.dbbox()
     pin_shapes = pya.Region(cell.begin_shapes_rec(layout.layer(*METAL3_PIN)))
     metal = pya.Region(cell.begin_shapes_rec(layout.layer(*METAL3))).merged()
@@ -105,7 +106,7 @@ def block_pins(layout, cell):
         elif abs(outline.bottom - box.bottom) < 1e-3:
             edge, band = "south", pya.DBox(box.left, box.bottom, box.right, box.bottom + 2.0)
         else:
-            sys.exit(f"{cell.name}: pin {shape.text.string} touches neither the north nor the south edge")
+            sys.exit(f"{cell.name}: pin {shape.text.string} is on neither edge")
         part = (found & pya.Region(band.to_itype(dbu))).bbox().to_dtype(dbu)
         pins.append((shape.text.string, part.left, part.right, edge))
     return pins
@@ -175,9 +176,10 @@ def draw(layout):
             cell, pins = blocks[name]
             box = cell.dbbox()
             dx = grid(x - box.left)
-            placed.append({"cell": cell, "mirrored": mirrored, "dx": dx, "height": box.height(), "box": box,
-                           "pins": [(net, x1 + dx, x2 + dx,
-                                     {"north": "south", "south": "north"}[edge] if mirrored else edge)
+            flip = {"north": "south", "south": "north"}
+            placed.append({"cell": cell, "mirrored": mirrored, "dx": dx,
+                           "box": box, "height": box.height(),
+                           "pins": [(net, x1 + dx, x2 + dx, flip[edge] if mirrored else edge)
                                     for net, x1, x2, edge in pins]})
             x += box.width() + BLOCK_GAP
         if placed:
@@ -226,8 +228,7 @@ def draw(layout):
             trans = pya.DCplxTrans(1.0, 0.0, block["mirrored"], block["dx"], dy)
             top.insert(pya.DCellInstArray(block["cell"].cell_index(), trans))
 
-    # stubs from every pin to its net's track
-    # (the stubs reach 0.1 um into the pins, over any rounding of a block's outline)
+    # stubs from every pin to its net's track, 0.1 um into the pin over any rounding of the outline
     for k, row in enumerate(rows):
         for block in row:
             for net, x1, x2, edge in block["pins"]:
@@ -269,7 +270,8 @@ def draw(layout):
     for net, x in riser_x.items():
         ys = [channels[k]["y"][net] for k in spans[net]]
         half = track_width(net) / 2
-        paint.box(METAL3, x - riser_width(net) / 2, min(ys) - half, x + riser_width(net) / 2, max(ys) + half)
+        width = riser_width(net)
+        paint.box(METAL3, x - width / 2, min(ys) - half, x + width / 2, max(ys) + half)
 
     # ports, labelled on their lowest track at its west end
     for net in PORTS:
@@ -287,7 +289,7 @@ def draw(layout):
 
 
 def schematic():
-    """The core's schematic in one file, without the estimated wire loads that the layout replaces."""
+    """The core's schematic in one file, without the estimated wire loads."""
     spice = os.path.join(ROOT, "spice")
     parts = []
     for name in ("loop_amp.spice", "resistors.spice", "decoder.spice"):
@@ -313,7 +315,8 @@ def render(path, width=1000, height=800):
     """PNG of the written GDS with the metals, vias, poly and active area shown."""
     view = pya.LayoutView()
     view.load_layout(path)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    view.load_layer_props(os.path.join(kit, "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
     shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (49, 0), (50, 0), (67, 0), (126, 0)}
     layers = view.begin_layers()
