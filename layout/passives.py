@@ -157,9 +157,23 @@ class Sheet:
 
 # R1 string
 
-R1_GAP = 2.4
+# Columns repeat every 24 um, so the taps keep the 6 um pitch of the selector switches. A unit
+# sits 2.095 um left of a column and 2.1 um right of it, to stay on the 5 nm grid.
+R1_GAP = 2.1
+R1_GAP_BEFORE_COLUMN = 2.095
+TAP_PITCH = 6.0
+TAP_OFFSET = -1.05
 R1_COLUMNS = 8
 R1_HEIGHT = 4 * SEGMENT_L + 3 * STACK_GAP
+
+
+def _columns_before(slots):
+    """For each slot, how many columns start at or before it."""
+    seen, counts = 0, []
+    for kind, _, _ in slots:
+        seen += kind == "column"
+        counts.append(seen)
+    return counts
 
 
 def draw_r1(sheet):
@@ -170,7 +184,9 @@ def draw_r1(sheet):
         width = SEGMENT_W if kind == "column" else UNIT_W
         slots.append((kind, x, width))
         x += width + R1_GAP
-    width = x - R1_GAP
+    slots = [(kind, x - n_before * (R1_GAP - R1_GAP_BEFORE_COLUMN), w)
+             for (kind, x, w), n_before in zip(slots, _columns_before(slots))]
+    width = slots[-1][1] + slots[-1][2]
 
     # dummy rows below and above, ends at full height
     for kind, x, w in slots:
@@ -190,8 +206,8 @@ def draw_r1(sheet):
 
     # segments, t0 (b) at the bottom of column 0
     for j, x in enumerate(columns):
-        left, right = x - R1_GAP / 2, x + SEGMENT_W + R1_GAP / 2
-        tracks = [left, x + 4.9, x + 11.0, right]
+        tracks = [x + TAP_OFFSET + k * TAP_PITCH for k in range(4)]
+        left, right = tracks[0], tracks[3]
         count = 4 if j < R1_COLUMNS - 1 else 3
         bars = [sheet.resistor(x, k * (SEGMENT_L + STACK_GAP), SEGMENT_W, SEGMENT_L) for k in range(count)]
         if count == 3:
@@ -221,7 +237,7 @@ def draw_r1(sheet):
             sheet.track(tracks[k], taps[4 * j + k][1], top)
 
         # top bar onto the next column's tap, or t31 on the right
-        reach = columns[j + 1] - R1_GAP / 2 if count == 4 else right
+        reach = columns[j + 1] + TAP_OFFSET if count == 4 else right
         sheet.rect(METAL1, x + 1, top - 0.13, reach + 0.25, top + 0.13)
         sheet.via(reach, top, 1, 2)
         taps[4 * j + count] = (reach, top)
