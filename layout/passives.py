@@ -605,6 +605,35 @@ res = "bcs"
 cap = "bcs"
 hbt = "bcs"
 """
+    taps = " ".join(R1_PORTS[1:-2])
+    with open(os.path.join(folder, "resistance.sp"), "w") as out:
+        out.write(f"""* Passives: resistance of each string and array resistor, and the mid tap's ratio
+
+vb b 0 1
+vbot bot 0 0
+ve e 0 1
+venl e_nl 0 1
+vq4 q4 0 0
+vtop top 0 1
+vpg pg 0 0
+vpv pv 0 0
+vpn pn 0 0
+vvdd vdd 0 0
+xdut b {taps} bot e e_nl q4 top mid pg pv pn vdd 0 core_passives
+
+.control
+op
+let r1_kohm = -1e-3 / vb#branch
+let r2_kohm = -1e-3 / ve#branch
+let r_nl_kohm = -1e-3 / venl#branch
+let r_ref_kohm = -1e-3 / vtop#branch
+let mid_ratio = v(mid)
+let tap16_ratio = v(t16)
+print r1_kohm r2_kohm r_nl_kohm r_ref_kohm mid_ratio tap16_ratio
+.endc
+.end
+""")
+
     relative = os.path.relpath(folder, ROOT)
     with open(os.path.join(folder, "check.toml"), "w") as out:
         out.write(f'''# drc and lvs of the passives, each part alone and the whole block
@@ -616,6 +645,11 @@ kit = "ihp-sg13g2"
 cells = ["core_passives_r1", "core_passives_array", "core_passives_bank", "core_passives"]
 layout = "{relative}/{{cell}}.gds"
 schematic = "{relative}/passives.spice"
+
+# resistance from the extracted block, or from the schematic with --schematic
+[[bench]]
+name = "resistance"
+deck = "{relative}/resistance.sp"
 ''')
 
 
