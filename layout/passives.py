@@ -29,8 +29,8 @@ TOPMETAL1 = (126, 0)
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 
-# rhigh sizes, on the 5 nm grid: the segment is 15.803 x 18.731 um and the base trim 56.478 um
-# in the schematic, both well inside the comparison's 1 %
+# rhigh sizes on the 5 nm grid. The schematic's segment (15.803 x 18.731 um) and base trim
+# (56.478 um) are off it, and these stay well inside the comparison's 1 %.
 UNIT_W, UNIT_L = 4.0, 74.0
 SEGMENT_W, SEGMENT_L = 15.805, 18.73
 R1_TRIM_L = 56.48
@@ -48,7 +48,7 @@ PIN = 2.0
 VSS_PIN = 4.0
 TRACK = 0.5
 
-# south edge and the ring's centre line below each array, from the array's lowest body
+# south edge, ring and long wire, from an array's lowest body
 PIN_Y = -11.0
 RING_Y = -7.0
 LONG_WIRE_Y = -3.0
@@ -242,7 +242,7 @@ def draw_r1(sheet):
         sheet.via(reach, top, 1, 2)
         taps[4 * j + count] = (reach, top)
 
-    # base units, t31 to bot: U0 rises from t31, U1 falls, ... U8 rises, the trim unit falls to bot
+    # base units from t31 to bot, rising and falling in turn
     chain = units + [trim]
     ends = []
     for x in chain:
@@ -339,7 +339,7 @@ def draw_array(sheet):
             sheet.rect(METAL1, x + BAR_INSET, -DUMMY_GAP, x + UNIT_W - BAR_INSET, 0)
             sheet.rect(METAL1, x + BAR_INSET, UNIT_L, x + UNIT_W - BAR_INSET, UNIT_L + DUMMY_GAP)
 
-    # chains in slot order; R2 ends in the trim unit, the lower half of R_ref runs right to left
+    # chains in slot order, R_ref's lower half from the right
     chains = {kind: [n for n, slot in enumerate(slots) if slot == kind] for kind in CHAINS}
     chains["r2"].append(len(slots) - 2)
     chains["refl"].reverse()
@@ -389,7 +389,7 @@ def draw_array(sheet):
     sheet.dummy(trim, R2_TRIM_L + STACK_GAP, UNIT_W, UNIT_L - R2_TRIM_L - STACK_GAP)
     sheet.rect(METAL1, trim + BAR_INSET, UNIT_L, trim + UNIT_W - BAR_INSET, UNIT_L + DUMMY_GAP)
 
-    # pins at least 4 um apart, each moved right of its drop where neighbours crowd it
+    # pins 4 um apart or more, moved right where neighbours crowd them
     jog, placed = PIN_Y + PIN + 0.6, -VSS_PIN
     for net, (x, y) in sorted(drops.items(), key=lambda item: item[1][0]):
         if net != "mid":
@@ -423,7 +423,10 @@ BUS = 1.0
 
 
 def draw_bank(sheet):
-    """pv caps in the south row, pg and pn caps in the north row; pins on the north edge."""
+    """pv caps in the south row, pg and pn caps in the north row, pins on the north edge.
+
+    A cap_cmim's first node is its top plate (TopMetal1) in the kit's LVS and in signoff's, so the
+    gate lines sit on the top plates and the bottom plates' substrate capacitance goes to vdd."""
     sizes = {}
     for _, top, _, size in capacitors():
         sizes.setdefault(top, []).append(float(size.split("=")[1].split("u")[0]))
