@@ -39,6 +39,7 @@ RISER_SPACE = 1.5
 VIA = 0.19
 VIA_PITCH = 0.5
 CLEARANCE = 0.4
+TRACK_GAP = 1.0
 
 
 def grid(value):
@@ -130,42 +131,63 @@ def load_blocks(layout):
 
 # tracks
 
-def order_tracks(nets, below, above):
-    """Track levels of a channel, lowest first. A stub rising from the row below must end on a
-    lower track than any other net's stub that comes down over the same place from the row above."""
-    after = {net: set() for net in nets}
+def conflicts(below, above):
+    """Pairs (low, high): a stub of net low rising from the row below passes under the place
+    where a stub of net high comes down from the row above, so low must take the lower track."""
+    pairs = set()
     for net_low, x1, x2 in below:
         for net_high, u1, u2 in above:
             if net_low != net_high and x1 < u2 + CLEARANCE and u1 < x2 + CLEARANCE:
-                after[net_low].add(net_high)
-    waiting = {net: 0 for net in nets}
-    for net in nets:
-        for later in after[net]:
-            waiting[later] += 1
-    centre = {}
-    for net, x1, x2 in below + above:
-        centre.setdefault(net, []).append((x1 + x2) / 2)
-    ready = sorted((net for net in nets if waiting[net] == 0), key=lambda net: min(centre[net]))
-    order = []
+                pairs.add((net_low, net_high))
+    return pairs
+
+
+def assign_levels(spans, pairs):
+    """Level of every net in a channel, or None where the conflicts form a loop. Nets whose
+    spans leave room between them share a level."""
+    after = {net: set() for net in spans}
+    waiting = dict.fromkeys(spans, 0)
+    for low, high in pairs:
+        if high not in after[low]:
+            after[low].add(high)
+            waiting[high] += 1
+    ready = [net for net in spans if waiting[net] == 0]
+    level, used = {}, []
     while ready:
+        ready.sort(key=lambda net: spans[net])
         net = ready.pop(0)
-        order.append(net)
+        lowest = max([level[other] + 1 for other, later in after.items() if net in later], default=0)
+        left, right = spans[net]
+        for index in range(lowest, len(used) + 1):
+            if index == len(used):
+                used.append([])
+            if all(right + TRACK_GAP < start or stop + TRACK_GAP < left for start, stop in used[index]):
+                used[index].append((left, right))
+                level[net] = index
+                break
         for later in after[net]:
             waiting[later] -= 1
             if waiting[later] == 0:
                 ready.append(later)
-        ready.sort(key=lambda net: min(centre[net]))
-    if len(order) != len(nets):
-        return None
-    return order
+    return level if len(level) == len(spans) else None
 
 
-def draw(layout):
-    top = layout.create_cell("core")
-    paint = Painter(layout, top)
-    blocks = load_blocks(layout)
+def row_pins(row, edge):
+    return [(net, x1, x2) for block in row for net, x1, x2, side in block["pins"] if side == edge]
 
-    # rows and their pins in top coordinates
+
+def align(below, above):
+    """Shifts of the row above, best first: those that put the most pins of one net over each other."""
+    score = {}
+    for net, x1, _ in below:
+        for other, u1, _ in above:
+            if net == other:
+                shift = grid(x1 - u1)
+                score[shift] = score.get(shift, 0) + 1
+    return [0.0] + sorted(score, key=lambda shift: (-score[shift], abs(shift)))
+
+
+def place_rows(blocks):
     rows = []
     for row in FLOORPLAN:
         placed = []
@@ -184,31 +206,73 @@ def draw(layout):
             x += box.width() + BLOCK_GAP
         if placed:
             rows.append(placed)
+    return rows
+
+
+def shift_row(row, shift):
+    for block in row:
+        block["dx"] += shift
+        block["pins"] = [(net, x1 + shift, x2 + shift, edge) for net, x1, x2, edge in block["pins"]]
+
+
+def draw(layout):
+    top = layout.create_cell("core")
+    paint = Painter(layout, top)
+    rows = place_rows(load_blocks(layout))
+
+    # each row shifted over the one below it, so that pins of one net meet where they can
+    for k in range(1, len(rows)):
+        below, above = row_pins(rows[k - 1], "north"), row_pins(rows[k], "south")
+        for shift in align(below, above)[1:]:
+            moved = [(net, x1 + shift, x2 + shift) for net, x1, x2 in above]
+            nets = {net for net, _, _ in below + moved}
+            if assign_levels(dict.fromkeys(nets, (0.0, 0.0)), conflicts(below, moved)) is not None:
+                shift_row(rows[k], shift)
+                break
 
     # channel k lies below row k, channel len(rows) above the last row
     channels = []
     for k in range(len(rows) + 1):
-        below = [(net, x1, x2) for block in (rows[k - 1] if k > 0 else [])
-                 for net, x1, x2, edge in block["pins"] if edge == "north"]
-        above = [(net, x1, x2) for block in (rows[k] if k < len(rows) else [])
-                 for net, x1, x2, edge in block["pins"] if edge == "south"]
-        nets = sorted({net for net, _, _ in below + above})
-        order = order_tracks(nets, below, above)
-        if order is None:
-            sys.exit(f"core: the stubs of channel {k} cross in a cycle; move a row or a pin")
-        channels.append({"below": below, "above": above, "order": order})
+        below = row_pins(rows[k - 1], "north") if k > 0 else []
+        above = row_pins(rows[k], "south") if k < len(rows) else []
+        channels.append({"below": below, "above": above, "nets": sorted({net for net, _, _ in below + above})})
 
-    # heights: each channel's tracks, then the rows stacked on them
+    # nets of several channels rise on Metal3 west of the rows
+    seen = {}
+    for k, channel in enumerate(channels):
+        for net in channel["nets"]:
+            seen.setdefault(net, []).append(k)
+    west = min(block["dx"] + block["box"].left for row in rows for block in row) - CHANNEL_MARGIN
+    riser_x = {}
+    for net in sorted(net for net in seen if len(seen[net]) > 1):
+        width = riser_width(net)
+        riser_x[net] = grid(west - width / 2)
+        west -= width + RISER_SPACE
+
+    # tracks: their spans, levels and heights
     y = 0.0
     for k, channel in enumerate(channels):
-        if channel["order"]:
-            level = y + CHANNEL_MARGIN
-            channel["y"] = {}
-            for net in channel["order"]:
-                width = track_width(net)
-                channel["y"][net] = level + width / 2
-                level += width + TRACK_SPACE
-            y = level - TRACK_SPACE + CHANNEL_MARGIN
+        spans = {}
+        for net, x1, x2 in channel["below"] + channel["above"]:
+            left, right = spans.get(net, (x1, x2))
+            spans[net] = (min(left, x1), max(right, x2))
+        for net in spans:
+            if net in riser_x:
+                spans[net] = (riser_x[net] - riser_width(net) / 2, spans[net][1])
+        level = assign_levels(spans, conflicts(channel["below"], channel["above"]))
+        if level is None:
+            sys.exit(f"core: the stubs of channel {k} cross in a loop; move a row or a pin")
+        channel["spans"], channel["y"] = spans, {}
+        if spans:
+            heights = [0.0] * (max(level.values()) + 1)
+            for net, index in level.items():
+                heights[index] = max(heights[index], track_width(net))
+            centre, cursor = [], y + CHANNEL_MARGIN
+            for height in heights:
+                centre.append(grid(cursor + height / 2))
+                cursor += height + TRACK_SPACE
+            channel["y"] = {net: centre[index] for net, index in level.items()}
+            y = cursor - TRACK_SPACE + CHANNEL_MARGIN
         if k < len(rows):
             for block in rows[k]:
                 block["y"] = y
@@ -232,57 +296,38 @@ def draw(layout):
     for k, row in enumerate(rows):
         for block in row:
             for net, x1, x2, edge in block["pins"]:
+                half = track_width(net) / 2
                 if edge == "north":
                     track_y = channels[k + 1]["y"][net]
-                    half = track_width(net) / 2
                     paint.box(METAL3, x1, block["north_y"] - 0.1, x2, track_y + half)
                 else:
                     track_y = channels[k]["y"][net]
-                    half = track_width(net) / 2
                     paint.box(METAL3, x1, track_y - half, x2, block["south_y"] + 0.1)
                 paint.vias(x1, track_y - half, x2, track_y + half)
 
-    # nets of several channels rise on Metal3 west of the rows
-    spans = {}
-    for k, channel in enumerate(channels):
-        for net in channel["order"]:
-            spans.setdefault(net, []).append(k)
-    risen = [net for net in sorted(spans) if len(spans[net]) > 1]
-    riser_x = {}
-    x = -CHANNEL_MARGIN
-    for net in risen:
-        width = riser_width(net)
-        riser_x[net] = x - width / 2
-        x -= width + RISER_SPACE
-
-    for k, channel in enumerate(channels):
-        xs = {}
-        for net, x1, x2 in channel["below"] + channel["above"]:
-            low, high = xs.get(net, (x1, x2))
-            xs[net] = (min(low, x1), max(high, x2))
-        for net, (x1, x2) in xs.items():
+    # tracks and risers
+    for channel in channels:
+        for net, (x1, x2) in channel["spans"].items():
             y = channel["y"][net]
             half = track_width(net) / 2
-            if net in riser_x:
-                x1 = riser_x[net] - riser_width(net) / 2
-                paint.vias(x1, y - half, x1 + riser_width(net), y + half)
             paint.box(METAL4, x1, y - half, x2, y + half)
+            if net in riser_x:
+                paint.vias(x1, y - half, x1 + riser_width(net), y + half)
     for net, x in riser_x.items():
-        ys = [channels[k]["y"][net] for k in spans[net]]
+        ys = [channels[k]["y"][net] for k in seen[net]]
         half = track_width(net) / 2
         width = riser_width(net)
         paint.box(METAL3, x - width / 2, min(ys) - half, x + width / 2, max(ys) + half)
 
     # ports, labelled on their lowest track at its west end
     for net in PORTS:
-        if net not in spans:
+        if net not in seen:
             print(f"core: port {net} has no pin in any block yet")
             continue
-        channel = channels[spans[net][0]]
+        channel = channels[seen[net][0]]
         y = channel["y"][net]
         half = track_width(net) / 2
-        xs = [x1 for name, x1, _ in channel["below"] + channel["above"] if name == net]
-        x = riser_x[net] - riser_width(net) / 2 if net in riser_x else min(xs)
+        x = channel["spans"][net][0]
         paint.box(METAL4_PIN, x, y - half, x + 2.0, y + half)
         paint.text(METAL4_TEXT, net, x + 1.0, y)
     return top
@@ -329,6 +374,14 @@ def render(path, width=1000, height=800):
     return view.get_image(width, height)
 
 
+def drawn_reference():
+    """The reference's configuration with the drawn core in place of its schematic."""
+    with open(os.path.join(ROOT, "signoff", "beicor.toml")) as reference:
+        lines = [line for line in reference if not line.startswith("#")]
+    return ("# BEICOR with the drawn core, written by layout/core.py from signoff/beicor.toml\n"
+            'name = "beicor_drawn"\n' + "".join(lines) + "\n" + CHECK[CHECK.index("[[cell]]"):])
+
+
 def main():
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -341,6 +394,8 @@ def main():
         netlist.write(schematic())
     with open(os.path.join(out, "core.toml"), "w") as check:
         check.write(CHECK)
+    with open(os.path.join(out, "beicor_drawn.toml"), "w") as reference:
+        reference.write(drawn_reference())
 
     picture = os.path.join(ROOT, "doc", "layout", "core.png")
     os.makedirs(os.path.dirname(picture), exist_ok=True)
