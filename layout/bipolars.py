@@ -140,9 +140,8 @@ def draw(layout):
         used.setdefault((row, collector), []).append(x + COLLECTOR_X)
         used.setdefault((row, emitter), []).append(x + EMITTER_X)
 
-    # substrate ties on every ring row, one below each device row and one above the top
-    ring_rows = range(-1, ROWS)
-    for ring in ring_rows:
+    # substrate ties along every ring row, from the one under row 0 to the one over the top row
+    for ring in range(-1, ROWS):
         y = ring * PITCH_Y + RING_Y
         places = [col for col in range(COLUMNS)
                   if roles.get((col, ring)) is not None or roles.get((col, ring + 1)) is not None]
