@@ -28,7 +28,8 @@ SUPPLY_PIN = 4.0
 PIN_GAP = 4.0
 
 TAP_PINS = ["b"] + [f"t{k}" for k in range(1, 32)]
-# high-impedance nodes of the core: their spines go nearest the rows, which keeps their tracks short
+# High-impedance nodes of the core. Their spines go nearest the rows, and their tracks, spines and
+# pin jogs keep the neighbouring places free, to hold their wiring capacitance down.
 QUIET = ["tap", "a_sense", "e", "e_nl", "c3", "a", "b"]
 PINS = ["a", "c3", "e", "e_nl", "pg", "pv", "pn", "pcas", "trim0", "trim1", "trim2", "trim3", "trim4",
         "vdd", "vss"]
@@ -96,9 +97,8 @@ def split(devices, name, parts):
 
 
 def common_centroid(first, second):
-    """Two rows, ABBA over BAAB, for a pair split into four parts each."""
-    return ([first[0], second[0], second[1], first[1]],
-            [second[2], first[2], first[3], second[3]])
+    """ABBAABBA for a pair split into four parts each."""
+    return [first[0], second[0], second[1], first[1], first[2], second[2], second[3], first[3]]
 
 
 def floorplan(devices):
@@ -111,7 +111,6 @@ def floorplan(devices):
     decoder = [name for name in devices if name.startswith("xdec_")]
     logic_n = [name for name in decoder if devices[name][1] == "n"]
     logic_p = [name for name in decoder if devices[name][1] == "p"]
-    half_n, half_p = (len(logic_n) + 1) // 2, (len(logic_p) + 1) // 2
 
     # long NMOS: bias, tails and sinks
     bias = ["xnbias", "xncas", "xnbias_v", "xncas_v"]
@@ -132,20 +131,13 @@ def floorplan(devices):
 
     # north to south
     rows = [
-        [("n", switches)],
-        [("p", logic_p[:half_p]), ("n", logic_n[:half_n])],
-        [("p", logic_p[half_p:]), ("n", logic_n[half_n:])],
-        [("n", a1[0] + a2[0])],
-        [("n", a1[1] + a2[1])],
-        [("n", a3[0] + sinks["xa1"] + a1_tail[:2])],
-        [("n", a3[1] + sinks["xa2"] + a1_tail[2:])],
-        [("p", leaks + a3_sources + cascodes)],
-        [("p", half_sources[15:] + nl_units)],
-        [("n", bias + sinks["xa3"] + ["xa2_xtail", "xa3_xtail"])],
-        [("p", units)],
-        [("p", half_sources[:5])],
-        [("p", half_sources[5:10])],
-        [("p", half_sources[10:15])],
+        [("n", switches + a1)],
+        [("p", logic_p), ("n", logic_n)],
+        [("n", a2 + ["xa2_xtail"] + a3 + ["xa3_xtail"])],
+        [("n", bias + a1_tail + sinks["xa1"] + sinks["xa2"] + sinks["xa3"])],
+        [("p", leaks + a3_sources + cascodes + nl_units)],
+        [("p", units + half_sources[:6])],
+        [("p", half_sources[6:])],
     ]
     rows.reverse()
     placed = [name for row in rows for _, group in row for name in group]
@@ -252,6 +244,30 @@ class Device:
                 (self.drain, drain_x, landing_y)]
 
 
+def pack(intervals):
+    """Track levels by left edge. A quiet net keeps the levels next to it free where it runs."""
+    levels = []
+
+    def free(level, left, right, quiet):
+        for near in (level - 1, level, level + 1):
+            for start, end, other in levels[near] if 0 <= near < len(levels) else []:
+                if left < end + 0.4 and start < right + 0.4 and (near == level or quiet or other):
+                    return False
+        return True
+
+    tracks = {}
+    for left, right, net in sorted(intervals, key=lambda item: (item[2] not in QUIET, item[0])):
+        quiet = net in QUIET
+        level = 0
+        while not free(level, left, right, quiet):
+            level += 1
+        while len(levels) <= level:
+            levels.append([])
+        levels[level].append((left, right, quiet))
+        tracks[net] = (level, left, right)
+    return tracks
+
+
 # block
 
 class Block:
@@ -345,27 +361,17 @@ class Block:
             while any(abs(slot - used) < SPINE_PITCH - 0.001 for used in self.spine_x.values()):
                 slot = grid(slot + 0.1)
             self.spine_x[net] = slot
-            slot = grid(slot + SPINE_PITCH)
+            slot = grid(slot + SPINE_PITCH * (2 if net in QUIET else 1))
         self.jogs = sorted((net for net in spined if net in self.pins and net not in self.direct),
                            key=lambda net: self.pins[net][0])
 
-        # left-edge packing, one interval a net
         for channel in self.channels:
             intervals = []
             for net, xs in channel["nets"].items():
                 xs = xs + ([self.spine_x[net]] if net in self.spine_x else [])
                 intervals.append((min(xs) - 0.3, max(xs) + 0.3, net))
-            levels, channel["track"] = [], {}
-            for left, right_end, net in sorted(intervals):
-                for level, last in enumerate(levels):
-                    if left > last + 0.4:
-                        levels[level] = right_end
-                        break
-                else:
-                    levels.append(right_end)
-                    level = len(levels) - 1
-                channel["track"][net] = (level, left, right_end)
-            channel["height"] = 0.4 + TRACK_PITCH * len(levels)
+            channel["track"] = pack(intervals)
+            channel["height"] = 0.4 + TRACK_PITCH * (1 + max(level for level, _, _ in channel["track"].values()))
         return [channel["height"] for channel in self.channels]
 
     def draw_routes(self):
@@ -386,10 +392,14 @@ class Block:
 
         # pin strip: the leftmost jog on the lowest level, so that no jog crosses a riser
         strip = self.channels[-1]["base"] + self.channels[-1]["height"] + 0.6
-        top = grid(strip + TRACK_PITCH * len(self.jogs) + PIN + 0.5)
-        for level, net in enumerate(self.jogs):
+        levels, level = {}, 0
+        for net in self.jogs:
+            levels[net] = level
+            level += 2 if net in QUIET else 1
+        top = grid(strip + TRACK_PITCH * level + PIN + 0.5)
+        for net in self.jogs:
             x, spine = self.pins[net][0], self.spine_x[net]
-            y = grid(strip + TRACK_PITCH * level)
+            y = grid(strip + TRACK_PITCH * levels[net])
             spine_ends[net].append(y)
             canvas.via2(spine, y)
             canvas.box(METAL3, x - TRACK / 2, y - TRACK / 2, spine + 0.3, y + TRACK / 2)
