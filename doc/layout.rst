@@ -41,10 +41,14 @@ change at the top.
 In a channel, every net has one horizontal Metal4 track, 3 um wide for vdd and vss and 0.6 um
 for the rest. Each pin drops a Metal3 stub of its own width straight into the channel and meets
 its net's track with a field of Via3. Where a stub coming up from the south row passes under the
-place of a stub coming down from the north row, the southern net must take the lower track, and
-the script orders the tracks to suit. It stops with a message if those constraints form a loop,
-which a shift of one row would then resolve. A net that appears in both channels (vdd, pg,
-pv and pn) climbs between them on a Metal3 riser west of the rows.
+place of a stub coming down from the north row, the southern net must take the lower track.
+The script assigns track levels in that order, and nets whose tracks leave 1 um between them
+share a level. It stops with a message if the constraints form a loop. A net that appears in
+both channels (vdd, pg, pv and pn) climbs between them on a Metal3 riser west of the rows.
+
+The north row is shifted sideways so that as many pins as possible of one net lie over each
+other. The R1 taps and the selector switches share a 6 um pitch, so b and t1 to t31 run
+straight across the channel, and their 32 tracks fit on one level.
 
 The ports (vdd, vss, trim4 to trim0, pg, pv, pn, pcas, q4, top, mid) are labelled on Metal4 at
 the west end of their tracks. A block can be drawn mirrored about its x axis, which turns its
@@ -108,11 +112,13 @@ collectors and node bot 160, and their substrate leaks stay balanced as the sche
 Each unit ties its base to its collector with a Metal1 strap beside the emitter and brings
 both terminals up to Metal3. Short Metal3 stubs then reach the Metal2 tracks in the channel
 above the unit's row, one track a net. The vss track lies over the shared ring, and the tracks
-of a and bot lie on either side of it. With a and bot on neighbouring tracks, the extracted
-core showed 209 fF between the two PTAT nodes (commit f982f0c); with vss between them it is
-46 fF (commit a129523). Vertical
-Metal3 buses at the west (vss, a, bot, dum_e) and east (c3, q4, vss) edges collect the tracks
-and end in the pins.
+of a and bot lie on either side of it. Vertical Metal3 buses at the west (vss, a, bot, dum_e)
+and east (c3, q4, vss) edges collect the tracks and end in the pins.
+
+With a and bot on neighbouring tracks, the extracted core showed 209 fF between the two PTAT
+nodes (commit f982f0c). With vss between them the array holds 44 fF of coupling between them,
+and the whole core 73 fF (commit 9004c34). Both nodes sit near 100 kohm (the diodes at about
+250 nA), so that capacitance acts only above 20 MHz.
 
 Checks
 ------
@@ -122,7 +128,7 @@ lines of the core and the units of ``q4_array``, written out flat). The core che
 ``core`` against the core schematic with the estimated wire loads (the ``xwire_*`` lines)
 removed, since the layout now carries its own wiring. ``python3 layout/bipolars.py`` and
 ``make layout`` write both configurations and schematics under ``build/layout/``. The results
-below are from commit a129523.
+below are from commit 9004c34.
 
 .. list-table::
    :header-rows: 1
@@ -140,13 +146,43 @@ below are from commit a129523.
      - no violation
      - 818 devices and 14 ports match
 
-The core measures 789 um x 610 um (481,600 um2). Its spec row core_loops_pm stays failing until
-the stability bench of the drawn core exists.
+The core measures 783.5 um x 477.6 um (374,200 um2) and carries 22.7 pF of wiring capacitance.
+Its spec row core_loops_pm stays failing until the stability bench of the drawn core exists.
+
+The top script also writes ``build/layout/beicor_drawn.toml``, the reference's configuration
+with the drawn core in place of its schematic. The function bench on it
+(``signoff sim build/layout/beicor_drawn.toml function --corner CORNER --samples 0``, commit
+9004c34) gives the same errors as the schematic at every corner, and the working state with
+its PTAT string well above a millivolt. The supply current row holds at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref, 0.50 V range
+     - vref, 0.25 V range
+     - PTAT string
+     - Supply current
+   * - tt_27C_1v20
+     - 0.50125 V (+0.25 %)
+     - 0.25065 V (+0.26 %)
+     - 60.3 mV
+     - 8.00 uA
+   * - ss_m20C_1v14
+     - 0.50203 V (+0.41 %)
+     - 0.25103 V (+0.41 %)
+     - 50.5 mV
+     - 5.75 uA
+   * - ff_100C_1v32
+     - 0.50166 V (+0.33 %)
+     - 0.25095 V (+0.38 %)
+     - 75.8 mV
+     - 12.9 uA
 
 Wire loads
 ----------
 
-The extracted core (the pex netlist of the core check at commit a129523, capacitance only)
+The extracted core (the pex netlist of the core check at commit 9004c34, capacitance only)
 carries far more on the loop nodes than the estimated wire loads did. The figures below add up
 each net's wiring capacitances in that netlist, coupling to every other net included.
 
@@ -158,27 +194,27 @@ each net's wiring capacitances in that netlist, coupling to every other net incl
      - Extracted
    * - pg
      - 50 fF
-     - 618 fF
+     - 788 fF
    * - pv
      - 50 fF
-     - 591 fF
+     - 785 fF
    * - b
      - 20 fF
-     - 127 fF
+     - 117 fF
    * - e
      - 30 fF
-     - 295 fF
+     - 248 fF
    * - e_nl
      - 30 fF
-     - 385 fF
+     - 237 fF
    * - tap
      - 20 fF
-     - 469 fF
+     - 350 fF
    * - a_sense
      - 20 fF
-     - 393 fF
+     - 215 fF
 
-On pg and pv the difference is about 1 % of the compensation. Node e carries R2 alone, about
-1.2 Mohm, and its wiring alone now puts a pole near 0.45 MHz where the estimate put it near
+On pg and pv the difference is under 2 % of the compensation. Node e carries R2 alone, about
+1.2 Mohm, and its wiring alone now puts a pole near 0.53 MHz where the estimate put it near
 4.4 MHz. The loops' phase margins must therefore be read again on the extracted netlist, and
 the same holds for e_nl, tap and a_sense at the inputs of A1 and A3.
