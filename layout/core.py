@@ -184,7 +184,7 @@ def align(below, above):
             if net == other:
                 shift = grid(x1 - u1)
                 score[shift] = score.get(shift, 0) + 1
-    return [0.0] + sorted(score, key=lambda shift: (-score[shift], abs(shift)))
+    return sorted(score, key=lambda shift: (-score[shift], abs(shift)))
 
 
 def place_rows(blocks):
@@ -223,7 +223,7 @@ def draw(layout):
     # each row shifted over the one below it, so that pins of one net meet where they can
     for k in range(1, len(rows)):
         below, above = row_pins(rows[k - 1], "north"), row_pins(rows[k], "south")
-        for shift in align(below, above)[1:]:
+        for shift in align(below, above) + [0.0]:
             moved = [(net, x1 + shift, x2 + shift) for net, x1, x2 in above]
             nets = {net for net, _, _ in below + moved}
             if assign_levels(dict.fromkeys(nets, (0.0, 0.0)), conflicts(below, moved)) is not None:
