@@ -3,9 +3,10 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup reference test pytest signoff resistors terms decoder layout clean
+.PHONY: setup reference test pytest signoff resistors terms decoder layout extract clean
 
 setup: $(VENV)/done
 
@@ -22,7 +23,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # pytest, then every configuration; OPEN passes, FAIL and ERROR do not
-signoff: setup
+signoff: setup extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -55,6 +56,11 @@ decoder:
 # drawn core: build/layout/core.gds with its check files, and doc/layout/core.png
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# the drawn core's netlist for simulation: Magic's extraction, then reduced (beicor/reduce.py)
+extract: setup layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m beicor.reduce build/extracted/core.spice build/extracted/core_sim.spice
 
 clean:
 	rm -rf build

@@ -150,15 +150,18 @@ def main(argv=None):
     if core_only:
         cells = with_schematics(cells)
     failures = 0
-    starts = {}
-    for key in sorted({(code, high) for _, code, high in cases}):
+
+    def start(key):
         try:
-            starts[key] = base(env, cells, folder, *key)
+            return base(env, cells, folder, *key)
         except (bench.BenchError, ValueError) as problem:
             print(f"stability: {problem}", file=sys.stderr)
-            starts[key] = None
-    # The cases are independent decks in folders of their own. At ff_100C_1v32 each takes one to
-    # several minutes, so four run at a time to keep the bench inside its limit.
+            return None
+
+    # base points and loop cases are decks in folders of their own, four at a time
+    keys = sorted({(code, high) for _, code, high in cases})
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        starts = dict(zip(keys, pool.map(start, keys)))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda case: loop_case(env, cells, folder, starts, *case), cases))
     for lines, problems in results:

@@ -74,6 +74,9 @@ def search_deck(env, netlist, name, codes, taps=False, start="", first=None):
 
 def decoder_deck(env, netlist, codes):
     """The decoder alone at 1.2 V and 27 C, every net written at each code."""
+    # a drawn core's netlist is flat, so the decoder alone comes from its schematic
+    if ".subckt decoder " not in netlist.lower():
+        netlist += (bench.ROOT / "spice" / "decoder.spice").read_text()
     lines = [f"* decoder levels at {TRIM_VDD} V", f".include {env['SIGNOFF_HEADER']}", netlist,
              ".options method=gear reltol=1e-4 rshunt=1e14", f"vdd vdd 0 dc {TRIM_VDD}"]
     lines += [f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(5)]
@@ -96,8 +99,15 @@ def code_start(base, levels, code):
             words = line.split()
             if (len(words) == 3 and words[1] == "=" and "#" not in words[0]
                     and (path == base or words[0].startswith(("xdec.", "sel")))):
+                name = prefix + words[0]
+                if path != base and name not in voltages:
+                    # in a drawn core's flat netlist the decoder's net xdec.n is xdec_n, and
+                    # a net that the layout merged has no name of its own
+                    name = prefix + words[0].replace(".", "_", 1)
+                    if name not in voltages:
+                        continue
                 try:
-                    voltages[prefix + words[0]] = float(words[2])
+                    voltages[name] = float(words[2])
                 except ValueError:
                     raise bench.BenchError(f"{path}: unreadable voltage {line.strip()!r}") from None
     if voltages.get(f"xdut.xcore.sel{code}", 0) < 0.9 * TRIM_VDD:
