@@ -27,11 +27,11 @@ def circuit(env, cells, supply, high):
     return bench.ramped(env, cells, supply, CODE, high)
 
 
-def final_deck(env, cells, high):
+def final_deck(env, cells, high, setting):
     return f"""* settle: final state, {'0.50' if high else '0.25'} V range
 {circuit(env, cells, 'dc {vdd}', high)}
 .control
-{bench.first_op(env['SIGNOFF_TEMP'], env['SIGNOFF_PROCESS'])}
+{setting}
 op
 {bench.OP_CHECK}
 .endc
@@ -39,8 +39,9 @@ op
 """
 
 
-def case_deck(env, cells, case):
-    name, ramp, step = CASES[case]
+def case_deck(env, cells, case, step=None):
+    name, ramp, longest = CASES[case]
+    step = step or longest
     # every case starts unpowered, with every node at 0 V (uic)
     return f"""* settle: case {case}, {ramp * 1e6:g} us ramp, {name} range
 {circuit(env, cells, f'pwl(0 0 {ramp:g} {{vdd}})', name == 'high')}
@@ -90,8 +91,14 @@ def main():
         work = folder / f"final_{name}"
         work.mkdir(parents=True, exist_ok=True)
         try:
-            log = bench.run(final_deck(env, cells, name == "high"), work, "final")
-            finals[name] = final_state(log, name)
+            first = bench.first_op(env["SIGNOFF_TEMP"], env["SIGNOFF_PROCESS"])
+            try:
+                finals[name] = final_state(bench.run(final_deck(env, cells, name == "high", first), work, "final"),
+                                           name)
+            except bench.BenchError:
+                print(f"# final {name}: operating point again with the other first setting")
+                finals[name] = final_state(bench.run(final_deck(env, cells, name == "high", bench.other_op(first)),
+                                                     work, "final"), name)
             print(f"op_vref_v = {finals[name]:.6f}")
         except (bench.BenchError, ValueError) as problem:
             print(f"settle: {problem}", file=sys.stderr)
@@ -102,7 +109,16 @@ def main():
         try:
             if name not in finals:
                 raise bench.BenchError(f"case {case}: no final state in the {name} range")
-            bench.run(case_deck(env, cells, case), work, "case")
+            try:
+                bench.run(case_deck(env, cells, case), work, "case")
+            except bench.BenchError as problem:
+                # the start-up's release on a slow ramp has stopped the transient in Q1 at one
+                # step size and not at another (doc/failures/settle-slow-ramp-timestep.rst)
+                if "imestep too small" not in str(problem):
+                    raise
+                step = CASES[case][2] / 4
+                print(f"# {case}: run again with steps of at most {step * 1e6:g} us")
+                bench.run(case_deck(env, cells, case, step), work, "case")
             table = read_columns(work / "case.txt", 2)
             final = finals[name]
             early = abs(value_at(table, ramp + AFTER) / final - 1) * 100

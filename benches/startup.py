@@ -34,12 +34,12 @@ def circuit(env, cells, supply, code):
     return bench.ramped(env, cells, supply, code, True)
 
 
-def final_deck(env, cells, code):
+def final_deck(env, cells, code, setting):
     """The powered reference at one code from its own supply ramp, and the nets the trip deck needs."""
     return f"""* start-up: final state at code {code}
 {circuit(env, cells, 'dc {vdd}', code)}
 .control
-{bench.first_op(env['SIGNOFF_TEMP'], env['SIGNOFF_PROCESS'])}
+{setting}
 op
 {bench.OP_CHECK}
 let e_v = v(xdut.xcore.e)
@@ -138,7 +138,22 @@ wrdata trip_v.txt hold unit_a
 def final_state(env, cells, folder, code):
     work = folder / f"final_{code}"
     work.mkdir(parents=True, exist_ok=True)
-    log = bench.run(final_deck(env, cells, code), work, "final")
+    first = bench.first_op(env["SIGNOFF_TEMP"], env["SIGNOFF_PROCESS"])
+    try:
+        value = final_values(bench.run(final_deck(env, cells, code, first), work, "final"), code)
+    except bench.BenchError:
+        print(f"# code {code}: operating point again with the other first setting")
+        value = final_values(bench.run(final_deck(env, cells, code, bench.other_op(first)), work, "final"), code)
+    print(f"# code {code}: supply {value['core_ua']:.3f} uA, vref {value['vref_v']:.5f} V, PTAT string "
+          f"{value['string_v'] * 1e3:.2f} mV, pg {value['pg_v']:.4f} V, pv {value['pv_v']:.4f} V")
+    print(f"op_core_ua = {value['core_ua']:.4f}")
+    print(f"op_vref_v = {value['vref_v']:.6f}")
+    return {"string": value["string_v"], "e": value["e_v"], "vref": value["vref_v"], "pg": value["pg_v"],
+            "pv": value["pv_v"], "pcas": value["pcas_v"], "a": value["a_v"]}
+
+
+def final_values(log, code):
+    """The final deck's operating-point values, once they are the working state."""
     names = ("core_ua", "vref_v", "released", "string_v", "e_v", "pg_v", "pv_v", "pcas_v", "a_v")
     found = {name: bench.values(log, f"op_{name}") for name in names}
     if any(len(value) != 1 for value in found.values()):
@@ -151,12 +166,7 @@ def final_state(env, cells, folder, code):
         raise bench.BenchError(f"code {code}: operating point is not the working state (supply "
                                f"{value['core_ua']:g} uA, vref {value['vref_v']:g} V, PTAT string "
                                f"{value['string_v']:g} V, start-up released {value['released']:g})")
-    print(f"# code {code}: supply {value['core_ua']:.3f} uA, vref {value['vref_v']:.5f} V, PTAT string "
-          f"{value['string_v'] * 1e3:.2f} mV, pg {value['pg_v']:.4f} V, pv {value['pv_v']:.4f} V")
-    print(f"op_core_ua = {value['core_ua']:.4f}")
-    print(f"op_vref_v = {value['vref_v']:.6f}")
-    return {"string": value["string_v"], "e": value["e_v"], "vref": value["vref_v"], "pg": value["pg_v"],
-            "pv": value["pv_v"], "pcas": value["pcas_v"], "a": value["a_v"]}
+    return value
 
 
 def trip(env, cells, folder, state, vdd):
