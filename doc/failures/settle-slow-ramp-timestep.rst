@@ -22,3 +22,11 @@ The settle bench is now a command bench (benches/settle.py) with one deck a case
 transient of one instance from the unpowered circuit, and each range's final value from an
 operating point of its own, in the working state. A case whose transient fails prints no
 figure.
+
+With the dummy collectors' emitters on a_sense and the gradual release, the 1 ms ramp in the
+0.25 V range at tt_27C_1v20 still stopped at 641.7 us, at the release (settle bench, commit
+c792fbc, schematic), while the same case at 0.5 us steps ran through and read 0.0026 %. A case
+whose transient stops with "timestep too small" now runs once more with steps of a quarter of
+its own, and says so in its log. The final operating points fall back to the other first
+setting (beicor/bench.py) when the first one stops or lands outside the working state, as the
+startup bench's did at tt with the passives at bcs.
