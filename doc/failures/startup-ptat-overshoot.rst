@@ -73,3 +73,7 @@ Not found in the start-up. The overshoot comes from A1's windup during the charg
 and the tap, and the tail from the PTAT loop's closed-loop time constant, so the remedy lies in
 the core (for example less lag between node a and the tap while they charge, or a faster
 PTAT loop). core_startup stays on signoff/pending with the figures of the startup bench.
+
+A later measurement found that much of the wind-up was A1's own mirror line, which starts at
+vdd and comes down only as A1's bias does. The start-up now ties that line to pg until it
+releases ("PTAT loop start-up time").
