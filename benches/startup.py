@@ -47,13 +47,11 @@ let pg_v = v(xdut.pg)
 let pv_v = v(xdut.pv)
 let pcas_v = v(xdut.pcas)
 let a_v = v(xdut.xcore.a)
-let pm_v = v(xdut.pm)
 echo "op_e_v = $&e_v"
 echo "op_pg_v = $&pg_v"
 echo "op_pv_v = $&pv_v"
 echo "op_pcas_v = $&pcas_v"
 echo "op_a_v = $&a_v"
-echo "op_pm_v = $&pm_v"
 .endc
 .end
 """
@@ -103,8 +101,7 @@ vline_g line_g 0 dc {working['pg']:.6f}
 vline_v line_v 0 dc {working['pv']:.6f}
 vprobe_g line_g trip_pg dc 0
 vprobe_v line_v trip_pv dc 0
-vline_m line_m 0 dc {working['pm']:.6f}
-xtrip vdd 0 trip_pg trip_pv line_m startup
+xtrip vdd 0 trip_pg trip_pv startup
 
 * core units on the driven lines
 vcas cas 0 dc {working['pcas']:.6f}
@@ -142,7 +139,7 @@ def final_state(env, cells, folder, code):
     work = folder / f"final_{code}"
     work.mkdir(parents=True, exist_ok=True)
     log = bench.run(final_deck(env, cells, code), work, "final")
-    names = ("core_ua", "vref_v", "released", "string_v", "e_v", "pg_v", "pv_v", "pcas_v", "a_v", "pm_v")
+    names = ("core_ua", "vref_v", "released", "string_v", "e_v", "pg_v", "pv_v", "pcas_v", "a_v")
     found = {name: bench.values(log, f"op_{name}") for name in names}
     if any(len(value) != 1 for value in found.values()):
         raise bench.BenchError(f"code {code}: the final deck lacks a value: {found}")
@@ -159,7 +156,7 @@ def final_state(env, cells, folder, code):
     print(f"op_core_ua = {value['core_ua']:.4f}")
     print(f"op_vref_v = {value['vref_v']:.6f}")
     return {"string": value["string_v"], "e": value["e_v"], "vref": value["vref_v"], "pg": value["pg_v"],
-            "pv": value["pv_v"], "pcas": value["pcas_v"], "a": value["a_v"], "pm": value["pm_v"]}
+            "pv": value["pv_v"], "pcas": value["pcas_v"], "a": value["a_v"]}
 
 
 def trip(env, cells, folder, state, vdd):

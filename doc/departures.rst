@@ -54,11 +54,6 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - core (... pg pv pcas q4 top mid), summer (vdd vss pg pv pcas ...)
      - pn follows pv in both
      - The I_NL line runs from the core to the summer
-   * - Core and start-up ports
-     - core (... q4 top mid), startup (vdd vss pg pv)
-     - pm, A1's mirror line, follows mid on the core and pv on the start-up
-     - The start-up ties that line to pg until it releases, so A1 does not pull pg past its
-       working value while its own bias comes up (failure note "PTAT loop start-up time")
    * - Buffer output stage
      - Biased from a copy of the output current (finding R1)
      - Five pg and five pv copies of 2 um x 10 um, about 2.5 times the output current

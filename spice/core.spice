@@ -7,7 +7,7 @@
 .include resistors.spice
 .include decoder.spice
 
-.subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid pm
+.subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid
 
 * Q1, 20 units
 xq1_1 a a vss vss npn13G2 selft=0
@@ -393,7 +393,7 @@ xdum_139 a a a_sense vss npn13G2 selft=0
 xdum_140 a a a_sense vss npn13G2 selft=0
 
 * PTAT loop amplifier
-xa1 vdd vss tap a_sense pg pcas nbias ncas pm loop_amp_ptat
+xa1 vdd vss tap a_sense pg pcas nbias ncas loop_amp_ptat
 
 * amplifier bias
 xpbias_src nbias_mid pg vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half unit, 0.1 uA

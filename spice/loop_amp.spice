@@ -2,7 +2,7 @@
 * Junction areas follow as=ad=w*0.29u, ps=pd=2*(w+0.29u) for one finger.
 
 * PTAT loop (A1)
-.subckt loop_amp_ptat vdd vss inp inn out pcas nbias ncas mirror
+.subckt loop_amp_ptat vdd vss inp inn out pcas nbias ncas
 
 * input pair
 xin_p fold_d inp tail vss sg13_lv_nmos w=60u l=30u as=17.4p ad=17.4p ps=120.58u pd=120.58u $ 1800 um2 for 0.13 mV sigma

@@ -8,13 +8,8 @@
 * its source on the line, so only junction and gate leakage stays on pg and pv.
 * The pull-downs let go over a fraction of a microsecond: released in a few nanoseconds, the
 * loops' step stopped ngspice's transients with "timestep too small" in Q1.
-* Until both lines are released, an NMOS switch ties A1's mirror line pm to pg. Left alone,
-* that line sits at vdd until A1's bias has come up, some 10 us at tt, and A1's output sink
-* meanwhile pulls pg about 60 mV past its working value. A PMOS switch on hold_g pulled the
-* line down harder, but the first operating point's supply ramp then stopped with "timestep
-* too small" in Q1 at ss.
 
-.subckt startup vdd vss pg pv pm
+.subckt startup vdd vss pg pv
 
 * trip reference
 xrs1 vdd rs1 vss rhigh w=0.5u l=100u b=16  $ four 5 Mohm serpentines, about 32 nA at tt
@@ -59,8 +54,5 @@ xrel_n released released_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145
 * pull-downs
 xpull_g vss hold_g pg vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ small, since its source junction stays on pg
 xpull_v vss hold_v pv vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-
-* A1's mirror line
-xtie_m pm released_b pg vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ gate at vss once released
 
 .ends startup

@@ -75,5 +75,6 @@ the core (for example less lag between node a and the tap while they charge, or 
 PTAT loop). core_startup stays on signoff/pending with the figures of the startup bench.
 
 A later measurement found that much of the wind-up was A1's own mirror line, which starts at
-vdd and comes down only as A1's bias does. The start-up now ties that line to pg until it
-releases ("PTAT loop start-up time").
+vdd and comes down only as A1's bias does. Tying that line to pg until the start-up
+releases takes that part away, and "PTAT loop start-up time" records it with the reason it
+is not in the netlist yet.

@@ -114,19 +114,20 @@ string stays within 1 %.
      - 54.9 us, from below
      - transient stops
      - pm is pulled to 0.58 V, and A1 then lifts pg by 40 mV after the release
-   * - NMOS switch from pm to pg, gate on released_b (kept)
+   * - NMOS switch from pm to pg, gate on released_b (best, de9aa33)
      - 46.4 us, peak 81 mV
      - see below
      - The switch conducts less at pg's level, so pm sits 0.1 V above pg during the pull
        instead of on it, but the final state's first operating point at ss converges
 
-Fix
----
+Best attempt
+------------
 
-The start-up now ties A1's mirror line to pg through an NMOS switch (xtie_m) whose gate is
-released_b, so the line comes down with pg and A1 cannot wind pg down while its own bias comes
-up. Once released, the gate sits at vss, 0.6 to 0.8 V below the line, and the switch adds
-junction leakage only. pm is a new port of the core and of the start-up.
+The best of these ties A1's mirror line to pg through an NMOS switch (xtie_m) in the
+start-up whose gate is released_b, so the line comes down with pg and A1 cannot wind pg down
+while its own bias comes up. Once released, the gate sits at vss, 0.6 to 0.8 V below the
+line, and the switch adds junction leakage only. It needs pm as a new port of the core and of
+the start-up, and it is commit de9aa33.
 
 Figures from the startup bench (every case at code 16), commit de9aa33:
 
@@ -155,15 +156,22 @@ ends with an error after the cases, because the pv trip sweep's first point, 20 
 working pv, lands in the held state and the next point does not. The trip deck without the
 switch does the same, so this is the sweep's start and not the switch.
 
+The settle bench at ss_m20C_1v14 on de9aa33 read 0.241 % and 0.960 % on the 10 us ramps and
+0.216 % on the 1 ms ramp in the 0.50 V range, but the 1 ms ramp in the 0.25 V range stopped
+with "timestep too small" in Q1 at 831 us, about where the start-up lets go. The same deck
+without the switch runs through. A gain of 4 to 16 us at tt and 2 us at ss does not pay for a
+settle case that no longer runs, so the switch was taken out again, and the netlists are
+those of de3e018.
+
 Still open
 ----------
 
-The 10 us ramp at tt and every fast case at ss stay over 50 us. At ss the NMOS switch, with
-0.35 to 0.5 V of gate drive at pg's level, hardly pulls the line, and the gain there is 1 to
-3 us. The PMOS switch pulled the line onto pg and gave 70.2 us at ss in the zero-current
+With the switch, the 10 us ramp at tt and every fast case at ss still stay over 50 us. At ss
+the NMOS switch, with 0.35 to 0.5 V of gate drive at pg's level, hardly pulls the line, and
+the gain there is 1 to 3 us. The PMOS switch pulled the line onto pg and gave 70.2 us at ss in the zero-current
 deck, so a switch that passes pg's level at ss without stopping the first operating point's
-ramp (a PMOS with a gentler gate than hold_g, or both devices as a transmission gate) is the
-first thing to try next.
+ramp and the settle bench's slow ramp (a PMOS with a gentler gate than hold_g, or both
+devices as a transmission gate) is the first thing to try next.
 
 Beyond that, what is left is the charge of node a and node b at the working current (about
 13 us at tt and 20 us at ss), A1's wind-up from the tap's lag during that charge, and the
