@@ -333,25 +333,12 @@ def draw(layout):
     return top
 
 
-def schematic():
-    """The core's schematic in one file, without the estimated wire loads."""
-    spice = os.path.join(ROOT, "spice")
-    parts = []
-    for name in ("loop_amp.spice", "resistors.spice", "decoder.spice"):
-        with open(os.path.join(spice, name)) as included:
-            parts.append(included.read())
-    with open(os.path.join(spice, "core.spice")) as core:
-        parts.append("".join(line for line in core
-                             if not line.startswith(".include") and not line.startswith("xwire_")))
-    return "* core schematic for the layout check, written by layout/core.py\n" + "\n".join(parts)
-
-
 CHECK = """include = "signoff/core.limits.toml"
 
 [[cell]]
 name = "core"
 layout = "build/layout/core.gds"
-schematic = "build/layout/core_schematic.spice"
+schematic = "spice/core.spice"
 ports = "vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid"
 """
 
@@ -390,16 +377,17 @@ def main():
     os.makedirs(out, exist_ok=True)
     path = os.path.join(out, "core.gds")
     layout.write(path)
-    with open(os.path.join(out, "core_schematic.spice"), "w") as netlist:
-        netlist.write(schematic())
     with open(os.path.join(out, "core.toml"), "w") as check:
         check.write(CHECK)
     with open(os.path.join(out, "beicor_drawn.toml"), "w") as reference:
         reference.write(drawn_reference())
 
-    picture = os.path.join(ROOT, "doc", "layout", "core.png")
-    os.makedirs(os.path.dirname(picture), exist_ok=True)
-    render(path).save(picture, "PNG")
+    # The picture is tracked in doc/, so a plain run leaves it alone and a clean checkout stays clean.
+    if globals().get("picture"):
+        picture = os.path.join(ROOT, "doc", "layout", "core.png")
+        os.makedirs(os.path.dirname(picture), exist_ok=True)
+        render(path).save(picture, "PNG")
+        print(f"{picture} written")
     box = cell.dbbox()
     print(f"{path}: {box.width():.1f} um x {box.height():.1f} um")
     return 0
