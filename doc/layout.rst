@@ -3,7 +3,12 @@ Drawn core
 
 The core is drawn by short KLayout scripts, one a block, and a top script that places the
 blocks in rows and wires them by net name. ``make layout`` runs the top script, which writes
-``build/layout/core.gds`` (top cell ``core``), the check files beside it and the picture below.
+``build/layout/core.gds`` (top cell ``core``) and the check files beside it. The picture below
+is tracked, so the script draws it only when asked to:
+
+.. code-block:: sh
+
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd picture=1 -r layout/core.py
 
 .. image:: layout/core.png
 
@@ -96,7 +101,7 @@ Columns are counted from the west and rows from the south of the unmirrored bloc
    * - dummies
      - 140
      - a
-     - dum_e (open)
+     - a_sense
      - every other place
 
 The two corner places of column 20 (rows 0 and 16) stay empty, because the grid holds 357
@@ -108,12 +113,16 @@ of the 5 x 7 block of Q4. The dummy collectors on node a surround both blocks an
 column between them, so every active unit has a neighbour on each side. The same dummies serve
 Q3 and Q4, so no extra bipolar has to be shorted out of the comparison. Node a carries 20 + 140
 collectors and node bot 160, and their substrate leaks stay balanced as the schematic intends.
+The dummies' emitters sit on a_sense, A1's inverting input behind the matched switch xsw_a, so
+their emitter junctions carry no current.
 
 Each unit ties its base to its collector with a Metal1 strap beside the emitter and brings
 both terminals up to Metal3. Short Metal3 stubs then reach the Metal2 tracks in the channel
 above the unit's row, one track a net. The vss track lies over the shared ring, and the tracks
-of a and bot lie on either side of it. Vertical Metal3 buses at the west (vss, a, bot, dum_e)
-and east (c3, q4, vss) edges collect the tracks and end in the pins.
+of a and bot lie on either side of it. Vertical Metal3 buses at the west (vss, a, bot, a_sense)
+and east (c3, q4, vss) edges collect the tracks and end in the pins. The MOS block brings
+a_sense out on its north edge like its other quiet nets, and the top joins the two pins on one
+channel track.
 
 With a and bot on neighbouring tracks, the extracted core showed 209 fF between the two PTAT
 nodes (commit f982f0c). With vss between them the array holds 44 fF of coupling between them,
@@ -123,12 +132,19 @@ and the whole core 73 fF (commit 9004c34). Both nodes sit near 100 kohm (the dio
 Checks
 ------
 
-The block check lists ``core_bipolars`` against its own part of the core schematic (the npn13G2
-lines of the core and the units of ``q4_array``, written out flat). The core check lists
-``core`` against the core schematic with the estimated wire loads (the ``xwire_*`` lines)
-removed, since the layout now carries its own wiring. ``python3 layout/bipolars.py`` and
-``make layout`` write both configurations and schematics under ``build/layout/``. The results
-below are from commit 9004c34.
+Each block script, run alone (``klayout -zz -r layout/BLOCK.py``), writes its cell, its part of
+the core schematic and a check configuration under ``build/layout/BLOCK/``. The bipolar part is
+the npn13G2 lines of the core and the units of ``q4_array``, written out flat, and the MOS part
+is every transistor of the core with the amplifiers and the decoder. ``make layout`` writes the
+core's check configuration, which compares ``core`` with ``spice/core.spice`` itself (signoff
+follows its includes). Our own rule decks run on the written GDS:
+
+.. code-block:: sh
+
+   SIGNOFF_DIR=$PWD/build/rules python3 -m beicor.layout_rules build/layout/core.gds core
+
+``SIGNOFF_DIR`` must be an absolute path, because KLayout writes a relative report path beside
+the GDS, where the runner does not look for it. The results below are from commit 34b80e3.
 
 .. list-table::
    :header-rows: 1
@@ -140,14 +156,23 @@ below are from commit 9004c34.
    * - core_bipolars
      - ``signoff run build/layout/bipolars/check.toml --only drc,lvs``
      - no violation
-     - 355 devices and 5 ports match
+     - 355 devices and 6 ports match
+   * - core_mos
+     - ``signoff run build/layout/mos/check.toml --only drc,lvs``
+     - no violation
+     - 312 devices and 48 ports match
    * - core
      - ``signoff run build/layout/core.toml``
      - no violation
      - 818 devices and 14 ports match
+   * - core
+     - ``beicor.layout_rules`` as above
+     - markers = 0 (LU.b and every wide-line spacing rule)
+     - (none)
 
-The core measures 783.5 um x 477.6 um (374,200 um2) and carries 22.7 pF of wiring capacitance.
-Its spec row core_loops_pm stays failing until the stability bench of the drawn core exists.
+The core measures 783.5 um x 479.9 um (core.area_um2 of 376,017 um2) and carries 22.8 pF of
+wiring capacitance. Its spec row core_loops_pm stays failing until the stability bench of the
+drawn core exists.
 
 The top script also writes ``build/layout/beicor_drawn.toml``, the reference's configuration
 with the drawn core in place of its schematic. The function bench on it
@@ -182,39 +207,51 @@ its PTAT string well above a millivolt. The supply current row holds at tt only.
 Wire loads
 ----------
 
-The extracted core (the pex netlist of the core check at commit 9004c34, capacitance only)
-carries far more on the loop nodes than the estimated wire loads did. The figures below add up
-each net's wiring capacitances in that netlist, coupling to every other net included.
+The core schematic no longer carries estimated wire loads, so the extracted core is the only
+source for them. The figures below add up each net's wiring capacitances in the pex netlist of
+the core check (commit 34b80e3, capacitance only), coupling to every other net included.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Estimated load
-     - Extracted
+     - Wiring capacitance
+     - Largest part
    * - pg
-     - 50 fF
-     - 788 fF
+     - 790 fF
+     - vdd, 256 fF
    * - pv
-     - 50 fF
-     - 785 fF
+     - 786 fF
+     - pn, 195 fF
    * - b
-     - 20 fF
-     - 117 fF
+     - 116 fF
+     - a, 32 fF
    * - e
-     - 30 fF
-     - 248 fF
+     - 247 fF
+     - vss, 131 fF
    * - e_nl
-     - 30 fF
-     - 237 fF
+     - 236 fF
+     - vss, 140 fF
    * - tap
-     - 20 fF
-     - 350 fF
+     - 351 fF
+     - vss, 212 fF
    * - a_sense
-     - 20 fF
-     - 215 fF
+     - 973 fF
+     - a, 458 fF
+   * - a
+     - 901 fF
+     - a_sense, 458 fF
+   * - bot
+     - 563 fF
+     - vss, 443 fF
 
-On pg and pv the difference is under 2 % of the compensation. Node e carries R2 alone, about
-1.2 Mohm, and its wiring alone now puts a pole near 0.53 MHz where the estimate put it near
-4.4 MHz. The loops' phase margins must therefore be read again on the extracted netlist, and
-the same holds for e_nl, tap and a_sense at the inputs of A1 and A3.
+On pg and pv the wiring is under 2 % of the compensation. Node e carries R2 alone, about
+1.2 Mohm, and its wiring puts a pole near 0.53 MHz. The loops' phase margins must therefore be
+read on the extracted netlist, and the same holds for e_nl, tap and a_sense at the inputs of A1
+and A3.
+
+Node a_sense grew from 215 fF to 973 fF when the dummy emitters moved onto it, because their
+track runs beside the track of a in every row of the array and their bus runs the height of
+the array. Nearly half of it couples to a, which a_sense follows through xsw_a anyway, and
+the 372 fF to vss is small beside the gates of A1's input units on a_sense (four of 15 um x
+30 um).
