@@ -177,8 +177,9 @@ drawn core exists.
 The top script also writes ``build/layout/beicor_drawn.toml``, the reference's configuration
 with the drawn core in place of its schematic. The function bench on it
 (``signoff sim build/layout/beicor_drawn.toml function --corner CORNER --samples 0``, commit
-9004c34) gives the same errors as the schematic at every corner, and the working state with
-its PTAT string well above a millivolt. The supply current row holds at tt only.
+34b80e3) gives the same errors as the schematic at every corner, and the working state with
+its PTAT string well above a millivolt. The supply current row misses its 10 uA at
+ff_100C_1v32 only.
 
 .. list-table::
    :header-rows: 1
@@ -190,12 +191,12 @@ its PTAT string well above a millivolt. The supply current row holds at tt only.
      - Supply current
    * - tt_27C_1v20
      - 0.50125 V (+0.25 %)
-     - 0.25065 V (+0.26 %)
+     - 0.25066 V (+0.26 %)
      - 60.3 mV
      - 8.00 uA
    * - ss_m20C_1v14
      - 0.50203 V (+0.41 %)
-     - 0.25103 V (+0.41 %)
+     - 0.25104 V (+0.41 %)
      - 50.5 mV
      - 5.75 uA
    * - ff_100C_1v32
