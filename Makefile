@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup reference test pytest signoff resistors terms decoder layout extract clean
+.PHONY: setup reference test pytest signoff resistors terms decoder layout layout-picture extract own-rules clean
 
 setup: $(VENV)/done
 
@@ -27,7 +27,11 @@ signoff: setup extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+# our own rule decks (rules/) on the drawn core: LU.b and the spacing beside wide lines
+own-rules: setup layout
+	$(PYTHON) -m beicor.layout_rules build/layout/core.gds core
+
+test: pytest own-rules signoff
 
 resistors: setup
 	$(PYTHON) spice/resistors.py
@@ -53,13 +57,16 @@ terms: setup
 decoder:
 	python3 spice/decoder.py
 
-# drawn core: build/layout/core.gds with its check files, and doc/layout/core.png
+# drawn core: build/layout/core.gds with its check files; layout-picture redraws doc/layout/core.png
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
+layout-picture:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd picture=1 -r layout/core.py
+
 # the drawn core's netlist for simulation: Magic's extraction, then reduced (beicor/reduce.py)
 extract: setup layout
-	signoff extract signoff/core.toml core
+	signoff extract -D core_netlist= signoff/core.toml core
 	$(PYTHON) -m beicor.reduce build/extracted/core.spice build/extracted/core_sim.spice
 
 clean:

@@ -21,8 +21,10 @@ def markers(deck, gds, top, report):
     klayout = shutil.which("klayout")
     if klayout is None:
         raise RuleError("klayout is not on PATH")
-    done = subprocess.run([klayout, "-b", "-r", str(ROOT / "rules" / deck), "-rd", f"input={gds}",
-                           "-rd", f"top_cell={top}", "-rd", f"report={report}"], capture_output=True, text=True)
+    # KLayout takes a relative report path from the layout's folder, so both are absolute
+    done = subprocess.run([klayout, "-b", "-r", str(ROOT / "rules" / deck), "-rd", f"input={Path(gds).resolve()}",
+                           "-rd", f"top_cell={top}", "-rd", f"report={Path(report).resolve()}"],
+                          capture_output=True, text=True)
     if done.returncode != 0 or not Path(report).is_file():
         raise RuleError(f"{deck}: klayout failed: {done.stderr.strip()[-300:]}")
     try:
@@ -45,7 +47,8 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("top")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/rules"))
+    folder.mkdir(parents=True, exist_ok=True)
     total = 0
     try:
         if not Path(args.gds).is_file():
@@ -58,7 +61,7 @@ def main(argv=None):
         print(f"own rules: {problem}", file=sys.stderr)
         return 1
     print(f"markers = {total}")
-    return 0
+    return 1 if total else 0
 
 
 if __name__ == "__main__":
