@@ -28,7 +28,7 @@ xcopy_g det_g pg vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.087p ad=0.087p ps=1.18u 
 xcdet_g det_g vss cap_cmim w=7u l=7u  $ keeps det_g low while the supply ramps
 xinv_g1p det_gb det_g vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xinv_g1n det_gb det_g vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_g2p hold_g det_gb vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ weak, with xchold_g: hold_g rises over about 0.3 us
+xinv_g2p hold_g det_gb vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ with xchold_g, lets go of pg gradually
 xchold_g hold_g vss cap_cmim w=7u l=7u
 xinv_g2n hold_g det_gb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
@@ -39,7 +39,7 @@ xcopy_v det_v pv vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.087p ad=0.087p ps=1.18u 
 xcdet_v det_v vss cap_cmim w=7u l=7u
 xinv_v1p det_vb det_v vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xinv_v1n det_vb det_v vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_v2p hold_v det_vb vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_v2p hold_v det_vb vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xchold_v hold_v vss cap_cmim w=7u l=7u
 xinv_v2n hold_v det_vb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 

@@ -25,8 +25,11 @@ node a's voltage and carries no current, so the dummies pass none. Emitters on b
 as well but put about 60 mV across each dummy's base and emitter, 0.70 pA a unit (98 pA in
 all) from a to bot at ff, 100 C, against 8.65 pA of substrate leak a unit.
 
-The start-up's hold nodes now rise over about 0.3 us (a long-channel pull-up and a 75 fF MIM
-each), so the pull-downs let go of pg and pv gradually instead of within nanoseconds. That
+The start-up's hold nodes now rise through a longer pull-up (0.5 um x 4 um) into a 75 fF MIM
+each, so the pull-downs let go of pg and pv gradually instead of within nanoseconds. A
+0.5 um x 20 um pull-up was tried first, and at ss_m20C_1v14 it lost against the second
+inverter's NMOS in the startup bench's trip deck, which then read the line as held from its
+first point. That
 alone let the faulty copy's function deck run through at tt and fail as it should (-8.19 %
 in the 0.50 V range).
 
