@@ -76,12 +76,18 @@ def environment():
     return env
 
 
+# Nets left out of a nodeset: the dummy collectors' shared open emitter has only junction
+# leakage to hold it, and with a nodeset on it Newton never converged.
+FLOATING = ("dum_e",)
+
+
 def nodeset(path, prefix="xdut."):
     """.nodeset lines for every net under prefix, from the 'print all' file of an operating point."""
     lines = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0].startswith(prefix) and "#" not in words[0]:
+        if (len(words) == 3 and words[1] == "=" and words[0].startswith(prefix) and "#" not in words[0]
+                and words[0].split(".")[-1] not in FLOATING):
             try:
                 lines.append(f".nodeset v({words[0]})={float(words[2]):.9g}")
             except ValueError:
@@ -121,7 +127,7 @@ def raw_last_point(path):
 def nodeset_lines(voltages, prefix="xdut."):
     """.nodeset lines for every net under prefix in {net: voltage}, but the floating ones."""
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())
-             if name.startswith(prefix) and "#" not in name]
+             if name.startswith(prefix) and "#" not in name and name.split(".")[-1] not in FLOATING]
     if len(lines) < 100:
         raise BenchError(f"only {len(lines)} node voltages under {prefix}")
     return "\n".join(lines) + "\n"

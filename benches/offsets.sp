@@ -55,7 +55,7 @@ while point < 3
   end
 
   let a1_mv = (v(xdut.xcore.tap) - v(xdut.xcore.a_sense)) * 1e3
-  let a2_mv = (v(xdut.xcore.c3) - v(xdut.e)) * 1e3
+  let a2_mv = (v(xdut.xcore.c3) - v(xdut.xcore.e)) * 1e3
   let a3_mv = (v(xdut.xcore.c3) - v(xdut.xcore.e_nl)) * 1e3
   let buffer_mv = (v(vref) - v(xdut.sense)) * 1e3
   echo "a1_offset_mv = $&a1_mv"

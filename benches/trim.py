@@ -113,7 +113,7 @@ def code_start(base, levels, code):
     if voltages.get(f"xdut.xcore.sel{code}", 0) < 0.9 * TRIM_VDD:
         raise bench.BenchError(f"{levels}: select line sel{code} is not high")
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())
-             if name.startswith("xdut.")]
+             if name.startswith("xdut.") and name.split(".")[-1] not in bench.FLOATING]
     return "\n".join(lines) + "\n"
 
 

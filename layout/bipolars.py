@@ -28,14 +28,14 @@ COLUMNS = 21
 ROWS = 17
 
 # tracks in the channel above each device row, offsets from the row
-TRACK_Y = {"a": 1.23, "a_sense": 1.95, "c3": 2.64, "vss": RING_Y, "bot": 4.06, "q4": 4.79}
+TRACK_Y = {"a": 1.23, "dum_e": 1.95, "c3": 2.64, "vss": RING_Y, "bot": 4.06, "q4": 4.79}
 TRACK_WIDTH = 0.4
 
 # vertical buses at the array's sides, as (net, centre x, width)
-LEFT_BUSES = [("a_sense", -5.0, 1.0), ("bot", -11.0, 1.0), ("a", -17.0, 1.0), ("vss", -24.0, 4.0)]
+LEFT_BUSES = [("dum_e", -5.0, 1.0), ("bot", -11.0, 1.0), ("a", -17.0, 1.0), ("vss", -24.0, 4.0)]
 LAST_X = (COLUMNS - 1) * PITCH_X
 RIGHT_BUSES = [("c3", LAST_X + 5.5, 1.0), ("q4", LAST_X + 11.5, 1.0), ("vss", LAST_X + 18.5, 4.0)]
-PIN_NETS = ("a_sense", "a", "bot", "c3", "q4", "vss")
+PIN_NETS = ("a", "bot", "c3", "q4", "vss")
 
 # unit terminals, relative to the kit cell's origin
 EMITTER_X = 0.0
@@ -47,7 +47,7 @@ VIA = 0.19
 ROLES = {
     "q1": ("a", "vss"),
     "q2": ("bot", "vss"),
-    "dummy": ("a", "a_sense"),
+    "dummy": ("a", "dum_e"),
     "q3": ("c3", "vss"),
     "q4": ("q4", "vss"),
 }
@@ -191,7 +191,7 @@ def draw(layout):
 
 def schematic():
     """The block's part of the core schematic, with Q4's array written out flat."""
-    lines = [".subckt core_bipolars a a_sense bot c3 q4 vss"]
+    lines = [".subckt core_bipolars a bot c3 q4 vss"]
     with open(os.path.join(ROOT, "spice", "core.spice")) as core:
         lines += [line.strip() for line in core if "npn13G2" in line and line.startswith("x")]
     with open(os.path.join(ROOT, "spice", "resistors.spice")) as resistors:
@@ -233,7 +233,7 @@ temp = 100
 name = "core_bipolars"
 layout = "build/layout/bipolars/core_bipolars.gds"
 schematic = "build/layout/bipolars/core_bipolars.spice"
-ports = "a a_sense bot c3 q4 vss"
+ports = "a bot c3 q4 vss"
 """
 
 

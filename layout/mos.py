@@ -31,10 +31,10 @@ TAP_PINS = ["b"] + [f"t{k}" for k in range(1, 32)]
 # High-impedance nodes of the core. Their spines go nearest the rows, and their tracks, spines and
 # pin jogs keep the neighbouring places free, to hold their wiring capacitance down.
 QUIET = ["tap", "a_sense", "e", "e_nl", "c3", "a", "b"]
-PINS = ["a", "a_sense", "c3", "e", "e_nl", "pg", "pv", "pn", "pcas", "trim0", "trim1", "trim2", "trim3", "trim4",
+PINS = ["a", "c3", "e", "e_nl", "pg", "pv", "pn", "pcas", "trim0", "trim1", "trim2", "trim3", "trim4",
         "vdd", "vss"]
-PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "pg", "pv", "pn", "pcas", "a", "a_sense", "c3",
-         "e", "e_nl"] + TAP_PINS
+PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "pg", "pv", "pn", "pcas", "a", "c3", "e",
+         "e_nl"] + TAP_PINS
 
 
 # netlists

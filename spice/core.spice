@@ -251,146 +251,146 @@ xsw_a a vdd a_sense vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2
 * holds at a's voltage, so no current flows through them. An open emitter net stopped
 * transients at ss with "timestep too small", emitters on bot passed 0.7 pA a unit at ff, 100 C,
 * and all three terminals on a stopped Newton.
-xdum_1 a a a_sense vss npn13G2 selft=0
-xdum_2 a a a_sense vss npn13G2 selft=0
-xdum_3 a a a_sense vss npn13G2 selft=0
-xdum_4 a a a_sense vss npn13G2 selft=0
-xdum_5 a a a_sense vss npn13G2 selft=0
-xdum_6 a a a_sense vss npn13G2 selft=0
-xdum_7 a a a_sense vss npn13G2 selft=0
-xdum_8 a a a_sense vss npn13G2 selft=0
-xdum_9 a a a_sense vss npn13G2 selft=0
-xdum_10 a a a_sense vss npn13G2 selft=0
-xdum_11 a a a_sense vss npn13G2 selft=0
-xdum_12 a a a_sense vss npn13G2 selft=0
-xdum_13 a a a_sense vss npn13G2 selft=0
-xdum_14 a a a_sense vss npn13G2 selft=0
-xdum_15 a a a_sense vss npn13G2 selft=0
-xdum_16 a a a_sense vss npn13G2 selft=0
-xdum_17 a a a_sense vss npn13G2 selft=0
-xdum_18 a a a_sense vss npn13G2 selft=0
-xdum_19 a a a_sense vss npn13G2 selft=0
-xdum_20 a a a_sense vss npn13G2 selft=0
-xdum_21 a a a_sense vss npn13G2 selft=0
-xdum_22 a a a_sense vss npn13G2 selft=0
-xdum_23 a a a_sense vss npn13G2 selft=0
-xdum_24 a a a_sense vss npn13G2 selft=0
-xdum_25 a a a_sense vss npn13G2 selft=0
-xdum_26 a a a_sense vss npn13G2 selft=0
-xdum_27 a a a_sense vss npn13G2 selft=0
-xdum_28 a a a_sense vss npn13G2 selft=0
-xdum_29 a a a_sense vss npn13G2 selft=0
-xdum_30 a a a_sense vss npn13G2 selft=0
-xdum_31 a a a_sense vss npn13G2 selft=0
-xdum_32 a a a_sense vss npn13G2 selft=0
-xdum_33 a a a_sense vss npn13G2 selft=0
-xdum_34 a a a_sense vss npn13G2 selft=0
-xdum_35 a a a_sense vss npn13G2 selft=0
-xdum_36 a a a_sense vss npn13G2 selft=0
-xdum_37 a a a_sense vss npn13G2 selft=0
-xdum_38 a a a_sense vss npn13G2 selft=0
-xdum_39 a a a_sense vss npn13G2 selft=0
-xdum_40 a a a_sense vss npn13G2 selft=0
-xdum_41 a a a_sense vss npn13G2 selft=0
-xdum_42 a a a_sense vss npn13G2 selft=0
-xdum_43 a a a_sense vss npn13G2 selft=0
-xdum_44 a a a_sense vss npn13G2 selft=0
-xdum_45 a a a_sense vss npn13G2 selft=0
-xdum_46 a a a_sense vss npn13G2 selft=0
-xdum_47 a a a_sense vss npn13G2 selft=0
-xdum_48 a a a_sense vss npn13G2 selft=0
-xdum_49 a a a_sense vss npn13G2 selft=0
-xdum_50 a a a_sense vss npn13G2 selft=0
-xdum_51 a a a_sense vss npn13G2 selft=0
-xdum_52 a a a_sense vss npn13G2 selft=0
-xdum_53 a a a_sense vss npn13G2 selft=0
-xdum_54 a a a_sense vss npn13G2 selft=0
-xdum_55 a a a_sense vss npn13G2 selft=0
-xdum_56 a a a_sense vss npn13G2 selft=0
-xdum_57 a a a_sense vss npn13G2 selft=0
-xdum_58 a a a_sense vss npn13G2 selft=0
-xdum_59 a a a_sense vss npn13G2 selft=0
-xdum_60 a a a_sense vss npn13G2 selft=0
-xdum_61 a a a_sense vss npn13G2 selft=0
-xdum_62 a a a_sense vss npn13G2 selft=0
-xdum_63 a a a_sense vss npn13G2 selft=0
-xdum_64 a a a_sense vss npn13G2 selft=0
-xdum_65 a a a_sense vss npn13G2 selft=0
-xdum_66 a a a_sense vss npn13G2 selft=0
-xdum_67 a a a_sense vss npn13G2 selft=0
-xdum_68 a a a_sense vss npn13G2 selft=0
-xdum_69 a a a_sense vss npn13G2 selft=0
-xdum_70 a a a_sense vss npn13G2 selft=0
-xdum_71 a a a_sense vss npn13G2 selft=0
-xdum_72 a a a_sense vss npn13G2 selft=0
-xdum_73 a a a_sense vss npn13G2 selft=0
-xdum_74 a a a_sense vss npn13G2 selft=0
-xdum_75 a a a_sense vss npn13G2 selft=0
-xdum_76 a a a_sense vss npn13G2 selft=0
-xdum_77 a a a_sense vss npn13G2 selft=0
-xdum_78 a a a_sense vss npn13G2 selft=0
-xdum_79 a a a_sense vss npn13G2 selft=0
-xdum_80 a a a_sense vss npn13G2 selft=0
-xdum_81 a a a_sense vss npn13G2 selft=0
-xdum_82 a a a_sense vss npn13G2 selft=0
-xdum_83 a a a_sense vss npn13G2 selft=0
-xdum_84 a a a_sense vss npn13G2 selft=0
-xdum_85 a a a_sense vss npn13G2 selft=0
-xdum_86 a a a_sense vss npn13G2 selft=0
-xdum_87 a a a_sense vss npn13G2 selft=0
-xdum_88 a a a_sense vss npn13G2 selft=0
-xdum_89 a a a_sense vss npn13G2 selft=0
-xdum_90 a a a_sense vss npn13G2 selft=0
-xdum_91 a a a_sense vss npn13G2 selft=0
-xdum_92 a a a_sense vss npn13G2 selft=0
-xdum_93 a a a_sense vss npn13G2 selft=0
-xdum_94 a a a_sense vss npn13G2 selft=0
-xdum_95 a a a_sense vss npn13G2 selft=0
-xdum_96 a a a_sense vss npn13G2 selft=0
-xdum_97 a a a_sense vss npn13G2 selft=0
-xdum_98 a a a_sense vss npn13G2 selft=0
-xdum_99 a a a_sense vss npn13G2 selft=0
-xdum_100 a a a_sense vss npn13G2 selft=0
-xdum_101 a a a_sense vss npn13G2 selft=0
-xdum_102 a a a_sense vss npn13G2 selft=0
-xdum_103 a a a_sense vss npn13G2 selft=0
-xdum_104 a a a_sense vss npn13G2 selft=0
-xdum_105 a a a_sense vss npn13G2 selft=0
-xdum_106 a a a_sense vss npn13G2 selft=0
-xdum_107 a a a_sense vss npn13G2 selft=0
-xdum_108 a a a_sense vss npn13G2 selft=0
-xdum_109 a a a_sense vss npn13G2 selft=0
-xdum_110 a a a_sense vss npn13G2 selft=0
-xdum_111 a a a_sense vss npn13G2 selft=0
-xdum_112 a a a_sense vss npn13G2 selft=0
-xdum_113 a a a_sense vss npn13G2 selft=0
-xdum_114 a a a_sense vss npn13G2 selft=0
-xdum_115 a a a_sense vss npn13G2 selft=0
-xdum_116 a a a_sense vss npn13G2 selft=0
-xdum_117 a a a_sense vss npn13G2 selft=0
-xdum_118 a a a_sense vss npn13G2 selft=0
-xdum_119 a a a_sense vss npn13G2 selft=0
-xdum_120 a a a_sense vss npn13G2 selft=0
-xdum_121 a a a_sense vss npn13G2 selft=0
-xdum_122 a a a_sense vss npn13G2 selft=0
-xdum_123 a a a_sense vss npn13G2 selft=0
-xdum_124 a a a_sense vss npn13G2 selft=0
-xdum_125 a a a_sense vss npn13G2 selft=0
-xdum_126 a a a_sense vss npn13G2 selft=0
-xdum_127 a a a_sense vss npn13G2 selft=0
-xdum_128 a a a_sense vss npn13G2 selft=0
-xdum_129 a a a_sense vss npn13G2 selft=0
-xdum_130 a a a_sense vss npn13G2 selft=0
-xdum_131 a a a_sense vss npn13G2 selft=0
-xdum_132 a a a_sense vss npn13G2 selft=0
-xdum_133 a a a_sense vss npn13G2 selft=0
-xdum_134 a a a_sense vss npn13G2 selft=0
-xdum_135 a a a_sense vss npn13G2 selft=0
-xdum_136 a a a_sense vss npn13G2 selft=0
-xdum_137 a a a_sense vss npn13G2 selft=0
-xdum_138 a a a_sense vss npn13G2 selft=0
-xdum_139 a a a_sense vss npn13G2 selft=0
-xdum_140 a a a_sense vss npn13G2 selft=0
+xdum_1 a a dum_e vss npn13G2 selft=0
+xdum_2 a a dum_e vss npn13G2 selft=0
+xdum_3 a a dum_e vss npn13G2 selft=0
+xdum_4 a a dum_e vss npn13G2 selft=0
+xdum_5 a a dum_e vss npn13G2 selft=0
+xdum_6 a a dum_e vss npn13G2 selft=0
+xdum_7 a a dum_e vss npn13G2 selft=0
+xdum_8 a a dum_e vss npn13G2 selft=0
+xdum_9 a a dum_e vss npn13G2 selft=0
+xdum_10 a a dum_e vss npn13G2 selft=0
+xdum_11 a a dum_e vss npn13G2 selft=0
+xdum_12 a a dum_e vss npn13G2 selft=0
+xdum_13 a a dum_e vss npn13G2 selft=0
+xdum_14 a a dum_e vss npn13G2 selft=0
+xdum_15 a a dum_e vss npn13G2 selft=0
+xdum_16 a a dum_e vss npn13G2 selft=0
+xdum_17 a a dum_e vss npn13G2 selft=0
+xdum_18 a a dum_e vss npn13G2 selft=0
+xdum_19 a a dum_e vss npn13G2 selft=0
+xdum_20 a a dum_e vss npn13G2 selft=0
+xdum_21 a a dum_e vss npn13G2 selft=0
+xdum_22 a a dum_e vss npn13G2 selft=0
+xdum_23 a a dum_e vss npn13G2 selft=0
+xdum_24 a a dum_e vss npn13G2 selft=0
+xdum_25 a a dum_e vss npn13G2 selft=0
+xdum_26 a a dum_e vss npn13G2 selft=0
+xdum_27 a a dum_e vss npn13G2 selft=0
+xdum_28 a a dum_e vss npn13G2 selft=0
+xdum_29 a a dum_e vss npn13G2 selft=0
+xdum_30 a a dum_e vss npn13G2 selft=0
+xdum_31 a a dum_e vss npn13G2 selft=0
+xdum_32 a a dum_e vss npn13G2 selft=0
+xdum_33 a a dum_e vss npn13G2 selft=0
+xdum_34 a a dum_e vss npn13G2 selft=0
+xdum_35 a a dum_e vss npn13G2 selft=0
+xdum_36 a a dum_e vss npn13G2 selft=0
+xdum_37 a a dum_e vss npn13G2 selft=0
+xdum_38 a a dum_e vss npn13G2 selft=0
+xdum_39 a a dum_e vss npn13G2 selft=0
+xdum_40 a a dum_e vss npn13G2 selft=0
+xdum_41 a a dum_e vss npn13G2 selft=0
+xdum_42 a a dum_e vss npn13G2 selft=0
+xdum_43 a a dum_e vss npn13G2 selft=0
+xdum_44 a a dum_e vss npn13G2 selft=0
+xdum_45 a a dum_e vss npn13G2 selft=0
+xdum_46 a a dum_e vss npn13G2 selft=0
+xdum_47 a a dum_e vss npn13G2 selft=0
+xdum_48 a a dum_e vss npn13G2 selft=0
+xdum_49 a a dum_e vss npn13G2 selft=0
+xdum_50 a a dum_e vss npn13G2 selft=0
+xdum_51 a a dum_e vss npn13G2 selft=0
+xdum_52 a a dum_e vss npn13G2 selft=0
+xdum_53 a a dum_e vss npn13G2 selft=0
+xdum_54 a a dum_e vss npn13G2 selft=0
+xdum_55 a a dum_e vss npn13G2 selft=0
+xdum_56 a a dum_e vss npn13G2 selft=0
+xdum_57 a a dum_e vss npn13G2 selft=0
+xdum_58 a a dum_e vss npn13G2 selft=0
+xdum_59 a a dum_e vss npn13G2 selft=0
+xdum_60 a a dum_e vss npn13G2 selft=0
+xdum_61 a a dum_e vss npn13G2 selft=0
+xdum_62 a a dum_e vss npn13G2 selft=0
+xdum_63 a a dum_e vss npn13G2 selft=0
+xdum_64 a a dum_e vss npn13G2 selft=0
+xdum_65 a a dum_e vss npn13G2 selft=0
+xdum_66 a a dum_e vss npn13G2 selft=0
+xdum_67 a a dum_e vss npn13G2 selft=0
+xdum_68 a a dum_e vss npn13G2 selft=0
+xdum_69 a a dum_e vss npn13G2 selft=0
+xdum_70 a a dum_e vss npn13G2 selft=0
+xdum_71 a a dum_e vss npn13G2 selft=0
+xdum_72 a a dum_e vss npn13G2 selft=0
+xdum_73 a a dum_e vss npn13G2 selft=0
+xdum_74 a a dum_e vss npn13G2 selft=0
+xdum_75 a a dum_e vss npn13G2 selft=0
+xdum_76 a a dum_e vss npn13G2 selft=0
+xdum_77 a a dum_e vss npn13G2 selft=0
+xdum_78 a a dum_e vss npn13G2 selft=0
+xdum_79 a a dum_e vss npn13G2 selft=0
+xdum_80 a a dum_e vss npn13G2 selft=0
+xdum_81 a a dum_e vss npn13G2 selft=0
+xdum_82 a a dum_e vss npn13G2 selft=0
+xdum_83 a a dum_e vss npn13G2 selft=0
+xdum_84 a a dum_e vss npn13G2 selft=0
+xdum_85 a a dum_e vss npn13G2 selft=0
+xdum_86 a a dum_e vss npn13G2 selft=0
+xdum_87 a a dum_e vss npn13G2 selft=0
+xdum_88 a a dum_e vss npn13G2 selft=0
+xdum_89 a a dum_e vss npn13G2 selft=0
+xdum_90 a a dum_e vss npn13G2 selft=0
+xdum_91 a a dum_e vss npn13G2 selft=0
+xdum_92 a a dum_e vss npn13G2 selft=0
+xdum_93 a a dum_e vss npn13G2 selft=0
+xdum_94 a a dum_e vss npn13G2 selft=0
+xdum_95 a a dum_e vss npn13G2 selft=0
+xdum_96 a a dum_e vss npn13G2 selft=0
+xdum_97 a a dum_e vss npn13G2 selft=0
+xdum_98 a a dum_e vss npn13G2 selft=0
+xdum_99 a a dum_e vss npn13G2 selft=0
+xdum_100 a a dum_e vss npn13G2 selft=0
+xdum_101 a a dum_e vss npn13G2 selft=0
+xdum_102 a a dum_e vss npn13G2 selft=0
+xdum_103 a a dum_e vss npn13G2 selft=0
+xdum_104 a a dum_e vss npn13G2 selft=0
+xdum_105 a a dum_e vss npn13G2 selft=0
+xdum_106 a a dum_e vss npn13G2 selft=0
+xdum_107 a a dum_e vss npn13G2 selft=0
+xdum_108 a a dum_e vss npn13G2 selft=0
+xdum_109 a a dum_e vss npn13G2 selft=0
+xdum_110 a a dum_e vss npn13G2 selft=0
+xdum_111 a a dum_e vss npn13G2 selft=0
+xdum_112 a a dum_e vss npn13G2 selft=0
+xdum_113 a a dum_e vss npn13G2 selft=0
+xdum_114 a a dum_e vss npn13G2 selft=0
+xdum_115 a a dum_e vss npn13G2 selft=0
+xdum_116 a a dum_e vss npn13G2 selft=0
+xdum_117 a a dum_e vss npn13G2 selft=0
+xdum_118 a a dum_e vss npn13G2 selft=0
+xdum_119 a a dum_e vss npn13G2 selft=0
+xdum_120 a a dum_e vss npn13G2 selft=0
+xdum_121 a a dum_e vss npn13G2 selft=0
+xdum_122 a a dum_e vss npn13G2 selft=0
+xdum_123 a a dum_e vss npn13G2 selft=0
+xdum_124 a a dum_e vss npn13G2 selft=0
+xdum_125 a a dum_e vss npn13G2 selft=0
+xdum_126 a a dum_e vss npn13G2 selft=0
+xdum_127 a a dum_e vss npn13G2 selft=0
+xdum_128 a a dum_e vss npn13G2 selft=0
+xdum_129 a a dum_e vss npn13G2 selft=0
+xdum_130 a a dum_e vss npn13G2 selft=0
+xdum_131 a a dum_e vss npn13G2 selft=0
+xdum_132 a a dum_e vss npn13G2 selft=0
+xdum_133 a a dum_e vss npn13G2 selft=0
+xdum_134 a a dum_e vss npn13G2 selft=0
+xdum_135 a a dum_e vss npn13G2 selft=0
+xdum_136 a a dum_e vss npn13G2 selft=0
+xdum_137 a a dum_e vss npn13G2 selft=0
+xdum_138 a a dum_e vss npn13G2 selft=0
+xdum_139 a a dum_e vss npn13G2 selft=0
+xdum_140 a a dum_e vss npn13G2 selft=0
 
 * PTAT loop amplifier
 xa1 vdd vss tap a_sense pg pcas nbias ncas loop_amp_ptat

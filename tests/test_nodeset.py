@@ -6,13 +6,13 @@ from beicor import bench
 from conftest import CASES
 
 
-def test_every_instance_net():
+def test_every_instance_net_but_the_open_emitter():
     text = bench.nodeset(CASES / "print_all_op.txt")
     lines = text.splitlines()
-    assert len(lines) == 121
+    assert len(lines) == 120
     assert ".nodeset v(xdut.xcore.n0)=0.5" in lines
     assert ".nodeset v(xdut.xcore.n119)=0.619" in lines
-    assert ".nodeset v(xdut.xcore.dum_e)=0.542598297" in lines
+    assert "dum_e" not in text
     assert "#" not in text
     assert "v(vdd)" not in text and "v(vref)" not in text
 
