@@ -68,10 +68,10 @@ The first cut on transistors follows the architecture's numbers, with the depart
        to 100 C. The leak devices return the load's gate current to the mirror node
    * - Dummy collectors on node a
      - 140 units with collector, base and emitter on node a
-     - Collector and base on node a, the 140 emitters on a_sense, A1's input behind the
-       matched switch
+     - Collector and base on node a, the 140 emitters on one open net (dum_e)
      - With all three terminals on one net, ngspice's Newton did not converge on even one
-       npn13G2 (doc/failures/op-convergence.rst). With the emitters on one open net, transients
-       at ss stopped with "timestep too small" in Q1 (doc/failures/dummy-emitter-net.rst).
-       a_sense carries no current and sits at a's voltage, so the dummies pass none, and each
-       collector's substrate leak is that of a Q2 unit
+       npn13G2, and with 140 of them no operating point of the whole reference converged by
+       Newton. The open emitter changes each unit's leak into node a by under 1 % (0.585
+       against 0.580 pA at tt, 27 C and 8.579 against 8.573 pA at ff, 100 C, node a at 0.54 V),
+       so the balance with Q2's collectors holds (doc/failures/op-convergence.rst). Emitters
+       on a_sense or on bot were tried and taken back (doc/failures/dummy-emitter-net.rst)

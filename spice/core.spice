@@ -247,10 +247,9 @@ xsw_a a vdd a_sense vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2
 * dummy collectors on node a
 * Q2's 160 collectors leak to the substrate at 100 C and Q1's 20 only an eighth of that. These
 * 140 units carry no current but give node a the same collector area, so the leak cancels in dVbe.
-* Collector and base sit on a as in Q1 and the emitters on a_sense, which the matched switch
-* holds at a's voltage, so no current flows through them. An open emitter net stopped
-* transients at ss with "timestep too small", emitters on bot passed 0.7 pA a unit at ff, 100 C,
-* and all three terminals on a stopped Newton.
+* Collector and base sit on a as in Q1, the emitters on one open net: with all three terminals
+* on a, ngspice's Newton did not converge on even one such device, and the open emitter moves
+* each unit's leak by under 1 % (0.585 against 0.580 pA at tt, 8.579 against 8.573 pA at ff, 100 C).
 xdum_1 a a dum_e vss npn13G2 selft=0
 xdum_2 a a dum_e vss npn13G2 selft=0
 xdum_3 a a dum_e vss npn13G2 selft=0

@@ -43,8 +43,8 @@ ramp gives (0.499442 V at code 17 both ways).
 Fix
 ---
 
-* The dummies' emitters left node a, first for one open net of their own and later for
-  a_sense (doc/failures/dummy-emitter-net.rst).
+* The dummies' emitters are one open net, ``dum_e`` (spice/core.spice,
+  doc/failures/dummy-emitter-net.rst).
 * A first operating point is the transient of a 10 us supply ramp from the unpowered circuit,
   300 us long in 50 ns steps (``RAMP`` in beicor/bench.py), whose last point ngspice takes as
   the operating point. At a hot corner and at the ff process it is Newton and gmin stepping
@@ -57,7 +57,7 @@ Fix
   startup bench's final state), while Newton from nothing converged there (psrr at ff, 25 s).
   With 200 ns steps the ramp stopped at ff and at tt.
 * Every later operating point of the same circuit starts Newton from a nodeset on every net of
-  the instance (``FROM_NODESET``), then gmin stepping from the nodeset, and the
+  the instance but ``dum_e`` (``FROM_NODESET``), then gmin stepping from the nodeset, and the
   ramp's transient last: the stability bench takes one base point per code and range, and its
   eleven loop cases start from those (2 min 12 s for the whole bench at tt with the first
   cut's amplifiers, against over 30 minutes). A trim code other than the nodeset's gets the
