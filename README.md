@@ -3,7 +3,9 @@
 BEICOR is a curvature-corrected, current-mode bandgap reference for IHP SG13G2, hard IP for a
 low-power microcontroller. It puts 0.50 V or 0.25 V on a pin (selected by `range_high`), is
 trimmed by a five-bit code to 30 ppm/C from -20 to 100 C, and draws under 10 uA from 1.2 V.
-Every block is a hand-written SPICE netlist on the kit's devices, and nothing is drawn yet.
+Every block is a hand-written SPICE netlist on the kit's devices. The core is drawn by KLayout
+scripts (layout/, doc/layout.rst) and simulated from its extraction; the summer, start-up and
+buffer are simulated as schematics.
 
 ```
               pg, pv, pcas                        top / mid        sense
