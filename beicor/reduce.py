@@ -4,7 +4,9 @@ Magic's netlist of the drawn core holds about 240 dummy devices with every termi
 and 6,500 coupling capacitors, and ngspice ran the function deck on it ten times slower than on
 the schematic. Each dummy carries nothing, and a coupling of under LIMIT between two signal nets
 is moved to ground on both nets, which keeps the load of every net and drops the coupling.
-Capacitance to a supply and couplings of LIMIT or more stay as extracted.
+Capacitance to a supply and couplings of LIMIT or more stay as extracted. Every npn13G2 gets
+selft=0 as in the schematic, since a layout carries no model flag: with the kit's self-heating
+on, the function deck's transient stopped in the zero-current state.
 """
 
 import argparse
@@ -67,6 +69,9 @@ def reduce(text, subckt="core", limit=LIMIT):
             if len(set(terminals(words))) == 1:
                 dropped += 1
                 continue
+            if terminals(words) and words[len(terminals(words)) + 1].lower() == "npn13g2" and not any(
+                    word.lower().startswith("selft=") for word in words):
+                line = f"{line} selft=0"
             kept.append(line)
         else:
             raise ReduceError(f"unexpected line in subckt {subckt}: {line!r}")

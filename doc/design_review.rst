@@ -147,10 +147,11 @@ that README.md names.
        switches of 1 um x 0.5 um and one equal always-on switch to node a; 140 dummy
        collectors on node a
      - function at ff_100C_1v32, code 16: -10.2 % with the tree, -4.4 % with the selector
-       (the same circuit otherwise). The leakage bench (``make leakage``, outside CI) probes
-       every high-impedance core node; at ss it read 57 pA into node a and 47 pA of node a
-       against the string and bot (0.040 % of the PTAT current). It takes several minutes a
-       corner, so it is not in CI, and tt and ff were not run to the end in this revision
+       (the same circuit otherwise), +0.33 and +0.38 % with the later repairs. The leakage
+       bench (``make leakage``, outside CI, schematic, commit f4ea74a) reads node a against
+       bot at 3.0, -0.9 and 21.1 pA (0.0015, -0.0007 and 0.0053 % of the PTAT current) at tt,
+       ss and ff, inside the 0.03 % budget. At ff_100C_1v32 the string (0.078 %), e_nl
+       (0.078 %) and top (0.056 %) are over it (signoff/pending, leakage_budget)
    * - F2
      - The start-up lets go at an NMOS threshold, so ff, 100 C and a 10 ms ramp end in a
        low-current state

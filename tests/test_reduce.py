@@ -23,7 +23,7 @@ def test_shorted_device_goes_and_the_rest_stay():
     text, summary = reduce(NETLIST)
     assert "X0 vss vss vss" not in text
     assert "X1 a b vss rhigh l=74u w=4u b=0" in text
-    assert "X2 a a vss vss npn13G2" in text
+    assert "X2 a a vss vss npn13G2 selft=0" in text
     assert summary["dropped"] == 1
 
 
@@ -61,3 +61,10 @@ def test_missing_subckt_fails():
 def test_unknown_line_fails():
     with pytest.raises(ReduceError, match="unexpected line"):
         reduce(NETLIST.replace("X2 a a", "L2 a a"))
+
+
+def test_self_heating_stays_off():
+    text, _ = reduce(NETLIST.replace("X2 a a vss vss npn13G2", "X2 a a vss vss npn13g2 nx=1"))
+    assert "X2 a a vss vss npn13g2 nx=1 selft=0" in text.splitlines()
+    text, _ = reduce(NETLIST.replace("X2 a a vss vss npn13G2", "X2 a a vss vss npn13G2 selft=1"))
+    assert "X2 a a vss vss npn13G2 selft=1" in text.splitlines()
