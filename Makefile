@@ -16,7 +16,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # whole reference at typical: vref in both ranges and the supply current
-reference: setup
+reference: setup extract
 	signoff sim signoff/beicor.toml function --corner tt_27C_1v20
 
 pytest: setup

@@ -38,65 +38,68 @@ On a fresh machine with the workplace's tools, two commands do all the set-up:
 
 ```
 make reference    # the whole reference at typical: vref in both ranges and the supply current
-make test         # pytest, then signoff run on every configuration in signoff/
+make test         # pytest, our own rule decks on the drawn core, then signoff run on every configuration
 ```
 
 Both create a virtual environment in build/venv from requirements.txt. `make test` is what CI
-(`.ci/run`) calls. It needs `ngspice` and the IHP SG13G2 kit under `$PDK_ROOT`, and the
+(`.ci/run`) calls. It needs `ngspice`, `klayout`, `magic` and `netgen`, and the IHP SG13G2 kit under `$PDK_ROOT`, and the
 project's sign-off tool `signoff`, which judges every row of the specification. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in
 signoff/pending, which CI prints.
 
 ## Results
 
-Figures of this revision, from `signoff sim signoff/beicor.toml BENCH --corner CORNER
---samples 0` runs of the merged circuit (nominal models) and from the whole run of commit
-a4c3b1a where it had finished a bench when this page was written (function, the trim samples
-at tt and ss and 11 of 20 at ff; sigma/mean here is the population figure of the run's logs). Every figure is from the schematic: nothing is drawn yet. Nothing here is
-signed off, and every unmet or unseen row is on signoff/pending with its reason. Two figures
-are given where the two ranges differ (0.50 V range first).
+Figures of this revision. The core is the drawn one, simulated from its reduced extraction
+(beicor/reduce.py); the summer, start-up and buffer are schematics. Nothing here is signed off,
+and every unmet or unseen row is on signoff/pending with its reason. Two figures are given
+where the two ranges differ (0.50 V range first). The runs named in the last column are:
 
-| Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Status |
-|---|---|---|---|---|---|
-| function_typical | -3 to +3 % | +0.25, +0.26 % | | | met |
-| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | met |
-| supply_current | at most 10 uA | 8.00 uA | | | met |
-| tc_box | at most 30 ppm/C | nominal 8.1, 4.9; samples 1.5 to 59.4 | 2.9 to 73.2 (20 samples) | 3.5 to 40.8 (11 of 20 samples) | unmet |
-| tc_typical (stretch) | at most 12 ppm/C | 8.1, 4.9 | | | met, nominal |
-| trimmed_output | -0.4 to +0.4 % | -0.15 to +0.15 % (20 samples) | -0.11 to +0.14 % (20 samples) | -0.14 to +0.14 % (11 of 20) | met where seen |
-| untrimmed_spread | sigma/mean at most 0.833 % | 0.75 % (20 samples) | 0.81 % (20 samples) | | met where seen |
-| trim_span | at least 9 % | 9.12 to 9.17 % (20 samples) | 9.12 to 9.16 % (20 samples) | 9.14 to 9.18 % (11 of 20) | met where seen |
-| trim_step | at most 0.6 % | 0.592 to 0.595 % (20 samples) | 0.591 to 0.595 % (20 samples) | 0.593 to 0.596 % (11 of 20) | met where seen |
-| psrr_1khz | at least 40 dB | 65.7, 70.6 dB | 64.7, 65.8 dB | 55.6, 62.5 dB | met |
-| settling | at most 1 % | 0.18, 0.43 % (10 us ramps) | 10 us ramp stops | 0.19, 0.39 % (10 us); 1 ms ramp stops | unmet |
-| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.5 to 77.7 deg | met |
-| pm_ptat_loop | at least 55 deg | 64.7 to 64.8 deg | 66.1 to 66.3 deg | 63.9 to 64.1 deg | met |
-| pm_vbe_loop | at least 55 deg | 62.4 deg | 59.7 to 59.8 deg | 67.8 to 68.0 deg | met |
-| core_startup | at most 50 us | 61.3 to 63.8 us | 84.1 to 86.0 us | 30.1 to 52.5 us | unmet |
-| noise_10khz (stretch) | at most 1 uV/rtHz | not run on this revision | | no figure | |
-| model_agreement | at most 0.5 mV | not built | | | the model comes later |
+- A: the whole CI run of commit f1df4c7 on a clean clone, stopped after the beicor
+  configuration's benches (its function deck failed, see below). In that run the extracted
+  bipolars still had the kit's self-heating on, so its figures are of that netlist.
+- B: `signoff sim signoff/beicor.toml BENCH --corner CORNER` on the final netlist (extracted
+  core with selft=0), nominal models unless samples are named.
+- S: the schematic, single-bench runs named in the failure notes.
 
-The trim bench picks code 15 in both ranges at tt with nominal models. The amplifiers' offsets
-made most of the trimmed drift before this revision (doc/temperature-terms.rst): A1, A2 and the
-buffer now read under 0.1 mV of systematic offset at every corner from -20 to 100 C (offsets
-bench), and A3 up to -2.8 mV at ff, 100 C. The core loops' DC gain is 44 to 46 dB at tt and 35
-to 36 dB at ff against the 60 dB of the plan, bounded by the gate leak on pg and pv
-(doc/failures/gate-leak-gain.rst). The current-trip start-up trips at 0.33 to 0.44 of the
-working PTAT current at every corner, and at ff_100C_1v32 the core now comes up in its working
-state (75.8 mV on the PTAT string). The ratio fit on the pair's real dVbe (doc/curvature.rst)
-gives 0.77, 0.99 and 0.66 ppm/C at tt, ss and ff after a 27 C trim in the model of the sum.
+| Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Run | Status |
+|---|---|---|---|---|---|---|
+| function_typical | -3 to +3 % | +0.25, +0.26 % | | | B | met |
+| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | B | met |
+| supply_current | at most 10 uA | 8.00 uA | | | B | met |
+| tc_box | at most 30 ppm/C | TRIM_TT | TRIM_SS | TRIM_FF | B, 20 samples | unmet |
+| tc_typical (stretch) | at most 12 ppm/C | 8.07, 4.87 | | | B | met |
+| trimmed_output | -0.4 to +0.4 % | TOUT_TT | TOUT_SS | TOUT_FF | B, 20 samples | TOUT_STATUS |
+| trim_span, trim_step | at least 9 %, at most 0.6 % | SPAN_TT | SPAN_SS | SPAN_FF | B, 20 samples | SPAN_STATUS |
+| psrr_1khz | at least 40 dB | 66.0, 74.1 dB | 60.5, 70.6 dB | 55.9, 63.0 dB | A | met |
+| settling | at most 1 % | 0.17, 0.37 % | 0.07 to 0.54 % | 0.00 to 0.32 % | A | met |
+| pm_ptat_loop | at least 55 deg | 61.7 to 61.8 deg | 62.9 to 63.2 deg | not finished | A | met where seen |
+| pm_vbe_loop | at least 55 deg | 60.6 to 60.7 deg | 57.7 to 57.8 deg | not finished | A | met where seen |
+| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | not finished | A | met where seen |
+| core_startup | at most 50 us | STARTUP_TT | 103.1 to 106.1 us (A) | 49.7 to 52.8 us (A) | A, B | unmet |
+| core_loops_pm (core alone) | at least 55 deg | CORE_PM | | | B | CORE_PM_STATUS |
+| noise_10khz (stretch) | at most 1 uV/rtHz | 0.87, 0.46 | 0.94, 0.48 | 0.79, 0.42 | A | met |
+| model_agreement | at most 0.5 mV | not built | | | | the model comes later |
+
+On the schematic (S), tc_box read 1.5 to 59.4 ppm/C at tt over 20 samples in the whole run
+of a4c3b1a, and the split of its spread (failure note "Trimmed box TC spread over mismatch")
+puts most of it on A1's and A2's fold sinks. The core loops' DC gain is 43.9 to 44.1 dB
+(PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss (A), against the 60 dB of the
+plan. A1, A2 and the buffer read under 0.1 mV of systematic offset at every corner on the
+schematic, and A3 up to -2.8 mV at ff, 100 C. The trip sits at 0.33 to 0.39 of the working
+PTAT current at tt and 0.36 to 0.44 at ss on pg (A).
+
+The drawn core (doc/layout.rst) measures 783.5 um x 477.6 um. In `signoff run
+signoff/core.toml` it has no DRC marker, matches spice/core.spice in LVS (818 devices and 14
+ports) and carries 22.7 pF of extracted wiring. Our own rule decks (`make own-rules`) report
+no marker for LU.b or the spacing beside wide lines.
 
 ## CI time
 
-The whole CI run of commit 8f0758e on a clean clone (`CI=true HOME= bash .ci/run`, 8 cores,
-nothing else running) took 21 min 27 s and ended SIGNOFF OPEN: the 61 trim runs (20 samples at
-each corner and the nominal tt run) took about 12 minutes, and the settle and startup
-transients at ss set the tail. The revision before it did not finish in two hours
-(doc/failures/op-convergence.rst). This revision's start-up needs 50 ns steps in every
-supply-ramp operating point, and its whole run (commit a4c3b1a) had finished 22 of the 61
-trim runs after 9 minutes; it took 38 min 8 s in all and ended SIGNOFF FAIL, because the
-planted range-select fault made the function transient stop with 'timestep too small' instead of
-failing the row (signoff/pending, ci_time and the fault's row).
+The whole CI run of commit 8f0758e (schematic core) took 21 min 27 s, and that of commit
+a4c3b1a 38 min 8 s. The run of commit f1df4c7, the first with the extracted core, was stopped
+after 55 minutes, with the stability bench at ff and the core configuration still to come: its
+61 trim runs took about 30 minutes. No whole run of the final commit was made in this
+revision (signoff/pending, ci_time).
 
 ## Outside CI
 
@@ -115,4 +118,6 @@ cost in ppm/C after a 27 C trim.
 - doc/departures.rst: where the design departs from the architecture
 - doc/curvature.rst: the ratio fit on the pair's real dVbe, and why I_NL leaves the sum
 - doc/temperature-terms.rst: what the trimmed temperature curve is made of on transistors
+- doc/layout.rst: the drawn core, its floorplan, matching and checks
+- doc/crossings.rst: the runs outside the locked corners
 - doc/failures/: design failures met on the way, with cause and fix
