@@ -196,8 +196,10 @@ that README.md names.
        tests/test_trim_predict.py). Operating points: the dummy collectors' emitters on an open
        net, a first point from the transient of a supply ramp, every later one by Newton from
        a full nodeset (doc/failures/op-convergence.rst)
-     - trim at tt, 20 samples: 4 min 32 s on 8 cores; the whole CI run of this revision in
-       README.md
+     - trim at tt, 20 samples: 4 min 32 s on 8 cores on the schematic. The whole run of
+       commit 8f0758e took 21 min 27 s; with the current-trip start-up (commit a4c3b1a) 38 min,
+       and with the extracted core (commit f1df4c7) it was stopped after 55 minutes, so CI time
+       is open again (README.md, CI time)
    * - F7
      - A stray ngspice log at the root
      - minor
