@@ -139,19 +139,29 @@ def top_subckt():
     return "\n".join(lines) + "\n"
 
 
-def break_loop(netlist, subckt, instance, port, node, load, driver):
-    """Rename one port of the instances whose names start with instance, inside subckt, and
-    insert a Tian probe (vtian from load to driver, itian into load) before its .ends."""
-    lines = netlist.splitlines()
-    inside, hits, out = False, 0, []
+def subckt_lines(lines, subckt):
+    """(line, words, place) for every line, place being 'inside', 'ends' or '' for subckt."""
+    inside = False
     for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
             inside = True
+            yield line, words, ""
         elif inside and words and words[0].lower() == ".ends":
-            out += [f"vtian {load} {driver} dc 0 ac {{tian_v}}", f"itian 0 {load} dc 0 ac {{tian_i}}"]
             inside = False
-        elif inside and words and words[0].lower().startswith(instance):
+            yield line, words, "ends"
+        else:
+            yield line, words, "inside" if inside and words else ""
+
+
+def break_loop(netlist, subckt, instance, port, node, load, driver):
+    """Rename one port of the instances whose names start with instance, inside subckt, and
+    insert a Tian probe (vtian from load to driver, itian into load) before its .ends."""
+    hits, out = 0, []
+    for line, words, place in subckt_lines(netlist.splitlines(), subckt):
+        if place == "ends":
+            out += [f"vtian {load} {driver} dc 0 ac {{tian_v}}", f"itian 0 {load} dc 0 ac {{tian_i}}"]
+        elif place == "inside" and words[0].lower().startswith(instance):
             if len(words) <= port:
                 raise BenchError(f"{words[0]} in {subckt} has no port {port}")
             words[port] = node
@@ -168,15 +178,10 @@ def break_loop(netlist, subckt, instance, port, node, load, driver):
 def break_flat(lines, subckt, instance, load, node):
     """break_loop on an extracted subckt, where the instance is flattened into devices whose
     inner nets start with instance_: each such device's terminal on load moves to node."""
-    inside, hits, out = False, 0, []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
-            inside = True
-        elif inside and words and words[0].lower() == ".ends":
-            inside = False
-        elif (inside and words and words[0][0] in "xXmM" and load in words[1:]
-              and any(word.startswith(f"{instance}_") for word in words[1:] if "=" not in word)):
+    hits, out = 0, []
+    for line, words, place in subckt_lines(lines, subckt):
+        if (place == "inside" and words[0][0] in "xXmM" and load in words[1:]
+                and any(word.startswith(f"{instance}_") for word in words[1:] if "=" not in word)):
             words = [node if index and word == load else word for index, word in enumerate(words)]
             line = " ".join(words)
             hits += 1
