@@ -68,10 +68,11 @@ where the two ranges differ (0.50 V range first). The runs named in the last col
 | function_typical | -3 to +3 % | +0.25, +0.26 % | | | B | met |
 | function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | B | met |
 | supply_current | at most 10 uA | 8.00 uA | | | B | met |
-| tc_box | at most 30 ppm/C | TRIM_TT | TRIM_SS | TRIM_FF | B, 20 samples | unmet |
-| tc_typical (stretch) | at most 12 ppm/C | 8.07, 4.87 | | | B | met |
-| trimmed_output | -0.4 to +0.4 % | TOUT_TT | TOUT_SS | TOUT_FF | B, 20 samples | TOUT_STATUS |
-| trim_span, trim_step | at least 9 %, at most 0.6 % | SPAN_TT | SPAN_SS | SPAN_FF | B, 20 samples | SPAN_STATUS |
+| tc_box | at most 30 ppm/C | 1.2 to 120.4 (20 samples) | not run on this netlist | not run on this netlist | B | unmet |
+| tc_typical (stretch) | at most 12 ppm/C | 8.11, 4.91 | | | B | met |
+| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % (20 samples) | not run on this netlist | | B | unmet |
+| trimmed_output | -0.4 to +0.4 % | -0.15 to +0.15 % (20 samples) | not run on this netlist | not run on this netlist | B | met at tt |
+| trim_span, trim_step | at least 9 %, at most 0.6 % | 9.126 to 9.157 %, 0.592 to 0.596 % (20 samples) | not run on this netlist | not run on this netlist | B | met at tt |
 | psrr_1khz | at least 40 dB | 66.0, 74.1 dB | 60.5, 70.6 dB | 55.9, 63.0 dB | A | met |
 | settling | at most 1 % | 0.17, 0.37 % | 0.07 to 0.54 % | 0.00 to 0.32 % | A | met |
 | pm_ptat_loop | at least 55 deg | 61.7 to 61.8 deg | 62.9 to 63.2 deg | not finished | A | met where seen |
