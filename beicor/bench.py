@@ -31,12 +31,13 @@ RAMP = "optran 0 0 0 50n 300u 10u"
 # stepping is left out there: from nothing it failed at ff and cost minutes before the
 # transient (trim bench at ff_100C_1v32, nominal: 55 s without it, 352 s with it).
 NEWTON_FIRST = "optran 1 0 0 50n 300u 10u"
-HOT = 60
-
-
-def first_op(temp, process="tt"):
-    """The operating-point setting for a circuit's first operating point at temp (C)."""
-    return NEWTON_FIRST if float(temp) > HOT or process == "ff" else RAMP
+# On the extracted core the ramp alone failed the same way at the cool corners: the trim
+# bench's first operating point stopped with "timestep too small" at a dummy collector on
+# node a in 4 of 8 samples at tt (80 to 660 s lost before the fallback) and in 1 of 4 at ss.
+# Newton first, then the same transient, reached the working state in all 8 samples at tt
+# (63 to 277 s) and in 4 of 4 at ss (64 to 79 s), with the ramp's outputs where both ran.
+# So every corner starts with Newton first, and the ramp alone is the fallback.
+FIRST_OP = NEWTON_FIRST
 
 
 def other_op(setting):
@@ -79,15 +80,30 @@ def environment():
 # Nets left out of a nodeset: the dummy collectors' shared open emitter has only junction
 # leakage to hold it, and with a nodeset on it Newton never converged.
 FLOATING = ("dum_e",)
+# Also left out: the kit devices' own nodes (the HBT's substrate and thermal nodes, the
+# resistors' thermal node) and the extracted nets that the extractor names by position, the
+# joints of the resistor strings. They follow the named nets in the first Newton step, and
+# ngspice's cost of an iteration grows with the count of nodesets: on the extracted core at
+# tt an operating point from 1641 nodesets took 32 iterations and 3.7 s of loading, from the
+# 203 named nets the same 32 iterations and 0.9 s (trim search deck, sample 4).
+DEVICE_NODES = ("t", "s1", "dt")
+POSITIONAL = re.compile(r"net_[\d_]+$")
+
+
+def held(name, prefix):
+    """True for a net that a nodeset holds: a named net under prefix."""
+    parts = name.split(".")
+    return (name.startswith(prefix) and "#" not in name and parts[-1] not in FLOATING
+            and not (len(parts) > 3 and parts[-1] in DEVICE_NODES)
+            and not POSITIONAL.match(parts[-1]))
 
 
 def nodeset(path, prefix="xdut."):
-    """.nodeset lines for every net under prefix, from the 'print all' file of an operating point."""
+    """.nodeset lines for the named nets under prefix, from the 'print all' file of an operating point."""
     lines = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if (len(words) == 3 and words[1] == "=" and words[0].startswith(prefix) and "#" not in words[0]
-                and words[0].split(".")[-1] not in FLOATING):
+        if len(words) == 3 and words[1] == "=" and held(words[0], prefix):
             try:
                 lines.append(f".nodeset v({words[0]})={float(words[2]):.9g}")
             except ValueError:
@@ -125,9 +141,9 @@ def raw_last_point(path):
 
 
 def nodeset_lines(voltages, prefix="xdut."):
-    """.nodeset lines for every net under prefix in {net: voltage}, but the floating ones."""
+    """.nodeset lines for the named nets under prefix in {net: voltage}."""
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())
-             if name.startswith(prefix) and "#" not in name and name.split(".")[-1] not in FLOATING]
+             if held(name, prefix)]
     if len(lines) < 100:
         raise BenchError(f"only {len(lines)} node voltages under {prefix}")
     return "\n".join(lines) + "\n"

@@ -66,7 +66,7 @@ def deck(env, netlist, sources, code):
              bench.pins(code, True),
              "xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor",
              "rload vref 0 1meg", "cload vref 0 10p",
-             ".control", bench.first_op(env["SIGNOFF_TEMP"], env["SIGNOFF_PROCESS"]), "op",
+             ".control", bench.FIRST_OP, "op",
              "let core_ua = -i(vsup) * 1e6", "let vref_v = v(vref)",
              "let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)",
              "let string_mv = (v(xdut.xcore.b) - v(xdut.xcore.bot)) * 1e3",

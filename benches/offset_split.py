@@ -160,7 +160,7 @@ def main():
         logs = []
         for temp in temps:
             # the ramp alone stopped with 'timestep too small' at -20 C on the tt models
-            first = bench.first_op(temp, env["SIGNOFF_PROCESS"])
+            first = bench.FIRST_OP
             for attempt, setting in enumerate((first, bench.other_op(first))):
                 text, names = deck(env, netlist, args.code, table, temp, setting)
                 log = bench.run(text, folder, f"split_{temp}_{attempt}", strict=False)

@@ -91,7 +91,7 @@ def main():
         work = folder / f"final_{name}"
         work.mkdir(parents=True, exist_ok=True)
         try:
-            first = bench.first_op(env["SIGNOFF_TEMP"], env["SIGNOFF_PROCESS"])
+            first = bench.FIRST_OP
             try:
                 finals[name] = final_state(bench.run(final_deck(env, cells, name == "high", first), work, "final"),
                                            name)

@@ -121,7 +121,7 @@ def base(env, cells, folder, code, high):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     try:
-        first = bench.first_op(env["SIGNOFF_TEMP"], env["SIGNOFF_PROCESS"])
+        first = bench.FIRST_OP
         log = bench.run(base_deck(env, cells, code, high, first), work, "op")
         working_state(log, name, high)
     except bench.BenchError as problem:

@@ -138,7 +138,7 @@ wrdata trip_v.txt hold unit_a
 def final_state(env, cells, folder, code):
     work = folder / f"final_{code}"
     work.mkdir(parents=True, exist_ok=True)
-    first = bench.first_op(env["SIGNOFF_TEMP"], env["SIGNOFF_PROCESS"])
+    first = bench.FIRST_OP
     try:
         value = final_values(bench.run(final_deck(env, cells, code, first), work, "final"), code)
     except bench.BenchError:

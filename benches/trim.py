@@ -17,6 +17,10 @@ SUPPLIES = (1.14, 1.2, 1.26, 1.32)
 SUPPLY_STEP = 0.06
 TEMPS = (-20, 100, 10)
 UNTRIMMED = 16
+# The first operating point comes from a 150 us supply ramp, finished by Newton from its
+# nodeset. The ramp alone had to run to 300 us to settle, twice as long (extracted core at
+# tt, sample 2: 35 s and 2.6 s against 64 s, outputs within 4 uV).
+SHORT_RAMP = "optran 1 0 0 50n 150u 10u"
 
 
 def circuit(env, netlist, code=16, high=1, supply=TRIM_VDD):
@@ -57,7 +61,7 @@ def search_deck(env, netlist, name, codes, taps=False, start="", first=None):
     # others (doc/failures/op-convergence.rst).
     lines = [f"* trim search at 27 C and 1.2 V, {name} range",
              circuit(env, netlist, high=int(name == "high")), start, ".control",
-             bench.FROM_NODESET if start else (first or bench.first_op(TRIM_TEMP, env["SIGNOFF_PROCESS"])),
+             bench.FROM_NODESET if start else (first or bench.FIRST_OP),
              f"option temp={TRIM_TEMP}"]
     for code in codes:
         lines += set_code(code) + ["op", "let vref_v = v(vref)",
@@ -112,9 +116,7 @@ def code_start(base, levels, code):
                     raise bench.BenchError(f"{path}: unreadable voltage {line.strip()!r}") from None
     if voltages.get(f"xdut.xcore.sel{code}", 0) < 0.9 * TRIM_VDD:
         raise bench.BenchError(f"{levels}: select line sel{code} is not high")
-    lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())
-             if name.startswith("xdut.") and name.split(".")[-1] not in bench.FLOATING]
-    return "\n".join(lines) + "\n"
+    return bench.nodeset_lines(voltages)
 
 
 PTAT = "let ptat = v(xdut.xcore.b) - v(xdut.xcore.bot)"
@@ -197,7 +199,7 @@ def search(env, netlist, folder, name, codes, tag, taps=False, starts=None):
     # a code that did not reach the working state comes up from its own supply ramp in a deck
     # of its own
     for code in [code for code in codes if code not in table]:
-        other = bench.other_op(bench.first_op(TRIM_TEMP, env["SIGNOFF_PROCESS"]))
+        other = bench.other_op(bench.FIRST_OP)
         retry = bench.run(search_deck(env, netlist, name, [code], taps, first=other), folder,
                           f"{tag}_ramp{code}", strict=False)
         found = working_rows(retry, name)
@@ -240,7 +242,13 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     try:
-        table, logs = search(env, netlist, folder, "high", [UNTRIMMED], "taps", taps=True)
+        ramp = bench.run(search_deck(env, netlist, "high", [UNTRIMMED], first=SHORT_RAMP), folder, "ramp",
+                         strict=False)
+        starts = None
+        if UNTRIMMED in working_rows(ramp, "high"):
+            ramped = bench.nodeset(folder / f"nodes_high_{UNTRIMMED}.txt")
+            starts = lambda code: ramped  # noqa: E731
+        table, logs = search(env, netlist, folder, "high", [UNTRIMMED], "taps", taps=True, starts=starts)
         first = table[UNTRIMMED][0]
         taps = parse_taps(logs[UNTRIMMED], UNTRIMMED)
         r1 = trim.r1_figures_from_taps(taps)

@@ -35,3 +35,20 @@ def test_too_few_nets_fails():
 def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
         bench.nodeset(CASES / "no_such_print_all.txt")
+
+
+def test_device_nodes_and_positional_nets_are_left_out():
+    lines = bench.nodeset(CASES / "print_all_devices.txt").splitlines()
+    assert len(lines) == 102
+    assert ".nodeset v(xdut.xcore.t)=0.6" in lines
+    assert ".nodeset v(xdut.xcore.net_a)=0.61" in lines
+    text = "\n".join(lines)
+    for left_out in ("x720.s1", "x720.t", "xrz.dt", "net_598", "net_12_5"):
+        assert left_out not in text
+
+
+def test_raw_point_takes_the_same_nets():
+    voltages = {"xdut.xcore.a%d" % i: 0.4 for i in range(100)}
+    voltages.update({"xdut.xcore.x1.t": 0.0, "xdut.xcore.net_1_2": 0.3, "xdut.xcore.dum_e": 0.5})
+    lines = bench.nodeset_lines(voltages).splitlines()
+    assert len(lines) == 100

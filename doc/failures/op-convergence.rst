@@ -75,6 +75,20 @@ Fix
   stopped with "timestep too small" at the start-up's release, while one instance a deck ran
   through.
 
+* On the extracted core the ramp alone stopped with "timestep too small" at a dummy collector
+  on node a in the trim bench's first operating point, in 4 of 8 samples at tt and 1 of 4 at
+  ss, and each failure cost 80 to 660 s before the fallback. Newton first, with the same ramp
+  behind it, reached the working state in all 12, so ``FIRST_OP`` is ``NEWTON_FIRST`` at every
+  corner now and the ramp alone is the fallback. The trim bench runs that ramp to 150 us only
+  and finishes with Newton from its nodeset (35 s and 2.6 s against 64 s for the 300 us ramp
+  in sample 2 at tt, outputs 4 uV apart).
+* ngspice's cost of an iteration grows with the number of nodesets. The extracted core has
+  1641 nets under the instance, most of them the HBTs' and resistors' own substrate and
+  thermal nodes and the joints of the resistor strings, and Newton from all of them took
+  32 iterations and 3.7 s of loading. The nodeset now holds the 203 named nets
+  (``held`` in beicor/bench.py): the same 32 iterations in 0.9 s, so a search point takes
+  2 to 3 s where it took 5 s.
+
 Earlier attempts, kept for the record
 -------------------------------------
 
