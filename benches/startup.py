@@ -57,8 +57,9 @@ echo "op_a_v = $&a_v"
 """
 
 
-def case_deck(env, cells, case):
-    ramp, step = CASES[case]
+def case_deck(env, cells, case, step=None):
+    ramp, largest = CASES[case]
+    step = step or largest
     # Every case starts unpowered, with every node at 0 V (uic): an operating point would find
     # the working state. Each supply ramp ends on a time point, so the settling time starts there.
     supply = f"pwl(0 0 {ramp:g} {{vdd}})"
@@ -195,7 +196,17 @@ def trip(env, cells, folder, state, vdd):
 def case_settling(env, cells, folder, case, final):
     work = folder / case
     work.mkdir(parents=True, exist_ok=True)
-    log = bench.run(case_deck(env, cells, case), work, "case")
+    try:
+        log = bench.run(case_deck(env, cells, case), work, "case")
+    except bench.BenchError as problem:
+        # on the extracted core the slow ramps stopped with "timestep too small" at a dummy
+        # collector, at one step size and not at another, as in the settle bench
+        # (doc/failures/settle-slow-ramp-timestep.rst)
+        if "imestep too small" not in str(problem):
+            raise
+        step = CASES[case][1] / 4
+        print(f"# {case}: run again with steps of at most {step * 1e6:g} us")
+        log = bench.run(case_deck(env, cells, case, step), work, "case")
     table = read_columns(work / "case.txt", 4)
     start = CASES[case][0]
     ends = [line.split()[1:] for line in log.splitlines() if line.startswith("ramp_end")]

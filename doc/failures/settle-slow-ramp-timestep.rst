@@ -30,3 +30,9 @@ whose transient stops with "timestep too small" now runs once more with steps of
 its own, and says so in its log. The final operating points fall back to the other first
 setting (beicor/bench.py) when the first one stops or lands outside the working state, as the
 startup bench's did at tt with the passives at bcs.
+
+On the extracted core the startup bench's slowest ramp stopped the same way, at a dummy
+collector on node a: the 10 ms ramp at 5.0 ms at tt and 7.4 ms at ss, and the 1 ms ramp at
+515 us at ff (whole CI run of commit 2dd32d4). The bench exits with an error when any case
+fails, so core_startup had no figure at any corner. Its cases now run once more with a quarter
+of their step as well.
