@@ -52,44 +52,46 @@ signoff/pending, which CI prints.
 Figures of this revision. The core is the drawn one, simulated from its reduced extraction
 (beicor/reduce.py); the summer, start-up and buffer are schematics. Nothing here is signed off,
 and every unmet or unseen row is on signoff/pending with its reason. Two figures are given
-where the two ranges differ (0.50 V range first). The runs named in the last column are:
+where the two ranges differ (0.50 V range first); rows with samples hold 20 seeds a corner.
+Note that signoff's status column reads "met on the schematic" for every row of this
+configuration, while its core netlist is the extraction. The runs named in the last column are:
 
-- A: the whole CI run of commit f1df4c7 on a clean clone, stopped after the beicor
-  configuration's benches (its function deck failed, see below). In that run the extracted
-  bipolars still had the kit's self-heating on, so its figures are of that netlist.
-- B: `signoff sim signoff/beicor.toml BENCH --corner CORNER` on commit f94ce55 (extracted
-  core with selft=0), nominal models unless samples are named.
-- C: `signoff run signoff/core.toml` on commit f94ce55 (the final netlist), which ended
-  SIGNOFF PASS: DRC, LVS, extraction, core_loops_pm at the three corners and the layout fault.
+- D: the whole CI run of commit 2dd32d4 on a clean clone (`.ci/run`), which ended SIGNOFF
+  OPEN for signoff/beicor.toml and SIGNOFF PASS for signoff/core.toml.
+- E: `signoff sim signoff/beicor.toml startup --corner tt_27C_1v20` on commit de33eb5, where
+  a start-up case stopped by "timestep too small" runs again with a quarter of its step.
 - S: the schematic, single-bench runs named in the failure notes.
 
 | Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typical | -3 to +3 % | +0.25, +0.26 % | | | B | met |
-| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | B | met |
-| supply_current | at most 10 uA | 8.00 uA | | | B | met |
-| tc_box | at most 30 ppm/C | 1.2 to 120.4 (20 samples) | not run on this netlist | not run on this netlist | B | unmet |
-| tc_typical (stretch) | at most 12 ppm/C | 8.11, 4.91 | | | B | met |
-| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % (20 samples) | not run on this netlist | | B | unmet |
-| trimmed_output | -0.4 to +0.4 % | -0.15 to +0.15 % (20 samples) | not run on this netlist | not run on this netlist | B | met at tt |
-| trim_span, trim_step | at least 9 %, at most 0.6 % | 9.126 to 9.157 %, 0.592 to 0.596 % (20 samples) | not run on this netlist | not run on this netlist | B | met at tt |
-| psrr_1khz | at least 40 dB | 66.0, 74.1 dB | 60.5, 70.6 dB | 55.9, 63.0 dB | A | met |
-| settling | at most 1 % | 0.17, 0.37 % | 0.07 to 0.54 % | 0.00 to 0.32 % | A | met |
-| pm_ptat_loop | at least 55 deg | 61.7 to 61.8 deg | 62.9 to 63.2 deg | not finished | A | met where seen |
-| pm_vbe_loop | at least 55 deg | 60.6 to 60.7 deg | 57.7 to 57.8 deg | not finished | A | met where seen |
-| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | not finished | A | met where seen |
-| core_startup | at most 50 us | 72.2 to 74.3 us | 103.1 to 106.1 us | 49.7 to 52.8 us | A | unmet |
-| core_loops_pm (core alone) | at least 55 deg | 60.6 to 61.8 deg | 57.7 to 63.2 deg | 61.4 to 66.8 deg | C | met |
-| noise_10khz (stretch) | at most 1 uV/rtHz | 0.87, 0.46 | 0.94, 0.48 | 0.79, 0.42 | A | met |
+| function_typical | -3 to +3 % | +0.25, +0.26 % | | | D | met |
+| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | D | met |
+| supply_current | at most 10 uA | 8.00 uA | | | D | met |
+| tc_box | at most 30 ppm/C | 1.2 to 120.4 (14 of 40 over) | 5.2 to 144.6 (20 of 40 over) | 3.1 to 88.6 (19 of 40 over) | D | unmet |
+| tc_typical (stretch) | at most 12 ppm/C | 8.11, 4.91 | | | D | met |
+| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % | | | D | unmet |
+| trimmed_output | -0.4 to +0.4 % | -0.153 to +0.147 % | -0.127 to +0.142 % | -0.131 to +0.142 % | D | met |
+| trim_span | at least 9 % | 9.126 to 9.157 % | 9.118 to 9.149 % | 9.139 to 9.169 % | D | met |
+| trim_step | at most 0.6 % | 0.592 to 0.596 % | 0.591 to 0.595 % | 0.593 to 0.597 % | D | met |
+| psrr_1khz | at least 40 dB | 66.1, 74.1 dB | 60.5, 70.6 dB | 55.9, 63.0 dB | D | met |
+| settling | at most 1 % | 0.001 to 0.37 % | 0.07 to 0.55 % | 0.000 to 0.32 % | D | met |
+| pm_ptat_loop | at least 55 deg | 61.7 to 61.8 deg | 62.9 to 63.2 deg | 61.4 to 61.6 deg | D | met |
+| pm_vbe_loop | at least 55 deg | 60.6 to 60.7 deg | 57.7 to 57.8 deg | 66.7 to 66.8 deg | D | met |
+| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.5 to 77.7 deg | D | met |
+| core_startup | at most 50 us | 71.8 to 74.5 us | no figure in D | no figure in D | E | unmet |
+| core_loops_pm (core alone) | at least 55 deg | met | met | met | D | met |
+| noise_10khz (stretch) | at most 1 uV/rtHz | 0.87, 0.46 | 0.94, 0.48 | 0.80, 0.42 | D | met |
 | model_agreement | at most 0.5 mV | not built | | | | the model comes later |
 
 On the schematic (S), tc_box read 1.5 to 59.4 ppm/C at tt over 20 samples in the whole run
 of a4c3b1a, and the split of its spread (failure note "Trimmed box TC spread over mismatch")
 puts most of it on A1's and A2's fold sinks. The core loops' DC gain is 43.9 to 44.1 dB
-(PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss (A), against the 60 dB of the
-plan. A1, A2 and the buffer read under 0.1 mV of systematic offset at every corner on the
-schematic, and A3 up to -2.8 mV at ff, 100 C. The trip sits at 0.33 to 0.39 of the working
-PTAT current at tt and 0.36 to 0.44 at ss on pg (A).
+(PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss and 34.9 to 35.6 dB at ff (D),
+against the 60 dB of the plan. A1, A2 and the buffer read under 0.1 mV of systematic offset at
+every corner on the schematic, and A3 up to -2.8 mV at ff, 100 C; signoff leaves the offsets
+bench out of its run, since no row uses it. The start-up's trip sits at 0.33 to 0.39 of the
+working PTAT current on pg at tt, 0.36 to 0.44 at ss and 0.32 to 0.38 at ff, and at 0.29, 0.24
+and 0.45 on pv (D).
 
 The drawn core (doc/layout.rst) measures 783.5 um x 477.6 um. In `signoff run
 signoff/core.toml` it has no DRC marker, matches spice/core.spice in LVS (818 devices and 14
@@ -100,9 +102,10 @@ no marker for LU.b or the spacing beside wide lines.
 
 The whole CI run of commit 8f0758e (schematic core) took 21 min 27 s, and that of commit
 a4c3b1a 38 min 8 s. The run of commit f1df4c7, the first with the extracted core, was stopped
-after 55 minutes, with the stability bench at ff and the core configuration still to come: its
-61 trim runs took about 30 minutes. No whole run of the final commit was made in this
-revision (signoff/pending, ci_time).
+after 55 minutes. The run of commit 2dd32d4 (D) took 53 min on a clean clone, 281 CPU-minutes
+on 8 cores with other simulations sharing the machine for most of it: 17 minutes for the trim
+bench's 61 runs, 7 to 10 minutes a corner for the psrr and noise decks, 20 minutes for the
+settle bench at ss. It misses the 30 minutes that CI aims at (signoff/pending, ci_time).
 
 ## Outside CI
 
