@@ -37,7 +37,7 @@ FEEDS = leakage.FEEDS[:6] + [
 BRANCHES = {"ptat": "feedb", "top_ptat": "topp", "top_vbe": "topv", "sink": "sink",
             "r_ref": "refin", "r2": "r2in", "r_nl": "nlin"}
 NODES = {"vref": "v(vref)", "sense": "v(xdut.sense)", "top": "v(xdut.top)", "mid": "v(xdut.mid)",
-         "a": "v(xdut.a)", "a_sense": "v(xdut.xcore.a_sense)", "tap": "v(xdut.xcore.tap)",
+         "a": "v(xdut.xcore.a)", "a_sense": "v(xdut.xcore.a_sense)", "tap": "v(xdut.xcore.tap)",
          "b": "v(xdut.xcore.b)", "bot": "v(xdut.xcore.bot)", "c3": "v(xdut.xcore.c3)", "e": "v(xdut.xcore.e)",
          "e_nl": "v(xdut.xcore.e_nl)", "q4": "v(xdut.q4)", "pg": "v(xdut.pg)", "pv": "v(xdut.pv)",
          "pn": "v(xdut.pn)", "supply_ua": "-i(vsup) * 1e6"}

@@ -23,27 +23,27 @@ UNTRIMMED = 16
 SHORT_RAMP = "optran 1 0 0 50n 150u 10u"
 
 
-def circuit(env, netlist, code=16, high=1, supply=TRIM_VDD):
+def pin_sources(code, high, supply):
+    """The supply vsup through 1 ohm, and the range and trim pins through 10 kohm."""
     # Each pin is the supply times a 0 or 1 source of its own, so that the pins follow the supply
     # in its sweeps and in the supply ramp of an operating point, and a code is set by altering
     # five sources. (Pins driven from one swept code source went through every code during the
     # supply ramp, and at ss the ramp's transient failed on it.)
-    pins = []
+    lines = [f"vsup vdd_drive 0 dc {supply}", "rsup vdd_drive vdd 1", f"vhigh high 0 dc {high}",
+             "brange range_drive 0 v = v(vdd_drive) * v(high)", "rrange range range_drive 10k"]
     for bit in range(5):
-        pins += [f"vbit{bit} bit{bit} 0 dc {(code >> bit) & 1}",
-                 f"btrim{bit} trim{bit}_drive 0 v = v(vdd_drive) * v(bit{bit})",
-                 f"rtrim{bit} trim{bit} trim{bit}_drive 10k"]
-    pins = "\n".join(pins)
+        lines += [f"vbit{bit} bit{bit} 0 dc {(code >> bit) & 1}",
+                  f"btrim{bit} trim{bit}_drive 0 v = v(vdd_drive) * v(bit{bit})",
+                  f"rtrim{bit} trim{bit} trim{bit}_drive 10k"]
+    return "\n".join(lines)
+
+
+def circuit(env, netlist, code=16, high=1, supply=TRIM_VDD):
     return f""".include {env['SIGNOFF_HEADER']}
 {netlist}
 {bench.top_subckt()}
 .options method=gear reltol=1e-4 rshunt=1e14
-vsup vdd_drive 0 dc {supply}
-rsup vdd_drive vdd 1
-vhigh high 0 dc {high}
-brange range_drive 0 v = v(vdd_drive) * v(high)
-rrange range range_drive 10k
-{pins}
+{pin_sources(code, high, supply)}
 xdut vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor
 rload vref 0 1meg
 cload vref 0 10p
@@ -237,28 +237,36 @@ def measure(env, netlist, folder, name, base):
     return run
 
 
+def trim_search(env, netlist, folder):
+    """Each range's code at 27 C and 1.2 V. Returns the untrimmed output, the tap voltages at
+    the untrimmed code, {range: code} and {range: {code: output}}. The operating points are left
+    in folder as nodes_<range>_<code>.txt."""
+    ramp = bench.run(search_deck(env, netlist, "high", [UNTRIMMED], first=SHORT_RAMP), folder, "ramp",
+                     strict=False)
+    starts = None
+    if UNTRIMMED in working_rows(ramp, "high"):
+        ramped = bench.nodeset(folder / f"nodes_high_{UNTRIMMED}.txt")
+        starts = lambda code: ramped  # noqa: E731
+    table, logs = search(env, netlist, folder, "high", [UNTRIMMED], "taps", taps=True, starts=starts)
+    first = table[UNTRIMMED][0]
+    taps = parse_taps(logs[UNTRIMMED], UNTRIMMED)
+    untrimmed = folder / f"nodes_high_{UNTRIMMED}.txt"
+    outputs, codes = {}, {}
+    for name, known in (("high", {UNTRIMMED: first}), ("low", {})):
+        scale = bench.NOMINAL[name] / bench.NOMINAL["high"]
+        predicted = trim.predict_outputs(taps, UNTRIMMED, first * scale)
+        codes[name], outputs[name] = trim.confirm_code(predicted, bench.NOMINAL[name],
+                                                       measure(env, netlist, folder, name, untrimmed), known)
+    return first, taps, codes, outputs
+
+
 def main():
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     try:
-        ramp = bench.run(search_deck(env, netlist, "high", [UNTRIMMED], first=SHORT_RAMP), folder, "ramp",
-                         strict=False)
-        starts = None
-        if UNTRIMMED in working_rows(ramp, "high"):
-            ramped = bench.nodeset(folder / f"nodes_high_{UNTRIMMED}.txt")
-            starts = lambda code: ramped  # noqa: E731
-        table, logs = search(env, netlist, folder, "high", [UNTRIMMED], "taps", taps=True, starts=starts)
-        first = table[UNTRIMMED][0]
-        taps = parse_taps(logs[UNTRIMMED], UNTRIMMED)
+        first, taps, codes, outputs = trim_search(env, netlist, folder)
         r1 = trim.r1_figures_from_taps(taps)
-        untrimmed = folder / f"nodes_high_{UNTRIMMED}.txt"
-        outputs, codes = {}, {}
-        for name, known in (("high", {UNTRIMMED: first}), ("low", {})):
-            scale = bench.NOMINAL[name] / bench.NOMINAL["high"]
-            predicted = trim.predict_outputs(taps, UNTRIMMED, first * scale)
-            codes[name], outputs[name] = trim.confirm_code(predicted, bench.NOMINAL[name],
-                                                           measure(env, netlist, folder, name, untrimmed), known)
 
         for name, code in codes.items():
             start = bench.nodeset(folder / f"nodes_{name}_{code}.txt")
