@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup reference test pytest signoff resistors terms decoder layout layout-picture extract own-rules clean
+.PHONY: setup reference test pytest signoff resistors terms decoder layout layout-picture extract own-rules clean \
+	model-runs model-codes model-temperature model-supply
 
 setup: $(VENV)/done
 
@@ -53,6 +54,21 @@ CORNER ?= tt_27C_1v20
 terms: setup
 	BEICOR_TERMS_CODE=$(CODE) signoff sim benches/outside_ci.toml terms --corner $(CORNER) --samples 0 \
 	  --out build/terms/$(CORNER)_$(CODE)
+
+# outside CI: records from the Verilog-A model at each corner, with the parameters that the model
+# bench extracts there (build/model/CORNER, run once by the first record that needs it or again by
+# make model-runs). Each writes build/model/NAME.csv and its summary into doc/model.rst.
+MODEL_CORNERS := tt_27C_1v20 ss_m20C_1v14 ff_100C_1v32
+MODEL_RECORDS := $(PYTHON) benches/model_records.py
+
+model-runs: setup extract
+	$(MODEL_RECORDS) run $(MODEL_CORNERS)
+
+model-codes model-temperature model-supply: setup build/extracted/core_sim.spice
+	$(MODEL_RECORDS) $(@:model-%=%) $(MODEL_CORNERS)
+
+build/extracted/core_sim.spice:
+	$(MAKE) extract
 
 decoder:
 	python3 spice/decoder.py

@@ -2,6 +2,7 @@
 """Model bench: the Verilog-A model's parameters from block simulations, then model against transistors."""
 
 import contextlib
+import json
 import os
 import subprocess
 import sys
@@ -253,27 +254,25 @@ def compile_model(folder):
     return target
 
 
-def model_deck(osdi, card, code, high, supply):
+def model_deck(osdi, card, code, high, supply, analyses):
+    """The Verilog-A model with its pins and load as the transistors have them, then analyses."""
     return "\n".join([f"* model: Verilog-A at code {code}, {'0.50' if high else '0.25'} V range",
                       ".control", f"pre_osdi {osdi}", ".endc", card,
                       trim_bench.pin_sources(code, int(high), supply),
                       "nmodel vdd 0 vref range trim4 trim3 trim2 trim1 trim0 beicor_model",
-                      "rload vref 0 1meg", "cload vref 0 10p",
-                      ".control", "set wr_singlescale",
-                      f"option temp={trim_bench.TRIM_TEMP}",
-                      f"dc vsup {SUPPLIES[0]} {SUPPLIES[-1] + 0.001} {trim_bench.SUPPLY_STEP}",
-                      "wrdata model_supply.txt v(vref)",
-                      f"alter vsup dc={supply}",
-                      f"dc temp {LOW_C} {HIGH_C} {STEP_C}", "wrdata model_temperature.txt v(vref)",
-                      ".endc", ".end", ""])
+                      f"rload vref 0 {LOAD_OHMS:g}", "cload vref 0 10p",
+                      ".control", "set wr_singlescale", *analyses, ".endc", ".end", ""])
 
 
 def run_model(folder, osdi, card, code, high, supply):
     """(supplies, vref) at 27 C and (temps, vref) at the supply, from the Verilog-A model."""
-    name = "high" if high else "low"
-    work = folder / f"model_{name}"
+    work = folder / f"model_{'high' if high else 'low'}"
     work.mkdir(exist_ok=True)
-    bench.run(model_deck(osdi, card, code, high, supply), work, "model")
+    analyses = [f"option temp={trim_bench.TRIM_TEMP}",
+                f"dc vsup {SUPPLIES[0]} {SUPPLIES[-1] + 0.001} {trim_bench.SUPPLY_STEP}",
+                "wrdata model_supply.txt v(vref)", f"alter vsup dc={supply}",
+                f"dc temp {LOW_C} {HIGH_C} {STEP_C}", "wrdata model_temperature.txt v(vref)"]
+    bench.run(model_deck(osdi, card, code, high, supply, analyses), work, "model")
     supplies = model.table(work / "model_supply.txt", 2)
     temps = model.table(work / "model_temperature.txt", 2)
     return (supplies[:, 0], supplies[:, 1]), (temps[:, 0], temps[:, 1])
@@ -349,6 +348,16 @@ def main():
             curves[name] = (measured[name][0], modelled[1], measured[name][1])
             supply_curves[name] = (measured_supply[name][0], modelled_supply[1], measured_supply[name][1])
         error, label, where = model.largest_error(curves)
+
+        # for the records outside CI (make model-codes and the like), which read this run's folder
+        summary = {"corner": env.get("SIGNOFF_CORNER", ""), "vdd": vdd, "codes": codes,
+                   "search": {name: {str(code): value for code, value in found.items()}
+                              for name, found in outputs.items()},
+                   "parameters": parameters, "error_mv": error * 1e3,
+                   "transistors": {name: {"temps": curves[name][0].tolist(), "vref": curves[name][2].tolist(),
+                                          "supplies": supply_curves[name][0].tolist(),
+                                          "vref_supply": supply_curves[name][2].tolist()} for name in codes}}
+        (folder / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
     except (bench.BenchError, model.ModelError, eta.FitError, trim.TrimError, tc.SweepError, SettleError,
             kit.KitError, OSError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
