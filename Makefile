@@ -56,8 +56,8 @@ terms: setup
 	  --out build/terms/$(CORNER)_$(CODE)
 
 # outside CI: records from the Verilog-A model at each corner, with the parameters that the model
-# bench extracts there (build/model/CORNER, run once by the first record that needs it or again by
-# make model-runs). Each writes build/model/NAME.csv and its summary into doc/model.rst.
+# bench extracts there (build/model/runs/CORNER, run once by the first record that needs it or again
+# by make model-runs). Each writes build/model/NAME.csv and its summary into doc/model.rst.
 MODEL_CORNERS := tt_27C_1v20 ss_m20C_1v14 ff_100C_1v32
 MODEL_RECORDS := $(PYTHON) benches/model_records.py
 

@@ -5,6 +5,7 @@ import argparse
 import json
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,8 @@ DOCUMENT = ROOT / "doc" / "model.rst"
 CONFIG = "signoff/beicor.toml"
 RANGES = model_bench.RANGES
 NOMINAL = bench.NOMINAL
+# what a model bench run depends on
+INPUTS = ["benches", "beicor", "model", "spice", "layout", "signoff"]
 
 
 class Run:
@@ -30,14 +33,14 @@ class Run:
 
     def __init__(self, corner):
         self.corner = corner
-        self.folder = OUT / corner / "spec" / "model" / corner
+        self.folder = OUT / "runs" / corner / "spec" / "model" / corner
         self.summary, self.problem = None, None
         try:
             self.summary = json.loads((self.folder / "model.json").read_text())
         except (OSError, ValueError) as error:
             self.problem = f"no model bench result ({why_failed(self.folder) or error})"
         try:
-            self.commit = (OUT / corner / "commit.txt").read_text().strip()
+            self.commit = (OUT / "commits" / f"{corner}.txt").read_text().strip()
         except OSError:
             self.commit = "unknown"
 
@@ -57,18 +60,21 @@ def why_failed(folder):
 
 
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    """The commit that a run is made from, marked where the files that make it differ."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *INPUTS], cwd=ROOT)
+    return (head.stdout.strip() or "unknown") + (" with local changes" if changed.returncode else "")
 
 
 def run_bench(corners):
     """The model bench at each corner, one after another; a failed corner is kept as failed."""
     status = 0
+    (OUT / "commits").mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        folder = OUT / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "commit.txt").write_text(commit() + "\n")
-        command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out", str(folder)]
+        # signoff takes an output folder only if it wrote everything in it
+        (OUT / "commits" / f"{corner}.txt").write_text(commit() + "\n")
+        command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0",
+                   "--out", str(OUT / "runs" / corner)]
         print(" ".join(command), flush=True)
         done = subprocess.run(command, cwd=ROOT)
         status |= done.returncode != 0
@@ -77,14 +83,14 @@ def run_bench(corners):
 
 def runs(corners):
     """A Run for each corner, running the bench first where it has not been run."""
-    missing = [corner for corner in corners if not (OUT / corner / "commit.txt").is_file()]
+    missing = [corner for corner in corners if not (OUT / "commits" / f"{corner}.txt").is_file()]
     if missing:
         run_bench(missing)
     return [Run(corner) for corner in corners]
 
 
 def simulate(run, osdi, code, high, supply, analyses, tag):
-    work = OUT / run.corner / f"record_{tag}"
+    work = OUT / "records" / run.corner / tag
     work.mkdir(parents=True, exist_ok=True)
     return bench.run(model_bench.model_deck(osdi, run.card(), code, high, supply, analyses), work, "record"), work
 
@@ -209,9 +215,9 @@ def record(kind, corners):
     path.write_text("\n".join(table) + "\n")
 
     commits = sorted({run.commit for run in found_runs})
-    body = [f"Made by ``make model-{kind}`` ({what}) from the model bench runs of commit "
-            f"{', '.join(commits)}, with the parameters that each run extracted at its corner. The whole "
-            f"table is in build/model/{kind}.csv."]
+    body = textwrap.wrap(f"Made by ``make model-{kind}`` ({what}) from the model bench runs of commit "
+                         f"{', '.join(commits)}, with the parameters that each run extracted at its corner. The "
+                         f"whole table is in build/model/{kind}.csv.", 100)
     body += ["", records.list_table(columns, rows)] if rows else []
     if failures:
         body += ["", "Not recorded:", ""] + [f"* {failure}" for failure in failures]
