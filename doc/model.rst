@@ -134,9 +134,9 @@ Where the parameters come from
 ------------------------------
 
 The model bench (``benches/model.py``, row model_agreement) extracts every parameter at the
-run's corner and never takes one from the output that it is compared with. It separates the
-structure of the design from the behaviour of the devices, so that a slip in a circuit moves
-the transistors and not the model:
+run's corner. None of them is read from vref, V(top) or V(sense) over temperature, the curves that
+the model is compared with. It separates the structure of the design from the behaviour of the
+devices, so that a slip in a circuit moves the transistors and not the model:
 
 * The structure is the design's. The unit counts, shapes and p come from
   ``spice/resistors.py`` run afresh (its characterisation at typical and the ratio fit, which
@@ -160,8 +160,8 @@ the same run, at 27 C and 1.2 V.
 What the model leaves out
 -------------------------
 
-Split on the schematic with the terms bench (``make terms CODE=16 CORNER=tt_27C_1v20``, this
-commit), the terms that the model does not carry amount to the following at the output in the
+Split on the schematic with the terms bench (``make terms CODE=16 CORNER=tt_27C_1v20``, commit
+6bc8da3), the terms that the model does not carry amount to the following at the output in the
 0.50 V range, at -20, 27 and 100 C:
 
 .. list-table::
@@ -185,7 +185,10 @@ commit), the terms that the model does not carry amount to the following at the 
      - The summer's I_NL copy runs 5 to 9 % above one eighth
 
 Together they are about +50 uV at -20 C and -120 uV at 100 C, which is what the model bench
-finds. They grow with leakage, so the hot end at ff is the model's weakest point. The model also
+finds. They grow with leakage, so the hot end at ff is the model's weakest point. Because they
+rise or fall steadily with temperature, the model's box TC after trim reads 2 to 6 ppm/C below the
+transistors' (temperature records below), so the model is no substitute for the trim bench on
+the temperature coefficient. The model also
 leaves out the supply current, start-up, noise and the dynamics of the loops. Its line term is
 fitted from 1.14 to 1.32 V and holds only there.
 
@@ -222,7 +225,7 @@ The model bench runs the model and the transistors over the same points: -20 to 
 steps at the corner's supply, at each range's trimmed code, both ranges, with 1 Mohm and 10 pF
 on the output. Its figure is the largest difference, and the specification holds it to 0.5 mV
 at typical. ``signoff sim signoff/beicor.toml model --corner CORNER --samples 0`` on commit
-COMMIT, extracted core, nominal models:
+cd6a6cb (through ``make model-runs``), extracted core, nominal models:
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +270,69 @@ All codes
 
 .. records: codes
 
-Not run yet.
+Made by ``make model-codes`` (vref at every code, 27 C and 1.2 V) from the model bench runs of
+commit cd6a6cb, with the parameters that each run extracted at its corner. The whole table is in
+build/model/codes.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Code 0 (mV)
+     - Code 16 (mV)
+     - Code 31 (mV)
+     - Step (% of code 16)
+     - Trimmed code
+     - Model - transistors at the searched codes (mV)
+   * - tt_27C_1v20
+     - high
+     - 480.700
+     - 501.279
+     - 524.359
+     - 0.236 to 0.334
+     - 15
+     - 0.030 (codes 14, 15, 16)
+   * - tt_27C_1v20
+     - low
+     - 240.374
+     - 250.663
+     - 262.203
+     - 0.236 to 0.334
+     - 15
+     - 0.008 (codes 14, 15, 16)
+   * - ss_m20C_1v14
+     - high
+     - 481.709
+     - 502.277
+     - 525.342
+     - 0.236 to 0.333
+     - 14
+     - 0.031 (codes 13, 14, 15, 16)
+   * - ss_m20C_1v14
+     - low
+     - 240.879
+     - 251.163
+     - 262.695
+     - 0.235 to 0.333
+     - 14
+     - 0.012 (codes 13, 14, 15, 16)
+   * - ff_100C_1v32
+     - high
+     - 481.373
+     - 501.970
+     - 525.076
+     - 0.236 to 0.334
+     - 15
+     - 0.045 (codes 14, 15, 16)
+   * - ff_100C_1v32
+     - low
+     - 240.691
+     - 250.989
+     - 262.542
+     - 0.236 to 0.334
+     - 15
+     - 0.013 (codes 14, 15, 16)
 
 .. end of records: codes
 
@@ -276,7 +341,62 @@ Temperature
 
 .. records: temperature
 
-Not run yet.
+Made by ``make model-temperature`` (vref from -20 to 100 C at the trimmed code and the corner's
+supply) from the model bench runs of commit cd6a6cb, with the parameters that each run extracted at
+its corner. The whole table is in build/model/temperature.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Code
+     - vref at -20 / 27 / 100 C (mV)
+     - Box TC, model (ppm/C)
+     - Box TC, transistors (ppm/C)
+     - Model - transistors (mV)
+   * - tt_27C_1v20
+     - high
+     - 15
+     - 499.965 / 499.882 / 499.684
+     - 4.68
+     - 8.11
+     - 0.137
+   * - tt_27C_1v20
+     - low
+     - 15
+     - 250.008 / 249.965 / 249.944
+     - 2.40
+     - 4.91
+     - 0.053
+   * - ss_m20C_1v14
+     - high
+     - 14
+     - 499.655 / 499.508 / 499.271
+     - 6.40
+     - 9.22
+     - 0.109
+   * - ss_m20C_1v14
+     - low
+     - 14
+     - 249.850 / 249.778 / 249.699
+     - 5.05
+     - 7.37
+     - 0.043
+   * - ff_100C_1v32
+     - high
+     - 15
+     - 500.523 / 500.515 / 500.222
+     - 5.39
+     - 11.59
+     - 0.324
+   * - ff_100C_1v32
+     - low
+     - 15
+     - 250.276 / 250.262 / 250.205
+     - 2.41
+     - 8.07
+     - 0.134
 
 .. end of records: temperature
 
@@ -285,6 +405,61 @@ Supply
 
 .. records: supply
 
-Not run yet.
+Made by ``make model-supply`` (vref from 1.14 to 1.32 V at 27 C and the trimmed code) from the model
+bench runs of commit cd6a6cb, with the parameters that each run extracted at its corner. The whole
+table is in build/model/supply.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Code
+     - vref at 1.14 / 1.32 V (mV)
+     - Slope (mV/V)
+     - Error against nominal (%)
+     - Model - transistors (mV)
+   * - tt_27C_1v20
+     - high
+     - 15
+     - 499.895 / 499.855
+     - -0.218
+     - -0.029 to -0.021
+     - 0.032
+   * - tt_27C_1v20
+     - low
+     - 15
+     - 249.971 / 249.952
+     - -0.109
+     - -0.019 to -0.011
+     - 0.008
+   * - ss_m20C_1v14
+     - high
+     - 14
+     - 499.508 / 499.485
+     - -0.131
+     - -0.103 to -0.098
+     - 0.033
+   * - ss_m20C_1v14
+     - low
+     - 14
+     - 249.778 / 249.767
+     - -0.065
+     - -0.093 to -0.089
+     - 0.012
+   * - ff_100C_1v32
+     - high
+     - 15
+     - 500.600 / 500.515
+     - -0.470
+     - +0.103 to +0.120
+     - 0.056
+   * - ff_100C_1v32
+     - low
+     - 15
+     - 250.304 / 250.262
+     - -0.235
+     - +0.105 to +0.122
+     - 0.014
 
 .. end of records: supply
