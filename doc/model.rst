@@ -258,6 +258,15 @@ cd6a6cb (through ``make model-runs``), extracted core, nominal models:
 The row is judged at tt only. The bench takes about two minutes at each corner, most of it in
 the trim search.
 
+The planted fault ``tests/faults/q4_feed_cascode.patch`` puts the gate of the cascode in Q4's
+Vbe feed on vdd, so Q4 loses half of its feed. The trim search then picks code 17 in both ranges
+and hides the 1.8 mV at 27 C, but the model keeps the design's feed and reads 1.69 to 1.85 mV
+above the transistors in the 0.50 V range and 0.83 to 0.92 mV in the 0.25 V range, so
+error_mv is 1.85 mV (model bench at tt_27C_1v20 with the patch applied, commit c162c06). The
+slips in the core move the model's figure far less: one Q4 unit short lifts the output by 0.08
+to 0.12 mV and one R_NL unit shorted lowers it by 0.02 to 0.07 mV (the model's own equations
+with p = 26/8 and R_NL at 25 units), both well inside the 0.5 mV of the row.
+
 Records
 -------
 
