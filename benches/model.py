@@ -282,7 +282,7 @@ def at_temps(temps, values, scale=1e6, wanted=REPORT_C):
     return " ".join(f"{values[int(np.argmin(np.abs(temps - temp)))] * scale:+.1f}" for temp in wanted)
 
 
-def extract(env, netlist, folder, codes):
+def extract(env, netlist, folder):
     """Every model parameter at this run's corner, and what the comment lines report."""
     design = design_values(folder)
     ohms = resistor_ohms(env, folder, design)
@@ -333,8 +333,8 @@ def main():
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         vdd = float(env["SIGNOFF_VDD"])
 
-        first, taps, codes, outputs = trim_bench.trim_search(env, netlist, folder)
-        parameters, notes = extract(env, netlist, folder, codes)
+        _, _, codes, outputs = trim_bench.trim_search(env, netlist, folder)
+        parameters, notes = extract(env, netlist, folder)
         osdi = compile_model(folder)
         card = model.model_card("beicor_model", "beicor", parameters, model.va_parameters(VERILOG_A.read_text()))
         (folder / "beicor_model.spice").write_text(card)
