@@ -60,6 +60,8 @@ configuration, while its core netlist is the extraction. The runs named in the l
   OPEN for signoff/beicor.toml and SIGNOFF PASS for signoff/core.toml.
 - E: `signoff sim signoff/beicor.toml startup --corner tt_27C_1v20` on commit de33eb5, where
   a start-up case stopped by "timestep too small" runs again with a quarter of its step.
+- M: `signoff sim signoff/beicor.toml model --corner CORNER --samples 0` on commits 688ce1a
+  (tt) and cd6a6cb (ss, ff); the row is judged at tt only.
 - S: the schematic, single-bench runs named in the failure notes.
 
 | Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Run | Status |
@@ -81,7 +83,7 @@ configuration, while its core netlist is the extraction. The runs named in the l
 | core_startup | at most 50 us | 71.8 to 74.5 us | no figure in D | no figure in D | E | unmet |
 | core_loops_pm (core alone) | at least 55 deg | met | met | met | D | met |
 | noise_10khz (stretch) | at most 1 uV/rtHz | 0.87, 0.46 | 0.94, 0.48 | 0.80, 0.42 | D | met |
-| model_agreement | at most 0.5 mV | not built | | | | the model comes later |
+| model_agreement | at most 0.5 mV | 0.137 mV | 0.109 mV (printed only) | 0.325 mV (printed only) | M | met |
 
 On the schematic (S), tc_box read 1.5 to 59.4 ppm/C at tt over 20 samples in the whole run
 of a4c3b1a, and the split of its spread (failure note "Trimmed box TC spread over mismatch")
@@ -118,6 +120,12 @@ CODE=17 CORNER=tt_27C_1v20` sweeps one instance from -20 to 100 C at one code an
 output into the terms of the sum (branch currents, amplifier offsets, leakage), each with its
 cost in ppm/C after a 27 C trim.
 
+The records that are too long for CI use the Verilog-A model, with its parameters taken at
+each corner by the model bench's own code: `make model-codes` (vref over all 32 codes in both
+ranges), `make model-temperature` (the full temperature curves at the three corners) and `make
+model-supply` (vref against supply). doc/model.rst holds their results and the runs that made
+them.
+
 ## Documents
 
 - doc/design_review.rst: the review findings and what covers them
@@ -126,4 +134,5 @@ cost in ppm/C after a 27 C trim.
 - doc/temperature-terms.rst: what the trimmed temperature curve is made of on transistors
 - doc/layout.rst: the drawn core, its floorplan, matching and checks
 - doc/crossings.rst: the runs outside the locked corners
+- doc/model.rst: the Verilog-A model (model/beicor.va), where its parameters come from, and its records
 - doc/failures/: design failures met on the way, with cause and fix
