@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup reference test pytest signoff resistors terms decoder layout layout-picture extract own-rules clean
+.PHONY: setup reference test pytest signoff resistors terms decoder layout layout-picture extract own-rules datasheet-plots clean
 
 setup: $(VENV)/done
 
@@ -63,6 +63,15 @@ layout:
 
 layout-picture:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd picture=1 -r layout/core.py
+
+# datasheet pictures in doc/datasheet/ from the run folders of signoff run or signoff sim; with
+# several folders in RUN, each bench and corner comes from the first that holds it, for example
+# make datasheet-plots RUN="build/signoff/beicor build/psrr" CORNERS=tt_27C_1v20 PLOTS=psrr,noise
+RUN ?= build/signoff/beicor
+CORNERS ?= tt_27C_1v20,ss_m20C_1v14,ff_100C_1v32
+PLOTS ?= vref_temperature,trim_transfer,psrr,startup,noise
+datasheet-plots: setup
+	$(PYTHON) -m beicor.plots $(addprefix --run ,$(RUN)) --corners $(CORNERS) --only $(PLOTS)
 
 # the drawn core's netlist for simulation: Magic's extraction, then reduced (beicor/reduce.py)
 extract: setup layout

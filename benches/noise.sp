@@ -76,5 +76,17 @@ echo "density_uv = $noise_l"
 else
 echo "noise: the 0.25 V range is not in its working state"
 end
+
+* density over frequency for the datasheet, after the figures so that it moves none of them.
+* A swept noise analysis leaves its integrated plot current, so the spectrum is the plot before.
+set wr_singlescale
+noise v(vref_h) vsup_h dec 10 10 1meg
+setplot previous
+let sweep = onoise_spectrum * 1e6
+wrdata noise_sweep_high.txt sweep
+noise v(vref_l) vsup_l dec 10 10 1meg
+setplot previous
+let sweep = onoise_spectrum * 1e6
+wrdata noise_sweep_low.txt sweep
 .endc
 .end

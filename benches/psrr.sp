@@ -75,5 +75,12 @@ echo "psrr_db = $&psrr_l"
 else
 echo "psrr: the 0.25 V range is not in its working state"
 end
+
+* rejection over frequency for the datasheet, after the figures so that it moves none of them
+ac dec 10 10 10meg
+let sweep_h = -db(v(vref_h))
+let sweep_l = -db(v(vref_l))
+set wr_singlescale
+wrdata psrr_sweep.txt sweep_h sweep_l
 .endc
 .end
