@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup reference test pytest signoff resistors terms decoder layout layout-picture extract own-rules datasheet-plots clean
+.PHONY: setup reference test pytest signoff resistors terms decoder layout layout-picture extract own-rules datasheet-runs datasheet-plots clean
 
 setup: $(VENV)/done
 
@@ -64,12 +64,17 @@ layout:
 layout-picture:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd picture=1 -r layout/core.py
 
-# datasheet pictures in doc/datasheet/ from the run folders of signoff run or signoff sim; with
+# outside CI: signoff run makes the trim bench's nominal run at tt only, so datasheet-runs adds
+# the nominal runs at ss and ff for the datasheet's pictures (a few minutes)
+datasheet-runs: setup extract
+	signoff sim signoff/beicor.toml trim --corner ss_m20C_1v14,ff_100C_1v32 --samples 0 -j 1 --out build/datasheet
+
+# datasheet pictures in doc/datasheet/ from the run folders of signoff run and signoff sim; with
 # several folders in RUN, each bench and corner comes from the first that holds it, for example
-# make datasheet-plots RUN="build/signoff/beicor build/psrr" CORNERS=tt_27C_1v20 PLOTS=psrr,noise
-RUN ?= build/signoff/beicor
+# make datasheet-plots RUN=build/psrr CORNERS=tt_27C_1v20 PLOTS=psrr
+RUN ?= build/signoff/beicor build/datasheet
 CORNERS ?= tt_27C_1v20,ss_m20C_1v14,ff_100C_1v32
-PLOTS ?= vref_temperature,trim_transfer,psrr,startup,noise
+PLOTS ?= vref_temperature,vref_samples,trim_transfer,psrr,startup,noise
 datasheet-plots: setup
 	$(PYTHON) -m beicor.plots $(addprefix --run ,$(RUN)) --corners $(CORNERS) --only $(PLOTS)
 

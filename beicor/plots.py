@@ -158,11 +158,11 @@ def trim_transfer(folder):
     """Predicted outputs of all 32 codes in both ranges, from the tap voltages and the untrimmed
     output, and the outputs that the search measured: ({range: [32]}, {range: {code: vref}})."""
     folder = Path(folder)
-    # the bench brings the untrimmed point up again from its own ramp when the first try missed
-    # the working state, and that log is then the one that counts
-    path = folder / f"taps_ramp{UNTRIMMED}.log"
-    if not path.exists():
-        path = folder / "taps.log"
+    # The taps deck starts from the ramp's nodeset (taps_16) or, where the ramp missed the
+    # working state, from its own ramp (taps). Either one is run again from a ramp of its own
+    # (taps_ramp16) when it lands outside the working state, and that log then counts.
+    candidates = [folder / f"taps_ramp{UNTRIMMED}.log", folder / f"taps_{UNTRIMMED}.log", folder / "taps.log"]
+    path = next((candidate for candidate in candidates if candidate.exists()), candidates[-1])
     log = read_log(path)
     taps = taps_line(log, path)
     untrimmed = search_rows(log, path).get(UNTRIMMED)
@@ -285,7 +285,7 @@ def draw_vref_temperature(plt, runs, corners, path):
             temps, vref = trimmed_sweep(folder, name)
             axis.plot(temps, vref * 1e3, marker=".", color=color, label=corner_label(corner))
             inputs += [folder / f"cold_{name}.txt", folder / f"hot_{name}.txt"]
-        axis.set_ylabel(f"vref (mV), {RANGE_LABEL[name]}")
+        axis.set_ylabel(f"{RANGE_LABEL[name]} (mV)")
         axis.ticklabel_format(axis="y", useOffset=False)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize="small", ncol=len(corners))
@@ -306,11 +306,11 @@ def draw_vref_samples(plt, runs, corners, path):
                           label=f"{corner_label(corner)}, {len(folders)} samples" if number == 0 else None)
         inputs.append(f"{len(folders)} samples of {corner} in {folders[0].parent}")
     for name, axis in zip(NOMINAL, axes[:, 0]):
-        axis.set_ylabel(f"error (%), {RANGE_LABEL[name]}", fontsize="small")
+        axis.set_ylabel(f"{RANGE_LABEL[name]} (%)")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize="small", ncol=len(corners))
     axes[-1, 0].set_xlabel("temperature (C)")
-    axes[0, 0].set_title("Output after trim, every mismatch sample")
+    axes[0, 0].set_title("Output error after trim, every mismatch sample")
     return save(plt, picture, path), inputs
 
 

@@ -49,6 +49,19 @@ def test_trim_transfer_from_known_taps():
     assert measured["low"] == pytest.approx({15: 0.24925, 16: 0.25})
 
 
+def test_taps_from_the_ramp_retry_first(tmp_path):
+    folder = copy(TRIM, tmp_path)
+    (folder / "taps.log").rename(folder / "taps_16.log")
+    predicted, _ = plots.trim_transfer(folder)
+    assert predicted["high"][0] == pytest.approx(0.5 * (0.49 + 0.51 * 0.9))
+    text = (folder / "taps_16.log").read_text()
+    (folder / "taps_16.log").write_text(text.replace("search 16 0.5 0.0576", "search 16 0.41 0.0004"))
+    (folder / "taps_ramp16.log").write_text(text.replace("search 16 0.5 ", "search 16 0.502 "))
+    predicted, measured = plots.trim_transfer(folder)
+    assert measured["high"][16] == pytest.approx(0.502)
+    assert predicted["high"][0] == pytest.approx(0.502 * (0.49 + 0.51 * 0.9))
+
+
 def test_psrr_and_noise_sweeps():
     frequencies, curves = plots.psrr_sweep(PSRR)
     assert list(frequencies) == [10, 100, 1e3, 1e4, 1e5]

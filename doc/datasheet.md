@@ -1,0 +1,332 @@
+# BEICOR voltage reference
+
+BEICOR is a curvature-corrected bandgap reference in current mode for the 1.2 V core rail of a
+low-power microcontroller on IHP SG13G2. It drives 0.50 V or 0.25 V onto one pin for the ADC
+and the brown-out comparator, is trimmed once at 27 C by a five-bit code, and is specified to
+hold its output within 30 ppm/C from -20 to 100 C on under 10 uA. It is delivered as hard IP,
+with its SPICE netlists for simulation at the top level.
+
+The core (bipolars, precision resistors, tap selector with its decoder, and the three loop
+amplifiers) is drawn and every core figure below comes from its extracted netlist. The summer,
+start-up and buffer are simulated from their schematics with estimated wire loads.
+
+## How it works
+
+The output is a current summed into a tapped resistor R_ref and copied to the pin by a unity-gain
+buffer. Three currents make up the sum:
+
+- a PTAT current, the base-emitter difference of Q1 (20 units at 12.5 nA each) and Q2 (160 units
+  at 1.56 nA each) across R1. Loop amplifier A1 holds node a and the selected tap of R1 at the
+  same voltage, and the PMOS gate line pg carries the result to every PTAT source.
+- a CTAT current Vbe3/R2. Loop amplifier A2 forces the base-emitter voltage of Q3 (8 units, fed
+  with the PTAT current) across R2 through the gate line pv.
+- a small correction current I_NL, which leaves the sum. Q3 carries the PTAT current and Q4
+  (27 units) half the output current, which is nearly constant, so Vbe3 - Vbe4 holds a T ln T
+  term that cancels the curvature left in Vbe3. A3 holds the node e_nl at Vbe3, R_NL sits
+  between e_nl and Q4, and the summer sinks one eighth of R_NL's current from R_ref.
+
+The summer mirrors two pg units and two pv units into R_ref. Every precision resistor is a whole
+number of one rhigh unit (4 um x 74 um, 25.7 kohm), so the output depends on the ratios
+R_ref/R1, R_ref/R2 and R2/R_NL and the resistors' own temperature coefficient drops out. The
+ratio scripts fitted R2/R1 = 4.196 and R2/R_NL = -0.219 on ngspice extractions of npn13G2 at
+Q3's bias and of the real pair's dVbe. Because the fitted R2/R_NL is negative, the correction
+current is subtracted rather than added.
+
+Range select is a transmission gate in the summer that passes either the top of R_ref (0.50 V)
+or its midpoint (0.25 V) to the buffer input. No current flows through it. The buffer is a
+PMOS-input two-stage Miller amplifier whose output stage is biased from a copy of the output
+current, so it keeps its current in the 1 Mohm load at the cold, slow corner.
+
+```
+              pg, pv, pcas                        top / mid        sense
+ +-----------+ ----------> +--------------+ ---------------> +--------+ --> vref
+ |   core    |     pn      |    summer    |   range select   | buffer |     1 Mohm || 10 pF
+ | Q1/Q2, R1 | <---------- | I_P + I_V    |                  +--------+
+ | tap sel.  |     q4      | into R_ref   |
+ | A1 to A3  |             | - I_NL       |
+ |           |             +--------------+
+ | Q3, Q4, R |
+ +-----------+                 +----------+
+        ^                      | start-up | pulls pg and pv low until copies of their
+        +------ pg, pv ------- +----------+ currents pass (vdd - Vbe)/R_s
+```
+
+The drawn core measures 783.5 um x 477.6 um. In the CI run of 2dd32d4 it had no DRC marker and
+matched its schematic in LVS (818 devices and 14 ports).
+
+![Drawn core](layout/core.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | core rail, 1.14 to 1.32 V |
+| vss | ground | |
+| vref | output | 0.50 V or 0.25 V, for a load of 1 Mohm in parallel with 10 pF |
+| range_high | input | high selects 0.50 V, low selects 0.25 V |
+| trim4 to trim0 | input | five-bit binary trim code, 0 to 31, trim4 the most significant bit. A higher code gives a higher output |
+
+The digital inputs are static CMOS levels referred to vdd and vss. They feed gates only (the
+decoder in the core and the range inverter in the summer) and must be held at a rail while the
+reference is in use. The testbenches drive each of them through 10 kohm.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply vdd | 1.14 to 1.32 V |
+| Temperature | -20 to 100 C |
+| Load on vref | 1 Mohm in parallel with 10 pF |
+| Trim conditions | 27 C, 1.2 V, one code a range |
+
+The figures below are simulated at three corners: tt_27C_1v20 (typical, 27 C, 1.2 V),
+ss_m20C_1v14 (slow MOS with worst-case resistors, capacitors and bipolars, -20 C, 1.14 V) and
+ff_100C_1v32 (fast MOS with best-case passives, 100 C, 1.32 V).
+
+## Electrical characteristics
+
+Every figure comes from the CI run of 2dd32d4 (`signoff run signoff/beicor.toml` on a clean
+clone) unless its row names another run. In the source column, extracted means the core
+simulated from its extracted netlist with the summer, start-up and buffer as schematics, which
+is how every bench of this configuration runs. The sign-off table of that run calls these
+figures "on the schematic", because three of the four cells are schematics. Nominal models
+are used at each corner unless a row names samples. Typical is the nominal instance at
+tt_27C_1v20, and where two figures are given the 0.50 V range comes first. Code 16 is the
+untrimmed code.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification's limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Output error, untrimmed | code 16, both ranges, 3 corners | +0.25 | +0.25, +0.26 | +0.41 | % | -3 to +3 at typical, -4 to +4 at every corner | extracted | met |
+| Spread before trim | 0.50 V range, 20 samples at tt, sigma/mean | | 1.018 | | % | at most 0.833 (3 sigma at most 2.5) | extracted | unmet |
+| Output error after trim | 27 C, 1.14 to 1.32 V, both ranges, 3 corners x 20 samples | -0.153 | -0.029, -0.017 (1.2 V) | +0.147 | % | -0.4 to +0.4 | extracted | met |
+| Box temperature coefficient after trim | -20 to 100 C, both ranges, 3 corners x 20 samples | 1.2 | 8.1, 4.9 | 144.6 | ppm/C | at most 30 | extracted | unmet (53 of 120 over) |
+| Box temperature coefficient after trim, nominal | -20 to 100 C, both ranges, 3 corners | 4.9 | 8.1, 4.9 | 11.6 | ppm/C | at most 12 at typical (stretch) | extracted (ss and ff: note 1) | met |
+| Trim span of R1, narrower side | 3 corners x 20 samples | 9.118 | 9.143 | 9.169 | % | at least 9 | extracted | met |
+| Largest trim step of R1 | 3 corners x 20 samples | 0.591 | 0.590 | 0.597 | % | at most 0.6 | extracted | met |
+| Supply current, with the 1 Mohm load | 0.50 V range, code 16, tt | | 8.00 | | uA | at most 10 (typical, 1.2 V, 27 C only) | extracted | met |
+| Supply current at the other corners | as above, ss and ff | 5.75 (ss) | | 12.89 (ff) | uA | none | extracted (note 2) | |
+| Supply rejection at 1 kHz | code 16, both ranges, 3 corners | 55.9 | 66.0, 74.1 | 74.1 | dB | at least 40 | extracted | met |
+| Settling 100 us after the ramp ends | 10 us and 1 ms supply ramps, both ranges, 3 corners | 0.0003 | 0.17, 0.37 (10 us ramp) | 0.55 | % of final | at most 1 | extracted | met |
+| Core start-up, PTAT current within 1 % | zero-current state, 1 us and 10 us ramps, 3 corners | 49.7 | 71.8 to 74.5 | 106.0 | us | at most 50 | extracted (note 3) | not measured, unmet where printed |
+| Phase margin, buffer | 1 Mohm and 10 pF, codes 0, 16, 31 and the 0.25 V range, 3 corners | 70.5 | 76.4 to 85.7 | 93.4 | deg | at least 55 | extracted | met |
+| Phase margin, PTAT loop | codes 0, 16 and 31, 3 corners | 61.4 | 61.7 to 61.8 | 63.2 | deg | at least 55 | extracted | met |
+| Phase margin, Vbe loop | codes 0, 16 and 31, 3 corners | 57.7 | 60.6 to 60.7 | 66.8 | deg | at least 55 | extracted | met |
+| Phase margin, both core loops, core alone | codes 0, 16 and 31, 3 corners | 57.7 | 60.6 to 61.8 | 66.8 | deg | at least 55 | extracted (note 4) | met |
+| Output noise density at 10 kHz | code 16, both ranges, 3 corners, from .noise | 0.42 | 0.87, 0.46 | 0.94 | uV/rtHz | at most 1 (stretch) | extracted | met |
+| Model against transistors | -20 to 100 C, both ranges, tt | | | | mV | at most 0.5 | model | not measured |
+
+Notes:
+
+1. The nominal runs at ss and ff are `signoff sim signoff/beicor.toml trim --corner CORNER
+   --samples 0` on commit 64b6cdd (the same circuits as 2dd32d4), because a whole run makes
+   the trim bench's nominal run at tt only. They read 9.2 and 7.4 ppm/C at ss_m20C_1v14 and
+   11.6 and 8.1 ppm/C at ff_100C_1v32. The specification's stretch limit applies at typical
+   alone.
+2. Printed by the function bench at each corner in the same run. The specification gives the
+   supply current at typical only, and the row judges that corner alone.
+3. The startup bench gave no figure in this run: at every corner one slow-ramp case stopped
+   with "timestep too small" (the 10 ms ramp at tt and ss, in one npn13G2 of the extracted
+   core, and the 1 ms ramp at ff), and a bench that fails gives the row nothing. The figures
+   shown are those that the bench printed for the cases that finished, and they are not a
+   sign-off. In every slow ramp that finished, the PTAT current was settled when the ramp
+   ended.
+4. From the CI run of 2dd32d4 on signoff/core.toml, the drawn core with its own compensation
+   and no summer, start-up or buffer.
+
+Two limits are printed for information only and gate nothing: the box temperature coefficient
+at typical (at most 12 ppm/C) and the noise density (at most 1 uV/rtHz), the specification's
+stretch rows.
+
+## Output over temperature
+
+The first picture shows the trimmed output of the nominal instance from -20 to 100 C at each
+corner's supply, after the trim search has picked each range's code at 27 C and 1.2 V. Its
+box temperature coefficient is 8.1 and 4.9 ppm/C at tt, 9.2 and 7.4 ppm/C at ss and 11.6 and
+8.1 ppm/C at ff (0.50 V range first). The second picture shows every mismatch sample of
+the CI run of 2dd32d4 after its own trim, as an error against the nominal output. Mismatch
+leaves each sample with a slope of its own that a single trim at 27 C cannot take out, so the
+box temperature coefficient spreads from 1.2 to 144.6 ppm/C and 53 of the 120 figures exceed
+the specification's 30 ppm/C. On the schematic most of that spread was traced to the mismatch
+of A1's and A2's fold sinks (failure note "Trimmed box TC spread over mismatch"). Why the
+drawn core spreads further has not been measured.
+
+![Output after trim, nominal models](datasheet/vref_temperature.png)
+
+![Output error after trim, mismatch samples](datasheet/vref_samples.png)
+
+## Trim and range select
+
+R1 is a Kelvin string of a fixed base and 31 equal segments, each with the area of one rhigh
+unit, so that every step carries a unit's mismatch and no more. A static decoder in the core
+turns trim4 to trim0 into 32 select lines, and exactly one NMOS switch joins its tap to A1's
+input. A1's other input reaches node a through one equal switch that is always on, so the gate
+currents of the two switches cancel. A1 senses the tap, so no switch carries the PTAT current
+and switch resistance never enters the output. A higher code selects a shorter R1, a larger
+PTAT current and a higher output. Code 16 is the untrimmed code.
+
+The trim is made once for each range at 27 C and 1.2 V:
+
+1. Select the range with range_high and set code 16.
+2. Measure vref and work out the code from the error. One code moves the output by about
+   0.30 %, since about half of the output follows the PTAT current.
+3. Measure that code and its two neighbours, and keep the code whose output lies nearest the
+   nominal 0.50 V or 0.25 V. The output rises with the code, so once the nearest measured code
+   has both neighbours measured it is the nearest of all 32.
+4. Repeat in the other range. The system stores both codes and applies the one that belongs
+   to the selected range.
+
+The trim bench follows the same procedure, with one shortcut that silicon does not have: it
+reads all 32 tap voltages of the string from one operating point at code 16 and predicts every
+code's output from them before it measures the best code and its neighbours. The picture
+shows that prediction at each corner with the nominal models, and the codes that the search
+measured in both ranges. The transfer runs from -4.2 % at code 0 to +5.2 % at code 31 at tt,
+and a step moves the output by 0.25 % at the low codes and 0.36 % at the high ones. The
+nominal instance trims to code 15 at tt and ff and to code 14 at ss. Over the 20 samples of
+the CI run the chosen codes lie between 9 and 23, so the range leaves at least 8 codes of
+margin at each end, and a sample can take different codes in the two ranges.
+
+![Trim transfer](datasheet/trim_transfer.png)
+
+Range select is a transmission gate with an inverter in the summer. It passes the top of
+R_ref (0.50 V) or its midpoint (0.25 V) to the buffer, and no current flows through it, so both
+ranges share the same summed current. The two ranges can still want different codes, because
+the buffer's offset and the switch leakage are not scaled with the range.
+
+## Start-up and settling
+
+Both core loops have a stable state with no current, where pg and pv sit at vdd. The start-up
+pulls both gate lines low until a small PMOS copy of each line's current passes a trip current
+taken from (vdd - Vbe)/R_s on rhigh. That reference follows the core current over the
+resistor corners, so one trip point serves every corner. Once the copies win, the
+pull-downs' gates sit 0.4 to 0.7 V above their sources and only leakage stays on the lines.
+The start-up needs no pin and no clock. In the CI run of 2dd32d4 the trip lay at 0.33 to 0.39
+of the working PTAT current at tt, 0.36 to 0.44 at ss and 0.32 to 0.38 at ff on pg (codes 31
+to 0), and at 0.29, 0.24 and 0.45 on pv.
+
+After release, A1 winds up while node a and the tap charge, and the PTAT current and the output
+overshoot before the loop takes them back. From a 10 us supply ramp at code 16 the output
+peaked at 712 mV at tt (38 us after the ramp began), 687 mV at ss and 619 mV at ff, and came
+within 1 % of its final value 59, 97 and 62 us after the ramp ended (98.5 us at ss from the
+zero-current state). Of the slow ramps, the 1 ms ramp at tt and the 10 ms ramp at ff were
+settled when they ended, and at ss the output needed 61 us after the end of the 1 ms ramp. The
+10 ms ramp at tt and ss and the 1 ms ramp at ff stopped in the simulator (note 3 of the
+table). A circuit that uses vref should not rely on it for about the first 100 us after the
+supply has reached its final value.
+The settling row of the specification (within 1 % of final 100 us after a 10 us or a 1 ms
+ramp) is met with 0.55 % at worst. The start-up row (the PTAT current within 1 % in 50 us)
+is not: the cases that finished took up to 74.5 us at tt and 106.0 us at ss, and the run gave
+the row no figure (note 3 of the table).
+
+The picture shows the 10 us ramp case of that run at each corner, with the PTAT string
+voltage (node b against bot), which follows the PTAT current.
+
+![Start-up from a 10 us supply ramp](datasheet/startup.png)
+
+## Supply rejection and noise
+
+The supply rejection is taken with a small signal on vdd through 1 ohm, at code 16 with the
+specified load, from the operating point that a supply ramp reaches (signoff notes that this
+point comes from ngspice's transient and not from Newton). At 1 kHz the specification's 40 dB
+is met with 55.9 dB at worst (ff, 0.50 V range). The rejection is flat up to a few hundred
+hertz and falls above about 1 kHz, to 27.7 dB at worst near 20 kHz (ss,
+0.50 V range) and 28.3 dB near 300 kHz (ss, 0.25 V range), before it rises again above about
+500 kHz. Supply noise between about 10 kHz and 500 kHz therefore reaches vref with only about
+30 dB of rejection, and a consumer that is sensitive there should filter vref or its supply.
+The curves come from `signoff sim signoff/beicor.toml psrr --corner CORNER --samples 0` on
+commit 64b6cdd, whose deck adds the sweep after its figures. Their 1 kHz figures are the CI
+run's to the printed digit.
+
+![Supply rejection](datasheet/psrr.png)
+
+The noise density is the ngspice .noise estimate at the same kind of operating point, code 16,
+with the specified load. At 10 kHz it is 0.80 to 0.94 uV/rtHz in the 0.50 V range and 0.42 to
+0.48 uV/rtHz in the 0.25 V range over the corners, inside the specification's stretch limit of
+1 uV/rtHz. The 0.25 V range taps R_ref at its midpoint, so it carries about half the noise of
+the 0.50 V range. Below about 1 kHz flicker noise takes over and the density rises to 5.2 to
+6.6 uV/rtHz at 10 Hz in the 0.50 V range. Above about 20 kHz it falls to near 0.2 uV/rtHz. The
+curves come from `signoff sim signoff/beicor.toml noise --corner CORNER --samples 0` on commit
+64b6cdd, whose deck adds the sweeps after its figures. Their 10 kHz figures are the CI run's
+to the printed digit.
+
+![Output noise density](datasheet/noise.png)
+
+## Design limits
+
+The core runs legs of about 250 nA, so the design rests on two limits of its own besides the
+specification's rows. They are targets of the architecture and not rows of the
+specification.
+
+Leakage. At 100 C every junction and switched-on gate on a core node is a current that moves
+the output. No p+ junction in an n-well at vdd and no switched-on gate may touch the R1 string,
+the tap, node a or node bot, except two matched pairs whose currents cancel: the selected
+switch with the always-on switch on node a, and the drains of the cascodes that feed a and b.
+The 140 dummy collectors on node a leak like Q2's 160 collectors on bot (about 1.3 nA at
+100 C), so that leak cancels in dVbe. For every high-impedance core node (string and tap, a,
+bot, c3, e, e_nl, q4, top, mid) the leakage not matched on the other leg must stay under
+0.03 % of the node's current at ff, 100 C, 1.32 V, about 100 pA on the PTAT leg, and the
+start-up may leave at most 50 pA on each gate line. The leakage bench (`make leakage`) has run
+on the schematic only (commit f4ea74a). There node a against bot read 3.0, -0.9 and 21.1 pA at
+tt, ss and ff, inside the limit, but at ff_100C_1v32 the string, e_nl and top carried 0.078 %,
+0.078 % and 0.056 % of their currents unmatched, over it. The released start-up left 4.2 and
+5.2 pA on pg and pv at tt, 1.3 and 2.1 pA at ss and 23.6 and 18.1 pA at ff in the CI run of
+2dd32d4, inside its limit.
+
+Headroom. The headroom budget is set at ss, -20 C, 1.14 V, where the core nodes may sit at up
+to 0.70 V under two PMOS devices of about 0.15 V each, and the folded-cascode outputs of A1 to
+A3 must leave every input device at least 0.1 V. The buffer's tail needs about 0.2 V at a
+0.50 V input. At ff, 100 C, 1.32 V the budget puts A1's inputs near 0.40 V with its pair in
+weak inversion. No bench prints these margins, so they are not measured as figures. A lack of
+headroom at ss_m20C_1v14 would show in the function, trimmed output and loop gain figures
+there, which read +0.41 %, within 0.15 % and 48.9 to 52.2 dB.
+
+## Behavioural model
+
+The behavioural model for simulation at the top level is written in Verilog-A for OpenVAF as
+model/beicor.va, and doc/model.rst describes how to use it. It gives vref against
+temperature, range, trim code and supply, with its parameters taken from the block
+simulations. Its agreement with the transistors over temperature at typical, which the
+specification limits to 0.5 mV, is not measured yet, and the model is not part of the run that
+this datasheet quotes.
+
+## Open items
+
+Nothing in this datasheet is signed off. The CI run of 2dd32d4 ended SIGNOFF OPEN on
+signoff/beicor.toml, with every failed row on the project's pending list, and SIGNOFF PASS on
+signoff/core.toml. The rows of the specification that are not met or not measured are:
+
+| Row | Specification's limit | Best figure (run) | Reason |
+|---|---|---|---|
+| tc_box | at most 30 ppm/C | 1.2 to 144.6 ppm/C, 53 of 120 figures over (CI run of 2dd32d4) | Mismatch, above all in the fold sinks of A1 and A2, leaves each sample a slope that the trim at 27 C does not remove. Three sizing attempts are recorded in the failure note "Trimmed box TC spread over mismatch", and the best of them is not in the product |
+| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % (CI run of 2dd32d4) | The schematic read 0.75 %. The drawn devices and their extracted sizes add spread that has not been split yet |
+| core_startup | at most 50 us | 49.7 to 106.0 us as printed, no figure judged (CI run of 2dd32d4) | A1 winds up while node a and the tap charge, and the loop then needs tens of microseconds to recover (failure notes "PTAT current overshoots after the current-trip start-up lets go" and "PTAT loop start-up time", eleven attempts). In this run one slow-ramp case stopped with "timestep too small" at every corner, so the row had no figure |
+| model_agreement | at most 0.5 mV | not measured | The Verilog-A model and its bench are not built yet |
+
+The project also keeps these items of its own open:
+
+| Item | Where it stands | Reason |
+|---|---|---|
+| Loop gain of the core loops, 60 dB | 43.9 to 44.1 dB (PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss, 34.9 to 35.6 dB at ff (CI run of 2dd32d4) | The gate leakage of the PMOS devices on pg and pv acts as a conductance on the lines (failure note "Gate leakage on the gate lines limits the loop gain"). Two-stage amplifiers were tried and dropped |
+| Systematic offset of A3, 0.1 mV | -0.22 to -0.98 mV at tt and up to -2.8 mV at ff, 100 C (offsets bench on the schematic) | A1, A2 and the buffer stay under 0.1 mV at every corner. The offsets bench is not part of the CI run |
+| Leakage limit of the core nodes | over at ff_100C_1v32 on the string, e_nl and top (schematic) | See the design limits above. Not yet run on the extracted core |
+| Crossings outside the locked corners | run on the schematic only | With the passives at bcs the startup and leakage benches gave no figure. At ff, -20 C, 1.14 V the trip falls to 0.22 to 0.27 of the working current on pg. Start-up time is missed there as at tt and ss |
+| Behavioural model | not built | |
+| Own rule decks inside the sign-off | `make own-rules` runs them on the drawn core in CI, with no marker | signoff's kind analog takes no decks of the project's own, so they cannot run inside `signoff run` |
+| Planted faults | two so far, range select in a circuit and Q1's row list in the layout | The second circuit fault, which must move a figure of the model, comes with the model |
+| CI time, 30 minutes | 53 minutes for `make test` in the CI run of 2dd32d4 | The trim bench's 61 runs on the extracted core took 30 minutes of it, and the core configuration's stability bench 10 |
+
+## Pictures
+
+The pictures in doc/datasheet/ are drawn by `make datasheet-plots` (beicor/plots.py) from the
+run folders of `signoff run` and `signoff sim`. It fails on a missing or unreadable input
+instead of drawing a gap, and checks each swept curve against the figure that its bench
+printed. A whole run makes the trim bench's nominal run at tt only, so `make datasheet-runs`
+adds the nominal runs at ss and ff. The pictures of this revision come from these runs:
+
+| Picture | Runs |
+|---|---|
+| vref_temperature, trim_transfer | CI run of 2dd32d4 at tt, and `signoff sim signoff/beicor.toml trim --samples 0` at ss and at ff on commit 64b6cdd, as `make datasheet-runs` runs it |
+| vref_samples, startup | CI run of 2dd32d4 |
+| psrr, noise | `signoff sim signoff/beicor.toml psrr` and `noise`, one corner a run, on commit 64b6cdd |
+
+The CI run of 2dd32d4 predates the sweeps in the psrr and noise decks, so a whole run of a
+later commit gives every picture from its own folder.
