@@ -7,7 +7,7 @@ hold its output within 30 ppm/C from -20 to 100 C on under 10 uA. It is delivere
 with its SPICE netlists for simulation at the top level.
 
 The core (bipolars, precision resistors, tap selector with its decoder, and the three loop
-amplifiers) is drawn and every core figure below comes from its extracted netlist. The summer,
+amplifiers) is drawn, and the benches simulate it from its extracted netlist. The summer,
 start-up and buffer are simulated from their schematics with estimated wire loads.
 
 ## How it works
@@ -25,8 +25,8 @@ buffer. Three currents make up the sum:
   term that cancels the curvature left in Vbe3. A3 holds the node e_nl at Vbe3, R_NL sits
   between e_nl and Q4, and the summer sinks one eighth of R_NL's current from R_ref.
 
-The summer mirrors two pg units and two pv units into R_ref. Every precision resistor is a whole
-number of one rhigh unit (4 um x 74 um, 25.7 kohm), so the output depends on the ratios
+The summer mirrors two pg units and two pv units into R_ref. Every precision resistor is built
+from rhigh units of 4 um x 74 um (25.7 kohm), so the output depends on the ratios
 R_ref/R1, R_ref/R2 and R2/R_NL and the resistors' own temperature coefficient drops out. The
 ratio scripts fitted R2/R1 = 4.196 and R2/R_NL = -0.219 on ngspice extractions of npn13G2 at
 Q3's bias and of the real pair's dVbe. Because the fitted R2/R_NL is negative, the correction
