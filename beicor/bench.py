@@ -1,5 +1,6 @@
 """Shared plumbing for the command benches: signoff's environment, the top netlist and an ngspice run."""
 
+import math
 import os
 import re
 import subprocess
@@ -47,6 +48,11 @@ def other_op(setting):
 
 FROM_NODESET = "optran 1 1 0 50n 300u 10u"
 
+# The first operating point of the small-signal benches, as in the trim bench: a 150 us ramp
+# with Newton in front, finished by Newton from its nodeset. Before their analyses ngspice
+# runs the deck's optran setting again, so the analyses start from that nodeset, not from a ramp.
+SHORT_RAMP = "optran 1 0 0 50n 150u 10u"
+
 # The working-state check printed at every operating point of the whole reference: the core
 # current, vref, the start-up's state and the PTAT string, which the low-current state leaves
 # under a millivolt.
@@ -63,6 +69,25 @@ echo "op_string_v = $&string_v"
 
 class BenchError(RuntimeError):
     pass
+
+
+def working_state(log, name):
+    """{core_ua, vref_v, released, string_v} of the log's one OP_CHECK, once it is the released
+    working state of range name (high or low)."""
+    state = {}
+    for key in ("core_ua", "vref_v", "released", "string_v"):
+        found = values(log, f"op_{key}")
+        if len(found) != 1:
+            raise BenchError(f"{name} range: {len(found)} values of op_{key} in the log, not one")
+        state[key] = found[0]
+    # the low-current state is released, with current and an output, and only its PTAT string
+    # tells it apart (under a millivolt against about 60 mV)
+    if (state["released"] != 1.0 or state["core_ua"] < 1.0 or state["string_v"] < 0.03
+            or abs(state["vref_v"] / NOMINAL[name] - 1) > 0.1):
+        raise BenchError(f"{name} range: not the working state (supply {state['core_ua']:g} uA, vref "
+                         f"{state['vref_v']:g} V, PTAT string {state['string_v']:g} V, start-up released "
+                         f"{state['released']:g})")
+    return state
 
 
 def environment():
@@ -203,6 +228,39 @@ def break_flat(lines, subckt, instance, load, node):
             hits += 1
         out.append(line)
     return out, hits
+
+
+def first_nodeset(circuit, folder, name):
+    """Nodeset lines for circuit (the whole reference as xdut, range name) from its first
+    operating point: the short ramp, and the ramp alone where that misses the working state."""
+    for deck_name, setting in ((f"first_{name}", SHORT_RAMP), (f"first_{name}_ramp", other_op(FIRST_OP))):
+        deck = "\n".join([f"* first operating point, {NOMINAL[name]:.2f} V range", circuit, ".control",
+                          setting, "op", OP_CHECK, f"print all > nodes_{name}.txt", ".endc", ".end", ""])
+        try:
+            working_state(run(deck, folder, deck_name), name)
+        except BenchError as problem:
+            failure = problem
+            print(f"# {deck_name}: {problem}")
+            continue
+        return nodeset(Path(folder) / f"nodes_{name}.txt")
+    raise failure
+
+
+def curve(path, points):
+    """The (frequency, value) rows of a sweep that wrdata wrote, all points there and finite."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as problem:
+        raise BenchError(f"cannot read {path}: {problem}") from None
+    try:
+        table = [(float(row[0]), float(row[1])) for row in rows if len(row) == 2]
+    except ValueError:
+        raise BenchError(f"{path}: a row is not two numbers") from None
+    if len(table) != len(rows) or len(table) != points:
+        raise BenchError(f"{path}: {len(table)} rows of two numbers in {len(rows)}, not {points}")
+    if not all(math.isfinite(value) for row in table for value in row):
+        raise BenchError(f"{path}: a value is not finite")
+    return table
 
 
 def run(deck, folder, name, strict=True):
