@@ -48,9 +48,10 @@ def other_op(setting):
 
 FROM_NODESET = "optran 1 1 0 50n 300u 10u"
 
-# The first operating point of the small-signal benches, as in the trim bench: a 150 us ramp
-# with Newton in front, finished by Newton from its nodeset. Before their analyses ngspice
-# runs the deck's optran setting again, so the analyses start from that nodeset, not from a ramp.
+# A first operating point from a 150 us ramp with Newton in front, finished by Newton from its
+# nodeset. The ramp alone had to run to 300 us to settle, twice as long (extracted core at tt,
+# trim bench, sample 2: 35 s and 2.6 s against 64 s, outputs within 4 uV). ngspice runs a deck's
+# optran setting again before each analysis, so the analyses start from that nodeset.
 SHORT_RAMP = "optran 1 0 0 50n 150u 10u"
 
 # The working-state check printed at every operating point of the whole reference: the core
@@ -230,11 +231,17 @@ def break_flat(lines, subckt, instance, load, node):
     return out, hits
 
 
-def first_nodeset(circuit, folder, name):
+def first_nodeset(circuit, folder, name, near=""):
     """Nodeset lines for circuit (the whole reference as xdut, range name) from its first
-    operating point: the short ramp, and the ramp alone where that misses the working state."""
-    for deck_name, setting in ((f"first_{name}", SHORT_RAMP), (f"first_{name}_ramp", other_op(FIRST_OP))):
-        deck = "\n".join([f"* first operating point, {NOMINAL[name]:.2f} V range", circuit, ".control",
+    operating point: Newton from near (the other range's nodeset) where given, then the short
+    ramp, and the ramp alone where those miss the working state."""
+    # A failed Newton from nothing leaves ngspice a pivot order with about twelve times the
+    # fill-ins, and the ramp behind it then ran 377 s in the 0.25 V range at ss where the ramp
+    # alone took 38 s. Newton from the 0.50 V range's nodeset took 2.5 s there.
+    tries = [(f"first_{name}_near", FROM_NODESET, near)] if near else []
+    tries += [(f"first_{name}", SHORT_RAMP, ""), (f"first_{name}_ramp", other_op(FIRST_OP), "")]
+    for deck_name, setting, start in tries:
+        deck = "\n".join([f"* first operating point, {NOMINAL[name]:.2f} V range", circuit, start, ".control",
                           setting, "op", OP_CHECK, f"print all > nodes_{name}.txt", ".endc", ".end", ""])
         try:
             working_state(run(deck, folder, deck_name), name)

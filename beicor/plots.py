@@ -199,37 +199,36 @@ def rising(frequencies, path):
         raise PlotError(f"{path}: the frequencies do not rise from above zero")
 
 
+def range_sweeps(folder, bench, figure_name):
+    """(frequencies, {range: values}, {range: printed figure}) from a small-signal bench's
+    {bench}_high.txt and {bench}_low.txt and the figures in its command.log."""
+    folder = Path(folder)
+    tables = {name: read_table(folder / f"{bench}_{name}.txt", 2) for name in NOMINAL}
+    frequencies = tables["high"][:, 0]
+    rising(frequencies, folder / f"{bench}_high.txt")
+    if tables["low"].shape != tables["high"].shape or np.any(tables["low"][:, 0] != frequencies):
+        raise PlotError(f"{folder}: the two ranges' {bench} sweeps have different frequencies")
+    log = folder / "command.log"
+    figures = printed(read_log(log), figure_name, log)
+    if len(figures) != 2:
+        raise PlotError(f"{log}: {len(figures)} {figure_name} figures, expected one a range")
+    return frequencies, {name: tables[name][:, 1] for name in NOMINAL}, dict(zip(NOMINAL, figures))
+
+
 def psrr_sweep(folder):
     """(frequencies, {range: rejection in dB}), checked against the bench's 1 kHz figures."""
-    folder = Path(folder)
-    path = folder / "psrr_sweep.txt"
-    table = read_table(path, 3)
-    rising(table[:, 0], path)
-    curves = {"high": table[:, 1], "low": table[:, 2]}
-    figures = printed(read_log(folder / "run.log"), "psrr_db", folder / "run.log")
-    if len(figures) != 2:
-        raise PlotError(f"{folder / 'run.log'}: {len(figures)} psrr_db figures, expected one a range")
-    for name, figure in zip(NOMINAL, figures):
-        swept = at_frequency(table[:, 0], curves[name], PSRR_HZ)
+    frequencies, curves, figures = range_sweeps(folder, "psrr", "psrr_db")
+    for name, figure in figures.items():
+        swept = at_frequency(frequencies, curves[name], PSRR_HZ)
         if abs(swept - figure) > AGREEMENT_DB:
-            raise PlotError(f"{path}: {RANGE_LABEL[name]} reads {swept:.2f} dB at 1 kHz, the bench printed {figure:.2f} dB")
-    return table[:, 0], curves
+            raise PlotError(f"{folder}: {RANGE_LABEL[name]} reads {swept:.2f} dB at 1 kHz, the bench printed {figure:.2f} dB")
+    return frequencies, curves
 
 
 def noise_sweep(folder):
     """(frequencies, {range: density in uV/rtHz}), checked against the bench's 10 kHz figures."""
-    folder = Path(folder)
-    tables = {name: read_table(folder / f"noise_sweep_{name}.txt", 2) for name in NOMINAL}
-    frequencies = tables["high"][:, 0]
-    rising(frequencies, folder / "noise_sweep_high.txt")
-    if tables["low"].shape != tables["high"].shape or np.any(tables["low"][:, 0] != frequencies):
-        raise PlotError(f"{folder}: the two ranges' noise sweeps have different frequencies")
-    figures = printed(read_log(folder / "run.log"), "density_uv", folder / "run.log")
-    if len(figures) != 2:
-        raise PlotError(f"{folder / 'run.log'}: {len(figures)} density_uv figures, expected one a range")
-    curves = {}
-    for name, figure in zip(NOMINAL, figures):
-        curves[name] = tables[name][:, 1]
+    frequencies, curves, figures = range_sweeps(folder, "noise", "density_uv")
+    for name, figure in figures.items():
         if np.any(curves[name] <= 0):
             raise PlotError(f"{folder}: {RANGE_LABEL[name]} has a density that is not positive")
         swept = 10 ** at_frequency(frequencies, np.log10(curves[name]), NOISE_HZ)
@@ -349,7 +348,7 @@ def draw_psrr(plt, runs, corners, path):
         frequencies, curves = psrr_sweep(folder)
         for name, style in (("high", "-"), ("low", "--")):
             axis.semilogx(frequencies, curves[name], style, color=color, label=f"{corner_label(corner)}, {RANGE_LABEL[name]}")
-        inputs.append(folder / "psrr_sweep.txt")
+        inputs += [folder / f"psrr_{name}.txt" for name in NOMINAL]
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("supply rejection (dB)")
     axis.set_title("Supply rejection, code 16, 1 Mohm || 10 pF")
@@ -367,7 +366,7 @@ def draw_noise(plt, runs, corners, path):
         frequencies, curves = noise_sweep(folder)
         for name, style in (("high", "-"), ("low", "--")):
             axis.loglog(frequencies, curves[name], style, color=color, label=f"{corner_label(corner)}, {RANGE_LABEL[name]}")
-        inputs += [folder / f"noise_sweep_{name}.txt" for name in NOMINAL]
+        inputs += [folder / f"noise_{name}.txt" for name in NOMINAL]
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (uV/rtHz)")
     axis.set_title("Output noise density from .noise, code 16")

@@ -39,16 +39,16 @@ echo "density_10k = $&density"
 """
 
 
-def density(env, cells, folder, name):
+def density(env, cells, folder, name, near=""):
     circuit = bench.ramped(env, cells, SUPPLY, CODE, name == "high")
-    start = bench.first_nodeset(circuit, folder, name)
+    start = bench.first_nodeset(circuit, folder, name, near)
     log = bench.run(noise_deck(circuit, start, name), folder, f"spectrum_{name}")
     state = bench.working_state(log, name)
     figure = bench.values(log, "density_10k")
     if len(figure) != 1:
         raise bench.BenchError(f"{name} range: {len(figure)} noise densities at 10 kHz, not one")
     table = bench.curve(folder / f"noise_{name}.txt", CURVE_POINTS)
-    return state, figure[0], table
+    return state, figure[0], table, start
 
 
 def main():
@@ -60,9 +60,11 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     failures = 0
+    # the 0.25 V range starts from the 0.50 V range's nodeset
+    near = ""
     for name in ("high", "low"):
         try:
-            state, figure, table = density(env, cells, folder, name)
+            state, figure, table, near = density(env, cells, folder, name, near)
         except (bench.BenchError, ValueError) as problem:
             print(f"noise: {problem}", file=sys.stderr)
             failures += 1

@@ -36,16 +36,16 @@ wrdata psrr_{name}.txt rejection
 """
 
 
-def rejection(env, cells, folder, name):
+def rejection(env, cells, folder, name, near=""):
     circuit = bench.ramped(env, cells, SUPPLY, CODE, name == "high")
-    start = bench.first_nodeset(circuit, folder, name)
+    start = bench.first_nodeset(circuit, folder, name, near)
     log = bench.run(rejection_deck(circuit, start, name), folder, f"rejection_{name}")
     state = bench.working_state(log, name)
     figure = bench.values(log, "rejection_db")
     if len(figure) != 1:
         raise bench.BenchError(f"{name} range: {len(figure)} rejection values at 1 kHz, not one")
     table = bench.curve(folder / f"psrr_{name}.txt", CURVE_POINTS)
-    return state, figure[0], table
+    return state, figure[0], table, start
 
 
 def main():
@@ -57,9 +57,11 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     failures = 0
+    # the 0.25 V range starts from the 0.50 V range's nodeset
+    near = ""
     for name in ("high", "low"):
         try:
-            state, figure, table = rejection(env, cells, folder, name)
+            state, figure, table, near = rejection(env, cells, folder, name, near)
         except (bench.BenchError, ValueError) as problem:
             print(f"psrr: {problem}", file=sys.stderr)
             failures += 1

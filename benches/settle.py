@@ -27,9 +27,10 @@ def circuit(env, cells, supply, high):
     return bench.ramped(env, cells, supply, CODE, high)
 
 
-def final_deck(env, cells, high, setting):
+def final_deck(env, cells, high, setting, start=""):
     return f"""* settle: final state, {'0.50' if high else '0.25'} V range
 {circuit(env, cells, 'dc {vdd}', high)}
+{start}
 .control
 {setting}
 op
@@ -87,18 +88,17 @@ def main():
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     failures = 0
     finals = {}
+    # the final states: a first operating point (the 0.25 V range from the 0.50 V range's
+    # nodeset), finished by Newton from its nodeset
+    near = ""
     for name in ("high", "low"):
         work = folder / f"final_{name}"
         work.mkdir(parents=True, exist_ok=True)
         try:
-            first = bench.FIRST_OP
-            try:
-                finals[name] = final_state(bench.run(final_deck(env, cells, name == "high", first), work, "final"),
-                                           name)
-            except bench.BenchError:
-                print(f"# final {name}: operating point again with the other first setting")
-                finals[name] = final_state(bench.run(final_deck(env, cells, name == "high", bench.other_op(first)),
-                                                     work, "final"), name)
+            powered = circuit(env, cells, "dc {vdd}", name == "high")
+            near = bench.first_nodeset(powered, work, name, near)
+            finals[name] = final_state(bench.run(final_deck(env, cells, name == "high", bench.FROM_NODESET, near),
+                                                 work, "final"), name)
             print(f"op_vref_v = {finals[name]:.6f}")
         except (bench.BenchError, ValueError) as problem:
             print(f"settle: {problem}", file=sys.stderr)

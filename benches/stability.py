@@ -55,20 +55,6 @@ cload vref 0 10p
 FROM_NODESET_GMIN = "optran 1 1 0 500n 300u 10u"
 
 
-def base_deck(env, netlist, code, high, power_up=bench.RAMP):
-    """The unbroken reference from its supply ramp, every net written for the loop decks."""
-    return f"""* stability: operating point at code {code}, {'0.50' if high else '0.25'} V range
-{circuit(env, netlist, code, high)}
-.control
-{power_up}
-op
-{bench.OP_CHECK}
-print all > nodes.txt
-.endc
-.end
-"""
-
-
 def sweep(drive, voltage, current):
     """The probe's AC sweep with its voltage or current source on, written to run_DRIVE.txt."""
     names = [f"v{drive}_re", f"v{drive}_im", f"i{drive}_re", f"i{drive}_im"]
@@ -115,20 +101,12 @@ def working_state(log, name, high):
     return core[0]
 
 
-def base(env, cells, folder, code, high):
-    """The nodeset of one code and range, from its own supply ramp."""
-    name = f"op_{code}_{'high' if high else 'low'}"
-    work = folder / name
+def base(env, cells, folder, code, high, near=""):
+    """The nodeset of one code and range: from near (another base point's nodeset) where given,
+    else from the short supply ramp."""
+    work = folder / f"op_{code}_{'high' if high else 'low'}"
     work.mkdir(parents=True, exist_ok=True)
-    try:
-        first = bench.FIRST_OP
-        log = bench.run(base_deck(env, cells, code, high, first), work, "op")
-        working_state(log, name, high)
-    except bench.BenchError as problem:
-        print(f"stability: {problem}; again with the other first operating point", file=sys.stderr)
-        log = bench.run(base_deck(env, cells, code, high, bench.other_op(first)), work, "op")
-        working_state(log, name, high)
-    return bench.nodeset(work / "nodes.txt")
+    return bench.first_nodeset(circuit(env, cells, code, high), work, "high" if high else "low", near)
 
 
 def with_schematics(cells):
@@ -151,17 +129,22 @@ def main(argv=None):
         cells = with_schematics(cells)
     failures = 0
 
-    def start(key):
+    def start(key, near=""):
         try:
-            return base(env, cells, folder, *key)
+            return base(env, cells, folder, *key, near)
         except (bench.BenchError, ValueError) as problem:
             print(f"stability: {problem}", file=sys.stderr)
             return None
 
-    # base points and loop cases are decks in folders of their own, four at a time
+    # One base point from the supply ramp and the others by Newton from its nodeset: in the
+    # whole CI run of 2dd32d4 one of four ramps at ff ran 11 minutes. Base points and loop
+    # cases are decks in folders of their own, four at a time.
     keys = sorted({(code, high) for _, code, high in cases})
+    first = (16, True) if (16, True) in keys else keys[0]
+    starts = {first: start(first)}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        starts = dict(zip(keys, pool.map(start, keys)))
+        others = [key for key in keys if key != first]
+        starts.update(zip(others, pool.map(lambda key: start(key, starts[first] or ""), others)))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda case: loop_case(env, cells, folder, starts, *case), cases))
     for lines, problems in results:

@@ -34,10 +34,11 @@ def circuit(env, cells, supply, code):
     return bench.ramped(env, cells, supply, code, True)
 
 
-def final_deck(env, cells, code, setting):
-    """The powered reference at one code from its own supply ramp, and the nets the trip deck needs."""
+def final_deck(env, cells, code, setting, start=""):
+    """The powered reference at one code, and the nets the trip deck needs."""
     return f"""* start-up: final state at code {code}
 {circuit(env, cells, 'dc {vdd}', code)}
+{start}
 .control
 {setting}
 op
@@ -136,21 +137,17 @@ wrdata trip_v.txt hold unit_a
 """
 
 
-def final_state(env, cells, folder, code):
+def final_state(env, cells, folder, code, near=""):
     work = folder / f"final_{code}"
     work.mkdir(parents=True, exist_ok=True)
-    first = bench.FIRST_OP
-    try:
-        value = final_values(bench.run(final_deck(env, cells, code, first), work, "final"), code)
-    except bench.BenchError:
-        print(f"# code {code}: operating point again with the other first setting")
-        value = final_values(bench.run(final_deck(env, cells, code, bench.other_op(first)), work, "final"), code)
+    start = bench.first_nodeset(circuit(env, cells, "dc {vdd}", code), work, "high", near)
+    value = final_values(bench.run(final_deck(env, cells, code, bench.FROM_NODESET, start), work, "final"), code)
     print(f"# code {code}: supply {value['core_ua']:.3f} uA, vref {value['vref_v']:.5f} V, PTAT string "
           f"{value['string_v'] * 1e3:.2f} mV, pg {value['pg_v']:.4f} V, pv {value['pv_v']:.4f} V")
     print(f"op_core_ua = {value['core_ua']:.4f}")
     print(f"op_vref_v = {value['vref_v']:.6f}")
     return {"string": value["string_v"], "e": value["e_v"], "vref": value["vref_v"], "pg": value["pg_v"],
-            "pv": value["pv_v"], "pcas": value["pcas_v"], "a": value["a_v"]}
+            "pv": value["pv_v"], "pcas": value["pcas_v"], "a": value["a_v"]}, start
 
 
 def final_values(log, code):
@@ -234,10 +231,12 @@ def main():
     status = 0
 
     # final states
-    state = {}
-    for code in TRIP_CODES:
+    # code 16 from the supply ramp, the others by Newton from its nodeset
+    state, near = {}, ""
+    for code in sorted(TRIP_CODES, key=lambda code: code != CODE):
         try:
-            state[code] = final_state(env, cells, folder, code)
+            state[code], start = final_state(env, cells, folder, code, near)
+            near = near or start
         except bench.BenchError as problem:
             print(f"startup: {problem}", file=sys.stderr)
             status = 1

@@ -17,10 +17,6 @@ SUPPLIES = (1.14, 1.2, 1.26, 1.32)
 SUPPLY_STEP = 0.06
 TEMPS = (-20, 100, 10)
 UNTRIMMED = 16
-# The first operating point comes from a 150 us supply ramp, finished by Newton from its
-# nodeset. The ramp alone had to run to 300 us to settle, twice as long (extracted core at
-# tt, sample 2: 35 s and 2.6 s against 64 s, outputs within 4 uV).
-SHORT_RAMP = "optran 1 0 0 50n 150u 10u"
 
 
 def pin_sources(code, high, supply):
@@ -241,7 +237,7 @@ def trim_search(env, netlist, folder):
     """Each range's code at 27 C and 1.2 V. Returns the untrimmed output, the tap voltages at
     the untrimmed code, {range: code} and {range: {code: output}}. The operating points are left
     in folder as nodes_<range>_<code>.txt."""
-    ramp = bench.run(search_deck(env, netlist, "high", [UNTRIMMED], first=SHORT_RAMP), folder, "ramp",
+    ramp = bench.run(search_deck(env, netlist, "high", [UNTRIMMED], first=bench.SHORT_RAMP), folder, "ramp",
                      strict=False)
     starts = None
     if UNTRIMMED in working_rows(ramp, "high"):

@@ -171,14 +171,14 @@ def test_untrimmed_point_in_the_low_current_state_fails(tmp_path):
 
 def test_sweep_off_its_printed_figure_fails(tmp_path):
     folder = copy(PSRR, tmp_path)
-    (folder / "run.log").write_text("psrr_db = 60.0\npsrr_db = 74.1\n")
+    (folder / "command.log").write_text("psrr_db = 60.0\npsrr_db = 74.1\n")
     with pytest.raises(plots.PlotError, match="printed 60.00 dB"):
         plots.psrr_sweep(folder)
-    (folder / "run.log").write_text("psrr: the 0.50 V range is not in its working state\n")
+    (folder / "command.log").write_text("psrr: the 0.50 V range is not in its working state\n")
     with pytest.raises(plots.PlotError, match="no psrr_db"):
         plots.psrr_sweep(folder)
     folder = copy(NOISE, tmp_path)
-    (folder / "run.log").write_text("density_uv = 0.46\ndensity_uv = 0.87\n")
+    (folder / "command.log").write_text("density_uv = 0.46\ndensity_uv = 0.87\n")
     with pytest.raises(plots.PlotError, match="0.50 V range reads 0.8700"):
         plots.noise_sweep(folder)
 

@@ -70,3 +70,14 @@ The middle column is the analysis deck of commit 0e674e7 run by hand, with the d
 (the 300 us ramp alone) in place of the nodeset. At ss_m20C_1v14 the benches read 58.98 and
 69.69 dB and 1.050 and 0.533 uV/rtHz, and at ff_100C_1v32 55.79 and 62.86 dB and 0.824 and
 0.437 uV/rtHz.
+
+A failed Newton from nothing costs more than its own iterations: it leaves ngspice a pivot
+order with about twelve times the fill-ins (59,261 against 5,029), and the ramp behind it then
+factors at about a twentieth of the speed. The first operating point of the 0.25 V range took
+377 s at ss that way. Every bench with more than one first point now takes one from the ramp
+and starts the others by Newton from its nodeset (``first_nodeset`` with ``near`` in
+beicor/bench.py), with gmin stepping behind Newton where the trim code differs. With that, at
+ss_m20C_1v14 the psrr bench took 50 s, the settle bench 2.5 min (20 min in the whole CI run of
+2dd32d4, where one final state alone ran 17 min), and at ff_100C_1v32 the stability bench 8 min
+(14 min, of which 11 for one base point). Every figure of those runs matched the earlier ones
+within 0.001 % (settle) and to the printed digit (stability).
