@@ -53,6 +53,14 @@ echo "op_pg_v = $&pg_v"
 echo "op_pv_v = $&pv_v"
 echo "op_pcas_v = $&pcas_v"
 echo "op_a_v = $&a_v"
+let a1_mv = (v(xdut.xcore.tap) - v(xdut.xcore.a_sense)) * 1e3
+let a2_mv = (v(xdut.xcore.c3) - v(xdut.xcore.e)) * 1e3
+let a3_mv = (v(xdut.xcore.c3) - v(xdut.xcore.e_nl)) * 1e3
+let buffer_mv = (v(vref) - v(xdut.sense)) * 1e3
+echo "op_a1_mv = $&a1_mv"
+echo "op_a2_mv = $&a2_mv"
+echo "op_a3_mv = $&a3_mv"
+echo "op_buffer_mv = $&buffer_mv"
 .endc
 .end
 """
@@ -141,11 +149,20 @@ def final_state(env, cells, folder, code, near=""):
     work = folder / f"final_{code}"
     work.mkdir(parents=True, exist_ok=True)
     start = bench.first_nodeset(circuit(env, cells, "dc {vdd}", code), work, "high", near)
-    value = final_values(bench.run(final_deck(env, cells, code, bench.FROM_NODESET, start), work, "final"), code)
+    log = bench.run(final_deck(env, cells, code, bench.FROM_NODESET, start), work, "final")
+    value = final_values(log, code)
     print(f"# code {code}: supply {value['core_ua']:.3f} uA, vref {value['vref_v']:.5f} V, PTAT string "
           f"{value['string_v'] * 1e3:.2f} mV, pg {value['pg_v']:.4f} V, pv {value['pv_v']:.4f} V")
     print(f"op_core_ua = {value['core_ua']:.4f}")
     print(f"op_vref_v = {value['vref_v']:.6f}")
+    # systematic input offsets of the loop amplifiers and the buffer, nominal models
+    offsets = {name: bench.values(log, f"op_{name}_mv") for name in ("a1", "a2", "a3", "buffer")}
+    if any(len(found) != 1 for found in offsets.values()):
+        raise bench.BenchError(f"code {code}: the final deck lacks an offset: {offsets}")
+    print(f"# code {code}: offsets A1 {offsets['a1'][0]:+.4f}, A2 {offsets['a2'][0]:+.4f}, "
+          f"A3 {offsets['a3'][0]:+.4f}, buffer {offsets['buffer'][0]:+.4f} mV")
+    for name, found in offsets.items():
+        print(f"{name}_offset_mv = {found[0]:.4f}")
     return {"string": value["string_v"], "e": value["e_v"], "vref": value["vref_v"], "pg": value["pg_v"],
             "pv": value["pv_v"], "pcas": value["pcas_v"], "a": value["a_v"]}, start
 

@@ -5,7 +5,9 @@ low-power microcontroller. It puts 0.50 V or 0.25 V on a pin (selected by `range
 trimmed by a five-bit code to 30 ppm/C from -20 to 100 C, and draws under 10 uA from 1.2 V.
 Every block is a hand-written SPICE netlist on the kit's devices. The core is drawn by KLayout
 scripts (layout/, doc/layout.rst) and simulated from its extraction; the summer, start-up and
-buffer are simulated as schematics.
+buffer are simulated as schematics. The datasheet is doc/datasheet.md. For simulation at the
+top level, model/beicor.va is a Verilog-A model for OpenVAF with the IP's pins, whose
+parameters the model bench takes from the blocks (doc/model.rst).
 
 ```
               pg, pv, pcas                        top / mid        sense
@@ -42,7 +44,7 @@ make test         # pytest, our own rule decks on the drawn core, then signoff r
 ```
 
 Both create a virtual environment in build/venv from requirements.txt. `make test` is what CI
-(`.ci/run`) calls. It needs `ngspice`, `klayout`, `magic` and `netgen`, and the IHP SG13G2 kit under `$PDK_ROOT`, and the
+(`.ci/run`) calls. It needs `ngspice`, `openvaf`, `klayout`, `magic` and `netgen`, and the IHP SG13G2 kit under `$PDK_ROOT`, and the
 project's sign-off tool `signoff`, which judges every row of the specification. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in
 signoff/pending, which CI prints.
@@ -56,44 +58,46 @@ where the two ranges differ (0.50 V range first); rows with samples hold 20 seed
 Note that signoff's status column reads "met on the schematic" for every row of this
 configuration, while its core netlist is the extraction. The runs named in the last column are:
 
-- D: the whole CI run of commit 2dd32d4 on a clean clone (`.ci/run`), which ended SIGNOFF
+- F: the whole CI run of commit d03a749 on a clean clone (`.ci/run`), which ended SIGNOFF
   OPEN for signoff/beicor.toml and SIGNOFF PASS for signoff/core.toml.
-- E: `signoff sim signoff/beicor.toml startup --corner tt_27C_1v20` on commit de33eb5, where
-  a start-up case stopped by "timestep too small" runs again with a quarter of its step.
-- M: `signoff sim signoff/beicor.toml model --corner CORNER --samples 0` on commits 688ce1a
-  (tt) and cd6a6cb (ss, ff); the row is judged at tt only.
 - S: the schematic, single-bench runs named in the failure notes.
 
 | Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typical | -3 to +3 % | +0.25, +0.26 % | | | D | met |
-| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | D | met |
-| supply_current | at most 10 uA | 8.00 uA | | | D | met |
-| tc_box | at most 30 ppm/C | 1.2 to 120.4 (14 of 40 over) | 5.2 to 144.6 (20 of 40 over) | 3.1 to 88.6 (19 of 40 over) | D | unmet |
-| tc_typical (stretch) | at most 12 ppm/C | 8.11, 4.91 | | | D | met |
-| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % | | | D | unmet |
-| trimmed_output | -0.4 to +0.4 % | -0.153 to +0.147 % | -0.127 to +0.142 % | -0.131 to +0.142 % | D | met |
-| trim_span | at least 9 % | 9.126 to 9.157 % | 9.118 to 9.149 % | 9.139 to 9.169 % | D | met |
-| trim_step | at most 0.6 % | 0.592 to 0.596 % | 0.591 to 0.595 % | 0.593 to 0.597 % | D | met |
-| psrr_1khz | at least 40 dB | 66.1, 74.1 dB | 60.5, 70.6 dB | 55.9, 63.0 dB | D | met |
-| settling | at most 1 % | 0.001 to 0.37 % | 0.07 to 0.55 % | 0.000 to 0.32 % | D | met |
-| pm_ptat_loop | at least 55 deg | 61.7 to 61.8 deg | 62.9 to 63.2 deg | 61.4 to 61.6 deg | D | met |
-| pm_vbe_loop | at least 55 deg | 60.6 to 60.7 deg | 57.7 to 57.8 deg | 66.7 to 66.8 deg | D | met |
-| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.5 to 77.7 deg | D | met |
-| core_startup | at most 50 us | 71.8 to 74.5 us | no figure in D | no figure in D | E | unmet |
-| core_loops_pm (core alone) | at least 55 deg | met | met | met | D | met |
-| noise_10khz (stretch) | at most 1 uV/rtHz | 0.87, 0.46 | 0.94, 0.48 | 0.80, 0.42 | D | met |
-| model_agreement | at most 0.5 mV | 0.137 mV | 0.109 mV (printed only) | 0.325 mV (printed only) | M | met |
+| function_typical | -3 to +3 % | +0.25, +0.26 % | | | F | met |
+| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | F | met |
+| supply_current | at most 10 uA | 8.00 uA | | | F | met |
+| tc_box | at most 30 ppm/C | 1.2 to 120.4 (14 of 40 over) | 5.2 to 144.6 (20 of 40 over) | 3.1 to 88.6 (19 of 40 over) | F | unmet |
+| tc_typical (stretch) | at most 12 ppm/C | 8.11, 4.91 | | | F | met |
+| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % | | | F | unmet |
+| trimmed_output | -0.4 to +0.4 % | -0.153 to +0.147 % | -0.127 to +0.142 % | -0.131 to +0.142 % | F | met |
+| trim_span | at least 9 % | 9.126 to 9.157 % | 9.118 to 9.149 % | 9.139 to 9.169 % | F | met |
+| trim_step | at most 0.6 % | 0.592 to 0.596 % | 0.591 to 0.595 % | 0.593 to 0.597 % | F | met |
+| psrr_1khz | at least 40 dB | 64.5, 72.3 dB | 59.0, 69.7 dB | 55.8, 62.9 dB | F | met |
+| settling | at most 1 % | 0.001 to 0.37 % | 0.07 to 0.55 % | 0.001 to 0.32 % | F | met |
+| pm_ptat_loop | at least 55 deg | 61.7 to 61.8 deg | 62.9 to 63.2 deg | 61.4 to 61.6 deg | F | met |
+| pm_vbe_loop | at least 55 deg | 60.6 to 60.7 deg | 57.7 to 57.8 deg | 66.7 to 66.8 deg | F | met |
+| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.5 to 77.7 deg | F | met |
+| core_startup | at most 50 us | 71.9 to 74.5 us | 103.5 to 106.0 us | 49.7 to 52.8 us | F | unmet |
+| core_loops_pm (core alone) | at least 55 deg | met | met | met | F | met |
+| noise_10khz (stretch) | at most 1 uV/rtHz | 0.96, 0.50 | 1.05, 0.53 | 0.82, 0.44 | F | missed at ss |
+| model_agreement | at most 0.5 mV | 0.137 mV | | | F | met |
 
-On the schematic (S), tc_box read 1.5 to 59.4 ppm/C at tt over 20 samples in the whole run
-of a4c3b1a, and the split of its spread (failure note "Trimmed box TC spread over mismatch")
-puts most of it on A1's and A2's fold sinks. The core loops' DC gain is 43.9 to 44.1 dB
-(PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss and 34.9 to 35.6 dB at ff (D),
-against the 60 dB of the plan. A1, A2 and the buffer read under 0.1 mV of systematic offset at
-every corner on the schematic, and A3 up to -2.8 mV at ff, 100 C; signoff leaves the offsets
-bench out of its run, since no row uses it. The start-up's trip sits at 0.33 to 0.39 of the
-working PTAT current on pg at tt, 0.36 to 0.44 at ss and 0.32 to 0.38 at ff, and at 0.29, 0.24
-and 0.45 on pv (D).
+The psrr and noise benches linearise at the converged DC state since commit d03a749, which
+reads 1.6 to 1.7 dB less rejection and about 10 % more noise at tt than the earlier decks,
+whose analyses started from the end of a supply ramp (failure note "Operating-point
+transients repeated in the psrr and noise decks"). Core start-up figures are from the zero-
+current state and the 1 us and 10 us ramps; the slow ramps are settled when they end. The model
+bench prints 0.109 mV at ss and 0.325 mV at ff as well (doc/model.rst); the row is judged at tt.
+
+The core loops' DC gain is 43.9 to 44.1 dB
+(PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss and 34.9 to 35.6 dB at ff (F),
+against the 60 dB of the plan. The startup bench prints the systematic input offsets of A1, A2,
+A3 and the buffer at its three final states at every corner; at tt they read +0.03, -0.03,
+-0.21 to -0.24 and under 0.01 mV (signoff sim after d03a749), and A3 misses the plan's 0.1 mV
+(signoff/pending, a3_offset). The start-up's trip sits at 0.33 to 0.39 of the
+working PTAT current on pg at tt, 0.36 to 0.44 at ss and 0.32 to 0.38 at ff, and at 0.29, 0.77
+and 0.45 on pv (F).
 
 The drawn core (doc/layout.rst) measures 783.5 um x 477.6 um. In `signoff run
 signoff/core.toml` it has no DRC marker, matches spice/core.spice in LVS (818 devices and 14
@@ -103,11 +107,12 @@ no marker for LU.b or the spacing beside wide lines.
 ## CI time
 
 The whole CI run of commit 8f0758e (schematic core) took 21 min 27 s, and that of commit
-a4c3b1a 38 min 8 s. The run of commit f1df4c7, the first with the extracted core, was stopped
-after 55 minutes. The run of commit 2dd32d4 (D) took 53 min on a clean clone, 281 CPU-minutes
-on 8 cores with other simulations sharing the machine for most of it: 17 minutes for the trim
-bench's 61 runs, 7 to 10 minutes a corner for the psrr and noise decks, 20 minutes for the
-settle bench at ss. It misses the 30 minutes that CI aims at (signoff/pending, ci_time).
+a4c3b1a 38 min 8 s. With the extracted core, the run of commit f1df4c7 was stopped after
+55 minutes, that of 2dd32d4 took 53 min on a machine shared with other simulations, and that of
+d03a749 (F) took 33 min (198 CPU-minutes on 8 cores): 19 minutes for the trim bench's 61 runs,
+23 minutes for the whole reference's benches, 2.5 for its faults and 5.5 for the core
+configuration after it. The two configurations now run side by side. CI aims at 30 minutes
+(signoff/pending, ci_time).
 
 ## Outside CI
 
@@ -126,8 +131,13 @@ ranges), `make model-temperature` (the full temperature curves at the three corn
 model-supply` (vref against supply). doc/model.rst holds their results and the runs that made
 them.
 
+`make datasheet-plots` draws the datasheet's pictures (beicor/plots.py) from the folders of a
+whole run and of `make datasheet-runs`, which adds the trim bench's nominal runs at ss and ff
+that a whole run leaves out.
+
 ## Documents
 
+- doc/datasheet.md: the datasheet, with its pictures in doc/datasheet/
 - doc/design_review.rst: the review findings and what covers them
 - doc/departures.rst: where the design departs from the architecture
 - doc/curvature.rst: the ratio fit on the pair's real dVbe, and why I_NL leaves the sum

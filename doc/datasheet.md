@@ -51,7 +51,7 @@ current, so it keeps its current in the 1 Mohm load at the cold, slow corner.
         +------ pg, pv ------- +----------+ currents pass (vdd - Vbe)/R_s
 ```
 
-The drawn core measures 783.5 um x 477.6 um. In the CI run of 2dd32d4 it had no DRC marker and
+The drawn core measures 783.5 um x 477.6 um. In the CI run of d03a749 it had no DRC marker and
 matched its schematic in LVS (818 devices and 14 ports).
 
 ![Drawn core](layout/core.png)
@@ -85,7 +85,7 @@ ff_100C_1v32 (fast MOS with best-case passives, 100 C, 1.32 V).
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of 2dd32d4 (`signoff run signoff/beicor.toml` on a clean
+Every figure comes from the CI run of d03a749 (`signoff run signoff/beicor.toml` on a clean
 clone) unless its row names another run. In the source column, extracted means the core
 simulated from its extracted netlist with the summer, start-up and buffer as schematics, which
 is how every bench of this configuration runs. The sign-off table of that run calls these
@@ -105,37 +105,34 @@ untrimmed code.
 | Largest trim step of R1 | 3 corners x 20 samples | 0.591 | 0.590 | 0.597 | % | at most 0.6 | extracted | met |
 | Supply current, with the 1 Mohm load | 0.50 V range, code 16, tt | | 8.00 | | uA | at most 10 (typical, 1.2 V, 27 C only) | extracted | met |
 | Supply current at the other corners | as above, ss and ff | 5.75 (ss) | | 12.89 (ff) | uA | none | extracted (note 2) | |
-| Supply rejection at 1 kHz | code 16, both ranges, 3 corners | 55.9 | 66.0, 74.1 | 74.1 | dB | at least 40 | extracted | met |
+| Supply rejection at 1 kHz | code 16, both ranges, 3 corners | 55.8 | 64.5, 72.3 | 72.3 | dB | at least 40 | extracted | met |
 | Settling 100 us after the ramp ends | 10 us and 1 ms supply ramps, both ranges, 3 corners | 0.0003 | 0.17, 0.37 (10 us ramp) | 0.55 | % of final | at most 1 | extracted | met |
-| Core start-up, PTAT current within 1 % | zero-current state, 1 us and 10 us ramps, 3 corners | 49.7 | 71.8 to 74.5 | 106.0 | us | at most 50 | extracted (note 3) | not measured, unmet where printed |
+| Core start-up, PTAT current within 1 % | zero-current state and 1 us, 10 us, 1 ms and 10 ms ramps, 3 corners | 0 | 71.9 to 74.5 | 106.0 | us | at most 50 | extracted (note 3) | unmet |
 | Phase margin, buffer | 1 Mohm and 10 pF, codes 0, 16, 31 and the 0.25 V range, 3 corners | 70.5 | 76.4 to 85.7 | 93.4 | deg | at least 55 | extracted | met |
 | Phase margin, PTAT loop | codes 0, 16 and 31, 3 corners | 61.4 | 61.7 to 61.8 | 63.2 | deg | at least 55 | extracted | met |
 | Phase margin, Vbe loop | codes 0, 16 and 31, 3 corners | 57.7 | 60.6 to 60.7 | 66.8 | deg | at least 55 | extracted | met |
 | Phase margin, both core loops, core alone | codes 0, 16 and 31, 3 corners | 57.7 | 60.6 to 61.8 | 66.8 | deg | at least 55 | extracted (note 4) | met |
-| Output noise density at 10 kHz | code 16, both ranges, 3 corners, from .noise | 0.42 | 0.87, 0.46 | 0.94 | uV/rtHz | at most 1 (stretch) | extracted | met |
-| Model against transistors | -20 to 100 C, both ranges, tt | | | | mV | at most 0.5 | model | not measured |
+| Output noise density at 10 kHz | code 16, both ranges, 3 corners, from .noise | 0.44 | 0.96, 0.50 | 1.05 | uV/rtHz | at most 1 (stretch) | extracted | missed at ss (1.05) |
+| Model against transistors | -20 to 100 C and 1.14 to 1.32 V, both ranges, trimmed codes, tt | | 0.137 | | mV | at most 0.5 | model against extracted | met |
 
 Notes:
 
 1. The nominal runs at ss and ff are `signoff sim signoff/beicor.toml trim --corner CORNER
-   --samples 0` on commit 64b6cdd (the same circuits as 2dd32d4), because a whole run makes
+   --samples 0` on commit 64b6cdd (the same circuits as d03a749), because a whole run makes
    the trim bench's nominal run at tt only. They read 9.2 and 7.4 ppm/C at ss_m20C_1v14 and
    11.6 and 8.1 ppm/C at ff_100C_1v32. The specification's stretch limit applies at typical
    alone.
 2. Printed by the function bench at each corner in the same run. The specification gives the
    supply current at typical only, and the row judges that corner alone.
-3. The startup bench gave no figure in this run: at every corner one slow-ramp case stopped
-   with "timestep too small" (the 10 ms ramp at tt and ss, in one npn13G2 of the extracted
-   core, and the 1 ms ramp at ff), and a bench that fails gives the row nothing. The figures
-   shown are those that the bench printed for the cases that finished, and they are not a
-   sign-off. In every slow ramp that finished, the PTAT current was settled when the ramp
-   ended.
-4. From the CI run of 2dd32d4 on signoff/core.toml, the drawn core with its own compensation
+3. The 1 ms and 10 ms ramps read 0 us, since the PTAT current is settled when the ramp ends.
+   A case whose transient stops with "timestep too small" runs once more with a quarter of
+   its step; the 10 ms ramp at tt and ss and the 1 ms ramp at ff did so in this run.
+4. From the CI run of d03a749 on signoff/core.toml, the drawn core with its own compensation
    and no summer, start-up or buffer.
 
 Two limits are printed for information only and gate nothing: the box temperature coefficient
 at typical (at most 12 ppm/C) and the noise density (at most 1 uV/rtHz), the specification's
-stretch rows.
+stretch rows. The noise density misses its stretch limit at ss_m20C_1v14 in the 0.50 V range.
 
 ## Output over temperature
 
@@ -143,7 +140,7 @@ The first picture shows the trimmed output of the nominal instance from -20 to 1
 corner's supply, after the trim search has picked each range's code at 27 C and 1.2 V. Its
 box temperature coefficient is 8.1 and 4.9 ppm/C at tt, 9.2 and 7.4 ppm/C at ss and 11.6 and
 8.1 ppm/C at ff (0.50 V range first). The second picture shows every mismatch sample of
-the CI run of 2dd32d4 after its own trim, as an error against the nominal output. Mismatch
+the CI run of d03a749 after its own trim, as an error against the nominal output. Mismatch
 leaves each sample with a slope of its own that a single trim at 27 C cannot take out, so the
 box temperature coefficient spreads from 1.2 to 144.6 ppm/C and 53 of the 120 figures exceed
 the specification's 30 ppm/C. On the schematic most of that spread was traced to the mismatch
@@ -199,23 +196,22 @@ pulls both gate lines low until a small PMOS copy of each line's current passes 
 taken from (vdd - Vbe)/R_s on rhigh. That reference follows the core current over the
 resistor corners, so one trip point serves every corner. Once the copies win, the
 pull-downs' gates sit 0.4 to 0.7 V above their sources and only leakage stays on the lines.
-The start-up needs no pin and no clock. In the CI run of 2dd32d4 the trip lay at 0.33 to 0.39
+The start-up needs no pin and no clock. In the CI run of d03a749 the trip lay at 0.33 to 0.39
 of the working PTAT current at tt, 0.36 to 0.44 at ss and 0.32 to 0.38 at ff on pg (codes 31
-to 0), and at 0.29, 0.24 and 0.45 on pv.
+to 0), and at 0.29, 0.77 and 0.45 on pv. The pv figure at ss is not settled: the run of 2dd32d4
+read 0.24 there from a starting point 2 uV away, and the project keeps it open.
 
 After release, A1 winds up while node a and the tap charge, and the PTAT current and the output
 overshoot before the loop takes them back. From a 10 us supply ramp at code 16 the output
 peaked at 712 mV at tt (38 us after the ramp began), 687 mV at ss and 619 mV at ff, and came
 within 1 % of its final value 59, 97 and 62 us after the ramp ended (98.5 us at ss from the
-zero-current state). Of the slow ramps, the 1 ms ramp at tt and the 10 ms ramp at ff were
-settled when they ended, and at ss the output needed 61 us after the end of the 1 ms ramp. The
-10 ms ramp at tt and ss and the 1 ms ramp at ff stopped in the simulator (note 3 of the
-table). A circuit that uses vref should not rely on it for about the first 100 us after the
-supply has reached its final value.
+zero-current state). On the 1 ms and 10 ms ramps the PTAT current was settled when the ramp
+ended at every corner. A circuit that uses vref should not rely on it for about the first
+100 us after the supply has reached its final value.
 The settling row of the specification (within 1 % of final 100 us after a 10 us or a 1 ms
 ramp) is met with 0.55 % at worst. The start-up row (the PTAT current within 1 % in 50 us)
-is not: the cases that finished took up to 74.5 us at tt and 106.0 us at ss, and the run gave
-the row no figure (note 3 of the table).
+is not: the fast ramps and the zero-current state took up to 74.5 us at tt, 106.0 us at ss and
+52.8 us at ff.
 
 The picture shows the 10 us ramp case of that run at each corner, with the PTAT string
 voltage (node b against bot), which follows the PTAT current.
@@ -225,28 +221,26 @@ voltage (node b against bot), which follows the PTAT current.
 ## Supply rejection and noise
 
 The supply rejection is taken with a small signal on vdd through 1 ohm, at code 16 with the
-specified load, from the operating point that a supply ramp reaches (signoff notes that this
-point comes from ngspice's transient and not from Newton). At 1 kHz the specification's 40 dB
-is met with 55.9 dB at worst (ff, 0.50 V range). The rejection is flat up to a few hundred
-hertz and falls above about 1 kHz, to 27.7 dB at worst near 20 kHz (ss,
+specified load, one range at a time, linearised at the DC state that Newton converges to from
+the supply ramp's end point. At 1 kHz the specification's 40 dB is met with 55.8 dB at worst
+(ff, 0.50 V range). The rejection is flat up to a few hundred
+hertz and falls above about 1 kHz, to 27.2 dB at worst near 20 kHz (ss,
 0.50 V range) and 28.3 dB near 300 kHz (ss, 0.25 V range), before it rises again above about
 500 kHz. Supply noise between about 10 kHz and 500 kHz therefore reaches vref with only about
 30 dB of rejection, and a consumer that is sensitive there should filter vref or its supply.
-The curves come from `signoff sim signoff/beicor.toml psrr --corner CORNER --samples 0` on
-commit 64b6cdd, whose deck adds the sweep after its figures. Their 1 kHz figures are the CI
-run's to the printed digit.
+The curves are the psrr bench's own sweeps in the CI run of d03a749, and the plot script checks
+them against the bench's 1 kHz figures.
 
 ![Supply rejection](datasheet/psrr.png)
 
 The noise density is the ngspice .noise estimate at the same kind of operating point, code 16,
-with the specified load. At 10 kHz it is 0.80 to 0.94 uV/rtHz in the 0.50 V range and 0.42 to
-0.48 uV/rtHz in the 0.25 V range over the corners, inside the specification's stretch limit of
-1 uV/rtHz. The 0.25 V range taps R_ref at its midpoint, so it carries about half the noise of
+with the specified load. At 10 kHz it is 0.82 to 1.05 uV/rtHz in the 0.50 V range and 0.44 to
+0.53 uV/rtHz in the 0.25 V range over the corners. The 0.50 V range misses the
+specification's stretch limit of 1 uV/rtHz at ss_m20C_1v14, which gates nothing. The 0.25 V range taps R_ref at its midpoint, so it carries about half the noise of
 the 0.50 V range. Below about 1 kHz flicker noise takes over and the density rises to 5.2 to
-6.6 uV/rtHz at 10 Hz in the 0.50 V range. Above about 20 kHz it falls to near 0.2 uV/rtHz. The
-curves come from `signoff sim signoff/beicor.toml noise --corner CORNER --samples 0` on commit
-64b6cdd, whose deck adds the sweeps after its figures. Their 10 kHz figures are the CI run's
-to the printed digit.
+6.7 uV/rtHz at 10 Hz in the 0.50 V range. Above about 20 kHz it falls to near 0.2 uV/rtHz. The
+curves are the noise bench's own sweeps in the CI run of d03a749, checked against its 10 kHz
+figures.
 
 ![Output noise density](datasheet/noise.png)
 
@@ -269,7 +263,7 @@ on the schematic only (commit f4ea74a). There node a against bot read 3.0, -0.9 
 tt, ss and ff, inside the limit, but at ff_100C_1v32 the string, e_nl and top carried 0.078 %,
 0.078 % and 0.056 % of their currents unmatched, over it. The released start-up left 4.2 and
 5.2 pA on pg and pv at tt, 1.3 and 2.1 pA at ss and 23.6 and 18.1 pA at ff in the CI run of
-2dd32d4, inside its limit.
+d03a749, inside its limit.
 
 Headroom. The headroom budget is set at ss, -20 C, 1.14 V, where the core nodes may sit at up
 to 0.70 V under two PMOS devices of about 0.15 V each, and the folded-cascode outputs of A1 to
@@ -282,37 +276,44 @@ there, which read +0.41 %, within 0.15 % and 48.9 to 52.2 dB.
 ## Behavioural model
 
 The behavioural model for simulation at the top level is written in Verilog-A for OpenVAF as
-model/beicor.va, and doc/model.rst describes how to use it. It gives vref against
-temperature, range, trim code and supply, with its parameters taken from the block
-simulations. Its agreement with the transistors over temperature at typical, which the
-specification limits to 0.5 mV, is not measured yet, and the model is not part of the run that
-this datasheet quotes.
+model/beicor.va, with the IP's pins, and doc/model.rst describes its equations, its parameters
+and how to load it. It gives vref against temperature, range, trim code and supply. The model
+bench takes the structure from the design files and the device behaviour (Vg0 and eta of Q3,
+the pair's dVbe, the amplifiers' offsets, the line term, and the buffer's offset, input
+current, output resistance and bandwidth) from block simulations at the run's corner, then
+compares the model with the transistors from -20 to 100 C and from 1.14 to 1.32 V in both
+ranges at the trimmed codes. In the CI run of d03a749 the largest difference was 0.137 mV at
+tt (0.50 V range, 100 C), against the specification's 0.5 mV. The same bench read 0.109 mV at
+ss and 0.325 mV at ff on commit cd6a6cb, where the row is not judged. The model carries no
+supply current, and its line term holds from 1.14 to 1.32 V only.
 
 ## Open items
 
-Nothing in this datasheet is signed off. The CI run of 2dd32d4 ended SIGNOFF OPEN on
+Nothing in this datasheet is signed off. The CI run of d03a749 ended SIGNOFF OPEN on
 signoff/beicor.toml, with every failed row on the project's pending list, and SIGNOFF PASS on
-signoff/core.toml. The rows of the specification that are not met or not measured are:
+signoff/core.toml. The rows of the specification that are not met are:
 
 | Row | Specification's limit | Best figure (run) | Reason |
 |---|---|---|---|
-| tc_box | at most 30 ppm/C | 1.2 to 144.6 ppm/C, 53 of 120 figures over (CI run of 2dd32d4) | Mismatch, above all in the fold sinks of A1 and A2, leaves each sample a slope that the trim at 27 C does not remove. Three sizing attempts are recorded in the failure note "Trimmed box TC spread over mismatch", and the best of them is not in the product |
-| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % (CI run of 2dd32d4) | The schematic read 0.75 %. The drawn devices and their extracted sizes add spread that has not been split yet |
-| core_startup | at most 50 us | 49.7 to 106.0 us as printed, no figure judged (CI run of 2dd32d4) | A1 winds up while node a and the tap charge, and the loop then needs tens of microseconds to recover (failure notes "PTAT current overshoots after the current-trip start-up lets go" and "PTAT loop start-up time", eleven attempts). In this run one slow-ramp case stopped with "timestep too small" at every corner, so the row had no figure |
-| model_agreement | at most 0.5 mV | not measured | The Verilog-A model and its bench are not built yet |
+| tc_box | at most 30 ppm/C | 1.2 to 144.6 ppm/C, 53 of 120 figures over (CI run of d03a749) | Mismatch, above all in the fold sinks of A1 and A2, leaves each sample a slope that the trim at 27 C does not remove. Three sizing attempts are recorded in the failure note "Trimmed box TC spread over mismatch", and the best of them is not in the product |
+| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % (CI run of d03a749) | The schematic read 0.75 %. The drawn devices and their extracted sizes add spread that has not been split yet |
+| core_startup | at most 50 us | 49.7 to 106.0 us (CI run of d03a749) | A1 winds up while node a and the tap charge, and the loop then needs tens of microseconds to recover (failure notes "PTAT current overshoots after the current-trip start-up lets go" and "PTAT loop start-up time", eleven attempts) |
 
 The project also keeps these items of its own open:
 
 | Item | Where it stands | Reason |
 |---|---|---|
-| Loop gain of the core loops, 60 dB | 43.9 to 44.1 dB (PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss, 34.9 to 35.6 dB at ff (CI run of 2dd32d4) | The gate leakage of the PMOS devices on pg and pv acts as a conductance on the lines (failure note "Gate leakage on the gate lines limits the loop gain"). Two-stage amplifiers were tried and dropped |
-| Systematic offset of A3, 0.1 mV | -0.22 to -0.98 mV at tt and up to -2.8 mV at ff, 100 C (offsets bench on the schematic) | A1, A2 and the buffer stay under 0.1 mV at every corner. The offsets bench is not part of the CI run |
+| Loop gain of the core loops, 60 dB | 43.9 to 44.1 dB (PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss, 34.9 to 35.6 dB at ff (CI run of d03a749) | The gate leakage of the PMOS devices on pg and pv acts as a conductance on the lines (failure note "Gate leakage on the gate lines limits the loop gain"). Two-stage amplifiers were tried and dropped |
+| Systematic offset of A3, 0.1 mV | -0.23 to -1.01 mV at tt from -20 to 100 C (model bench, CI run of d03a749), up to -2.9 mV at ff, 100 C (model bench on commit cd6a6cb) | A1, A2 and the buffer stay under 0.1 mV. The model carries A3's offset as a parameter |
 | Leakage limit of the core nodes | over at ff_100C_1v32 on the string, e_nl and top (schematic) | See the design limits above. Not yet run on the extracted core |
 | Crossings outside the locked corners | run on the schematic only | With the passives at bcs the startup and leakage benches gave no figure. At ff, -20 C, 1.14 V the trip falls to 0.22 to 0.27 of the working current on pg. Start-up time is missed there as at tt and ss |
-| Behavioural model | not built | |
+| Trip point on pv at ss | 0.77 of the working current (CI run of d03a749), 0.24 in the run of 2dd32d4 | The DC sweep of the lone start-up on pv lands on either side of its hold state from starting points 2 uV apart |
 | Own rule decks inside the sign-off | `make own-rules` runs them on the drawn core in CI, with no marker | signoff's kind analog takes no decks of the project's own, so they cannot run inside `signoff run` |
-| Planted faults | two so far, range select in a circuit and Q1's row list in the layout | The second circuit fault, which must move a figure of the model, comes with the model |
-| CI time, 30 minutes | 53 minutes for `make test` in the CI run of 2dd32d4 | The trim bench's 61 runs on the extracted core took 30 minutes of it, and the core configuration's stability bench 10 |
+| CI time, 30 minutes | 33 minutes for `make test` in the CI run of d03a749 | The trim bench's 61 runs on the extracted core take 19 minutes of it |
+
+Three planted faults guard the design: the range select gate in a circuit (caught by
+function_typical), the cascode of Q4's Vbe feed with its gate on vdd (caught by
+model_agreement, 1.85 mV), and a slip in Q1's row list in the layout script (caught by LVS).
 
 ## Pictures
 
@@ -324,9 +325,5 @@ adds the nominal runs at ss and ff. The pictures of this revision come from thes
 
 | Picture | Runs |
 |---|---|
-| vref_temperature, trim_transfer | CI run of 2dd32d4 at tt, and `signoff sim signoff/beicor.toml trim --samples 0` at ss and at ff on commit 64b6cdd, as `make datasheet-runs` runs it |
-| vref_samples, startup | CI run of 2dd32d4 |
-| psrr, noise | `signoff sim signoff/beicor.toml psrr` and `noise`, one corner a run, on commit 64b6cdd |
-
-The CI run of 2dd32d4 predates the sweeps in the psrr and noise decks, so a whole run of a
-later commit gives every picture from its own folder.
+| vref_temperature, trim_transfer | CI run of d03a749 at tt, and `signoff sim signoff/beicor.toml trim --samples 0` at ss and at ff on commit 64b6cdd, as `make datasheet-runs` runs it |
+| vref_samples, startup, psrr, noise | CI run of d03a749 |
