@@ -23,14 +23,9 @@ reference: setup extract
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration; OPEN passes, FAIL and ERROR do not. The configurations run side by side,
-# since the core's own benches fill the cores that the whole reference's last benches leave
-# idle, and each one's log is printed once both are done.
+# pytest, then every configuration; OPEN passes, FAIL and ERROR do not
 signoff: setup extract
-	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/$$name.signoff.status; \
-	  (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & done; \
-	wait; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
-	  [ "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 ] || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # our own rule decks (rules/) on the drawn core: LU.b and the spacing beside wide lines

@@ -93,9 +93,9 @@ bench prints 0.109 mV at ss and 0.325 mV at ff as well (doc/model.rst); the row 
 The core loops' DC gain is 43.9 to 44.1 dB
 (PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss and 34.9 to 35.6 dB at ff (F),
 against the 60 dB of the plan. The startup bench prints the systematic input offsets of A1, A2,
-A3 and the buffer at its three final states at every corner; at tt they read +0.03, -0.03,
--0.21 to -0.24 and under 0.01 mV (signoff sim after d03a749), and A3 misses the plan's 0.1 mV
-(signoff/pending, a3_offset). The start-up's trip sits at 0.33 to 0.39 of the
+A3 and the buffer at its three final states at every corner. In the whole CI run of f2dc237 A1,
+A2 and the buffer read under 0.08 mV everywhere, and A3 -0.21 to -0.24 mV at tt, -0.23 to
+-0.30 mV at ss and -2.9 mV at ff, over the plan's 0.1 mV (signoff/pending, a3_offset). The start-up's trip sits at 0.33 to 0.39 of the
 working PTAT current on pg at tt, 0.36 to 0.44 at ss and 0.32 to 0.38 at ff, and at 0.29, 0.77
 and 0.45 on pv (F).
 
@@ -111,8 +111,9 @@ a4c3b1a 38 min 8 s. With the extracted core, the run of commit f1df4c7 was stopp
 55 minutes, that of 2dd32d4 took 53 min on a machine shared with other simulations, and that of
 d03a749 (F) took 33 min (198 CPU-minutes on 8 cores): 19 minutes for the trim bench's 61 runs,
 23 minutes for the whole reference's benches, 2.5 for its faults and 5.5 for the core
-configuration after it. The two configurations now run side by side. CI aims at 30 minutes
-(signoff/pending, ci_time).
+configuration after it. The run of f2dc237, with the two configurations side by side, took
+34 min, since the core's stability bench then slowed the trim bench to 24 minutes, so they run
+one after the other again. CI aims at 30 minutes (signoff/pending, ci_time).
 
 ## Outside CI
 

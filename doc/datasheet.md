@@ -304,12 +304,12 @@ The project also keeps these items of its own open:
 | Item | Where it stands | Reason |
 |---|---|---|
 | Loop gain of the core loops, 60 dB | 43.9 to 44.1 dB (PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss, 34.9 to 35.6 dB at ff (CI run of d03a749) | The gate leakage of the PMOS devices on pg and pv acts as a conductance on the lines (failure note "Gate leakage on the gate lines limits the loop gain"). Two-stage amplifiers were tried and dropped |
-| Systematic offset of A3, 0.1 mV | -0.23 to -1.01 mV at tt from -20 to 100 C (model bench, CI run of d03a749), up to -2.9 mV at ff, 100 C (model bench on commit cd6a6cb) | A1, A2 and the buffer stay under 0.1 mV. The model carries A3's offset as a parameter |
+| Systematic offset of A3, 0.1 mV | -0.21 to -0.24 mV at tt, -0.23 to -0.30 mV at ss and -2.9 mV at ff (startup bench, CI run of f2dc237); -0.23 to -1.01 mV at tt from -20 to 100 C (model bench, CI run of d03a749) | A1, A2 and the buffer stay under 0.1 mV. The model carries A3's offset as a parameter |
 | Leakage limit of the core nodes | over at ff_100C_1v32 on the string, e_nl and top (schematic) | See the design limits above. Not yet run on the extracted core |
 | Crossings outside the locked corners | run on the schematic only | With the passives at bcs the startup and leakage benches gave no figure. At ff, -20 C, 1.14 V the trip falls to 0.22 to 0.27 of the working current on pg. Start-up time is missed there as at tt and ss |
 | Trip point on pv at ss | 0.77 of the working current (CI run of d03a749), 0.24 in the run of 2dd32d4 | The DC sweep of the lone start-up on pv lands on either side of its hold state from starting points 2 uV apart |
 | Own rule decks inside the sign-off | `make own-rules` runs them on the drawn core in CI, with no marker | signoff's kind analog takes no decks of the project's own, so they cannot run inside `signoff run` |
-| CI time, 30 minutes | 33 minutes for `make test` in the CI run of d03a749 | The trim bench's 61 runs on the extracted core take 19 minutes of it |
+| CI time, 30 minutes | 33 minutes for `make test` in the CI run of d03a749, 34 in that of f2dc237 | The trim bench's 61 runs on the extracted core take 19 to 24 minutes of it |
 
 Three planted faults guard the design: the range select gate in a circuit (caught by
 function_typical), the cascode of Q4's Vbe feed with its gate on vdd (caught by
