@@ -2,7 +2,8 @@
 """Stability bench: loop gain of the PTAT loop, the Vbe loop and the buffer by the Tian method.
 
 With --core it runs the core's own two loops alone (core_stability): the configuration then
-lists the core only, and the other blocks come from their schematics.
+lists the core only, and the other blocks come from their schematics. --loops takes some loops
+of the whole reference, for example --loops vbe.
 """
 
 import argparse
@@ -120,8 +121,16 @@ def with_schematics(cells):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--core", action="store_true", help="the PTAT and Vbe loops alone")
-    core_only = parser.parse_args(argv).core
-    cases = [case for case in CASES if case[0] in CORE_LOOPS] if core_only else CASES
+    parser.add_argument("--loops", help="comma-separated loops of the whole reference")
+    options = parser.parse_args(argv)
+    core_only = options.core
+    chosen = CORE_LOOPS if core_only else tuple(LOOPS)
+    if options.loops:
+        chosen = tuple(options.loops.split(","))
+        unknown = [loop for loop in chosen if loop not in LOOPS]
+        if unknown or core_only:
+            parser.error(f"--loops takes {', '.join(LOOPS)} without --core")
+    cases = [case for case in CASES if case[0] in chosen]
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
