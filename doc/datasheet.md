@@ -62,7 +62,7 @@ matched its schematic in LVS (818 devices and 14 ports).
 |---|---|---|
 | vdd | supply | core rail, 1.14 to 1.32 V |
 | vss | ground | |
-| vref | output | 0.50 V or 0.25 V, for a load of 1 Mohm in parallel with 10 pF |
+| vref | output | 0.50 V or 0.25 V, for a load of 1 Mohm in parallel with 10 pF (see the operating conditions) |
 | range_high | input | high selects 0.50 V, low selects 0.25 V |
 | trim4 to trim0 | input | five-bit binary trim code, 0 to 31, trim4 the most significant bit. A higher code gives a higher output |
 
@@ -78,6 +78,9 @@ reference is in use. The testbenches drive each of them through 10 kohm.
 | Temperature | -20 to 100 C |
 | Load on vref | 1 Mohm in parallel with 10 pF |
 | Trim conditions | 27 C, 1.2 V, one code a range |
+
+The buffer is compensated for this load. A lighter load is outside the operating conditions,
+and with vref unloaded the buffer oscillates at ss_m20C_1v14 in the 0.25 V range.
 
 The figures below are simulated at three corners: tt_27C_1v20 (typical, 27 C, 1.2 V),
 ss_m20C_1v14 (slow MOS with worst-case resistors, capacitors and bipolars, -20 C, 1.14 V) and
