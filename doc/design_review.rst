@@ -232,3 +232,9 @@ that README.md names.
      - minor
      - The leakage bench prints node a against the string and bot
      - leak_a_minus_bot_pa in the leakage bench
+   * - H1
+     - After a 10 us ramp to 1.32 V at ss and tt, 100 C, the output is 17.25 % off at 100 us, and
+       the Vbe loop has 50 deg at ff, -20 C, 1.14 V
+     - serious
+     - None yet (failure note "Vbe loop at the crossings")
+     - signoff/crossings.toml, pending

@@ -83,6 +83,13 @@ configuration, while its core netlist is the extraction. The runs named in the l
 | noise_10khz (stretch) | at most 1 uV/rtHz | 0.96, 0.50 | 1.05, 0.53 | 0.82, 0.44 | F | missed at ss |
 | model_agreement | at most 0.5 mV | 0.137 mV | | | F | met |
 
+signoff/crossings.toml holds the settling row at ss_100C_1v32 (wcs passives) and
+tt_100C_1v32, and the Vbe loop's margin at ff_m20C_1v14 (bcs passives), crossings that the
+locked corners leave out. With `signoff sim` on commit dbc18ae (extracted core) the output
+after the 10 us ramp was still 17.25 % and 3.57 % off 100 us after the ramp, and the Vbe loop
+had 49.6 to 50.0 deg, so `signoff run` on that configuration ends SIGNOFF OPEN with both rows
+on signoff/pending (failure note "Vbe loop at the crossings").
+
 The psrr and noise benches linearise at the converged DC state since commit d03a749, which
 reads 1.6 to 1.7 dB less rejection and about 10 % more noise at tt than the earlier decks,
 whose analyses started from the end of a supply ramp (failure note "Operating-point
@@ -113,7 +120,8 @@ d03a749 (F) took 33 min (198 CPU-minutes on 8 cores): 19 minutes for the trim be
 23 minutes for the whole reference's benches, 2.5 for its faults and 5.5 for the core
 configuration after it. The run of f2dc237, with the two configurations side by side, took
 34 min, since the core's stability bench then slowed the trim bench to 24 minutes, so they run
-one after the other again. CI aims at 30 minutes (signoff/pending, ci_time).
+one after the other again. `signoff run signoff/crossings.toml` comes last and took 6.6
+minutes alone on commit dbc18ae. CI aims at 30 minutes (signoff/pending, ci_time).
 
 ## Outside CI
 

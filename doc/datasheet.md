@@ -110,10 +110,12 @@ untrimmed code.
 | Supply current at the other corners | as above, ss and ff | 5.75 (ss) | | 12.89 (ff) | uA | none | extracted (note 2) | |
 | Supply rejection at 1 kHz | code 16, both ranges, 3 corners | 55.8 | 64.5, 72.3 | 72.3 | dB | at least 40 | extracted | met |
 | Settling 100 us after the ramp ends | 10 us and 1 ms supply ramps, both ranges, 3 corners | 0.0003 | 0.17, 0.37 (10 us ramp) | 0.55 | % of final | at most 1 | extracted | met |
+| Settling at the crossings | 10 us and 1 ms ramps, both ranges, ss_100C_1v32 (passives wcs) and tt_100C_1v32 | 0.0008 | 3.57 (tt, 10 us ramp) | 17.25 | % of final | at most 1 | extracted (note 5) | unmet |
 | Core start-up, PTAT current within 1 % | zero-current state and 1 us, 10 us, 1 ms and 10 ms ramps, 3 corners | 0 | 71.9 to 74.5 | 106.0 | us | at most 50 | extracted (note 3) | unmet |
 | Phase margin, buffer | 1 Mohm and 10 pF, codes 0, 16, 31 and the 0.25 V range, 3 corners | 70.5 | 76.4 to 85.7 | 93.4 | deg | at least 55 | extracted | met |
 | Phase margin, PTAT loop | codes 0, 16 and 31, 3 corners | 61.4 | 61.7 to 61.8 | 63.2 | deg | at least 55 | extracted | met |
 | Phase margin, Vbe loop | codes 0, 16 and 31, 3 corners | 57.7 | 60.6 to 60.7 | 66.8 | deg | at least 55 | extracted | met |
+| Phase margin, Vbe loop, fast and cold | codes 0, 16 and 31, ff_m20C_1v14 (passives bcs) | 49.6 | | 50.0 | deg | at least 55 | extracted (note 5) | unmet |
 | Phase margin, both core loops, core alone | codes 0, 16 and 31, 3 corners | 57.7 | 60.6 to 61.8 | 66.8 | deg | at least 55 | extracted (note 4) | met |
 | Output noise density at 10 kHz | code 16, both ranges, 3 corners, from .noise | 0.44 | 0.96, 0.50 | 1.05 | uV/rtHz | at most 1 (stretch) | extracted | missed at ss (1.05) |
 | Model against transistors | -20 to 100 C and 1.14 to 1.32 V, both ranges, trimmed codes, tt | | 0.137 | | mV | at most 0.5 | model against extracted | met |
@@ -132,6 +134,8 @@ Notes:
    its step; the 10 ms ramp at tt and ss and the 1 ms ramp at ff did so in this run.
 4. From the CI run of d03a749 on signoff/core.toml, the drawn core with its own compensation
    and no summer, start-up or buffer.
+5. `signoff sim signoff/crossings.toml` on commit dbc18ae, one corner at a time. These
+   crossings of the supply and temperature ranges are rows of signoff/crossings.toml.
 
 Two limits are printed for information only and gate nothing: the box temperature coefficient
 at typical (at most 12 ppm/C) and the noise density (at most 1 uV/rtHz), the specification's
@@ -210,7 +214,10 @@ peaked at 712 mV at tt (38 us after the ramp began), 687 mV at ss and 619 mV at 
 within 1 % of its final value 59, 97 and 62 us after the ramp ended (98.5 us at ss from the
 zero-current state). On the 1 ms and 10 ms ramps the PTAT current was settled when the ramp
 ended at every corner. A circuit that uses vref should not rely on it for about the first
-100 us after the supply has reached its final value.
+100 us after the supply has reached its final value at those corners. Hot and at 1.32 V it
+takes longer. After a 10 us ramp the output was still 17.25 % off 100 us after the ramp at
+ss_100C_1v32 and 3.57 % at tt_100C_1v32 (note 5), and on the schematic it came within 1 % of
+final about 163 us and 112 us after the ramp (failure note "Vbe loop at the crossings").
 The settling row of the specification (within 1 % of final 100 us after a 10 us or a 1 ms
 ramp) is met with 0.55 % at worst. The start-up row (the PTAT current within 1 % in 50 us)
 is not: the fast ramps and the zero-current state took up to 74.5 us at tt, 106.0 us at ss and
@@ -294,12 +301,14 @@ supply current, and its line term holds from 1.14 to 1.32 V only.
 
 Nothing in this datasheet is signed off. The CI run of d03a749 ended SIGNOFF OPEN on
 signoff/beicor.toml, with every failed row on the project's pending list, and SIGNOFF PASS on
-signoff/core.toml. The rows of the specification that are not met are:
+signoff/core.toml. signoff/crossings.toml, which holds the settling and Vbe loop rows at three crossings, ends SIGNOFF OPEN as well. The rows of the specification that are not met are:
 
 | Row | Specification's limit | Best figure (run) | Reason |
 |---|---|---|---|
 | tc_box | at most 30 ppm/C | 1.2 to 144.6 ppm/C, 53 of 120 figures over (CI run of d03a749) | Mismatch, above all in the fold sinks of A1 and A2, leaves each sample a slope that the trim at 27 C does not remove. Three sizing attempts are recorded in the failure note "Trimmed box TC spread over mismatch", and the best of them is not in the product |
 | untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % (CI run of d03a749) | The schematic read 0.75 %. The drawn devices and their extracted sizes add spread that has not been split yet |
+| settling at the crossings | at most 1 % | 17.25 % at ss_100C_1v32 and 3.57 % at tt_100C_1v32 after the 10 us ramp (signoff sim on dbc18ae) | After the start-up lets go, pv has been pulled past its final value and A2 wakes up slowly and pulls it further before it raises pv at about 1 mV/us. Hot, the Vbe loop also crosses over at only 4 to 6 kHz (failure note "Vbe loop at the crossings") |
+| phase margin of the Vbe loop at the crossings | at least 55 deg | 49.6 to 50.0 deg at ff_m20C_1v14 (signoff sim on dbc18ae) | Fast and cold, the Vbe loop crosses over near the pole at node e. A zero in series with the pv compensation restores the margin but breaks the start-up's release (same failure note) |
 | core_startup | at most 50 us | 49.7 to 106.0 us (CI run of d03a749) | A1 winds up while node a and the tap charge, and the loop then needs tens of microseconds to recover (failure notes "PTAT current overshoots after the current-trip start-up lets go" and "PTAT loop start-up time", eleven attempts) |
 
 The project also keeps these items of its own open:
