@@ -72,9 +72,9 @@ code 16). Settling figures are the error 100 us after the ramp, 0.50 V range fir
      - 59.3 deg (68.5 to 75.3 at the other corners)
      - 0.50, 1.26 %
      - 0.50 %
-     - The pull-down's current through the resistor kicks pv up by about 0.1 V at release, the
-       start-up pulls again and A2, biased from pv, starves: 8.6 % at tt_27C_1v20, 23.6 % at
-       ss_m20C_1v14, 25.8 % at ff_m20C_1v14
+     - The pull-down's current through the resistor kicks pv up at release (0.12 V with
+       100 kohm at ss_100C_1v32), the start-up pulls again, and the cool corners end far off:
+       8.6 % at tt_27C_1v20, 23.6 % at ss_m20C_1v14, 25.8 % at ff_m20C_1v14
    * - As above with 70 kohm
      - 61.8 deg
      - 0.30, 0.41 %
@@ -125,6 +125,20 @@ code 16). Settling figures are the error 100 us after the ramp, 0.50 V range fir
      - Its channel current at balance moves vref by -0.45 % at tt_100C_1v32, and a 20 um
        long device still by -0.15 %. Gated from A2's tail node and mirrored once it moves vref
        by -0.22 %, since the input pair's Vgs is about zero when hot
+   * - A PMOS switch from A2's mirror line to pv, on while the start-up holds pv (its hold
+       node as a new core port), so that A2 wakes with its mirror line at pv
+     - not run
+     - 3.0, 3.7 %
+     - 0.33, 0.67 %
+     - 9.1 % at ss_m20C_1v14, where pv is released above its final value
+   * - The 0.6 um pv copy together with the switch above, the zero without the kick, a
+       0.5 um x 2 um pull-down, no capacitor on det_v, or the 50 kohm zero
+     - not run
+     - 0.85 to 12.4 % (0.50 V range)
+     - 0.44 to 14.3 %
+     - None kept ss_100C_1v32, tt_100C_1v32 and ss_m20C_1v14 all under 1 % in the 0.50 V
+       range. The nearest, the copy with the switch, read 0.85 % at ss_100C_1v32 and 21.9 %
+       at ss_m20C_1v14
    * - NMOS diodes between A2's mirror line and pv, or the start-up pulling pcas low, or a
        capacitor from pcas to vss
      - not run
@@ -133,6 +147,10 @@ code 16). Settling figures are the error 100 us after the ramp, 0.50 V range fir
      - Too little
 
 No change met both rows at the crossings while keeping the locked corners' settling. The
+changes that help when hot hurt at ss_m20C_1v14 because pv lands on opposite sides of its final
+value there: at release it is below final when hot and at 1.32 V, and above it when cold. The
+final pv also moves against pg, from 47 mV under it at ff_m20C_1v14 to 33 mV over it at
+ff_100C_1v32, so neither line can serve as the other's starting point. The
 zero improves the margin at every corner and would serve the stability row, but only with a
 start-up whose release does not depend on the kick, and the settling at the hot crossings then
 rests on the release state of pv and on A2's wake-up.
