@@ -120,10 +120,10 @@ d03a749 (F) took 33 min (198 CPU-minutes on 8 cores): 19 minutes for the trim be
 23 minutes for the whole reference's benches, 2.5 for its faults and 5.5 for the core
 configuration after it. The run of f2dc237, with the two configurations side by side, took
 34 min, since the core's stability bench then slowed the trim bench to 24 minutes, so they run
-one after the other again. signoff/crossings.toml comes last. The whole CI run of 2ad28f6
-took 57 min, with up to three exploration simulations beside it during its first 15 minutes:
-34 minutes for the reference's benches, 3.4 for its faults, 7 for the core configuration and
-10.5 for the crossings configuration. CI aims at 30 minutes (signoff/pending, ci_time).
+one after the other again. signoff/crossings.toml comes last. The whole CI run of 77bf881,
+alone on the machine, took 58 min: 34 minutes for the reference's benches (as in the run of
+2ad28f6), 3.9 for its faults, 7.3 for the core configuration and 10.9 for the crossings
+configuration. CI aims at 30 minutes (signoff/pending, ci_time).
 
 ## Outside CI
 
