@@ -59,7 +59,7 @@ SHORT_RAMP = "optran 1 0 0 50n 150u 10u"
 # under a millivolt.
 OP_CHECK = """let core_ua = -i(vsup) * 1e6
 let vref_v = v(vref)
-let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)
+let released = v(xdut.released) gt 0.9 * v(vdd)
 let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)
 echo "op_core_ua = $&core_ua"
 echo "op_vref_v = $&vref_v"

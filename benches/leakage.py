@@ -68,7 +68,7 @@ def deck(env, netlist, sources, code):
              "rload vref 0 1meg", "cload vref 0 10p",
              ".control", bench.FIRST_OP, "op",
              "let core_ua = -i(vsup) * 1e6", "let vref_v = v(vref)",
-             "let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)",
+             "let released = v(xdut.released) gt 0.9 * v(vdd)",
              "let string_mv = (v(xdut.xcore.b) - v(xdut.xcore.bot)) * 1e3",
              "echo \"state $&core_ua $&vref_v $&released $&string_mv\""]
     for index, (subckt, name) in enumerate(sources):

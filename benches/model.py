@@ -117,7 +117,7 @@ def core_circuit(env, netlist, supply):
 
 CORE_STATE = ["let core_ua = -i(vsup) * 1e6", "let top_v = v(xdut.top)",
               "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)",
-              "let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)",
+              "let released = v(xdut.released) gt 0.9 * v(vdd)",
               'echo "core_state $&core_ua $&top_v $&string_v $&released"']
 
 

@@ -41,7 +41,7 @@ while point < 3
   let core_ua = -i(vsup) * 1e6
   let vref_v = v(vref)
   let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)
-  let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)
+  let released = v(xdut.released) gt 0.9 * v(vdd)
   echo "op_temp_c = $&temp_now"
   echo "op_core_ua = $&core_ua"
   echo "op_vref_v = $&vref_v"

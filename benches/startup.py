@@ -111,7 +111,7 @@ vline_g line_g 0 dc {working['pg']:.6f}
 vline_v line_v 0 dc {working['pv']:.6f}
 vprobe_g line_g trip_pg dc 0
 vprobe_v line_v trip_pv dc 0
-xtrip vdd 0 trip_pg trip_pv startup
+xtrip vdd 0 trip_pg trip_pv trip_released startup
 
 * core units on the driven lines
 vcas cas 0 dc {working['pcas']:.6f}
@@ -129,7 +129,7 @@ let into_pg_pa = i(vprobe_g) * 1e12
 let into_pv_pa = i(vprobe_v) * 1e12
 let hold_g_v = v(xtrip.hold_g)
 let hold_v_v = v(xtrip.hold_v)
-let released_v = v(xtrip.released)
+let released_v = v(trip_released)
 echo "lone_line_pa $&into_pg_pa $&into_pv_pa"
 echo "lone_state $&hold_g_v $&hold_v_v $&released_v"
 dc vline_g {low:.6f} {vdd:g} 0.5m

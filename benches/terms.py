@@ -48,7 +48,7 @@ AMPLIFIERS = ("a1_offset", "a2_offset", "a3_offset", "buffer")
 def state_lines(tag):
     return ["let core_ua = -i(vsup) * 1e6", "let vref_v = v(vref)",
             "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)",
-            "let released = v(xdut.xstartup.released) gt 0.9 * v(vdd)",
+            "let released = v(xdut.released) gt 0.9 * v(vdd)",
             f'echo "{tag} $&core_ua $&vref_v $&string_v $&released"']
 
 

@@ -62,7 +62,7 @@ def search_deck(env, netlist, name, codes, taps=False, start="", first=None):
     for code in codes:
         lines += set_code(code) + ["op", "let vref_v = v(vref)",
                   "let string_v = v(xdut.xcore.b) - v(xdut.xcore.bot)", "let core_ua = -i(vsup) * 1e6",
-                  "let hold_v = v(xdut.xstartup.released) / v(vdd)",
+                  "let hold_v = v(xdut.released) / v(vdd)",
                   f'echo "search {code} $&vref_v $&string_v $&core_ua $&hold_v"',
                   f"print all > nodes_{name}_{code}.txt"]
         if taps:

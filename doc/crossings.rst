@@ -80,11 +80,8 @@ What the crossings found:
   The largest unmatched shares are top at 0.054 % and e_nl at 0.048 % at ff, 100 C, 1.14 V,
   over that budget, and q4 at -0.051 % at ss, 100 C.
 
-Two rows of the specification are missed at crossings that this run did not take, and both sit
-in the Vbe loop. After a 10 us ramp to 1.32 V the output settles late when hot at slow and
-typical MOS, and fast and cold the Vbe loop has less than 55 deg of margin. Both cases are rows
-of signoff/crossings.toml, which CI runs on the extracted core. ``signoff sim`` on commit
-dbc18ae read 17.25 % (ss_100C_1v32, passives wcs) and 3.57 % (tt_100C_1v32) 100 us after the
-ramp, against 1 %, and 49.6 to 50.0 deg at ff_m20C_1v14 (passives bcs). The cause and the
-changes tried are in the failure note "Vbe loop at the crossings".
-
+Two rows of the specification sit at crossings that this run did not take: the settling after a
+10 us ramp to 1.32 V, hot at slow and typical MOS, and the Vbe loop's margin fast and cold.
+Both are rows of signoff/crossings.toml, which CI runs on the extracted core; the datasheet
+gives their figures, and the failure note "Vbe loop at the crossings" what failed there first
+and how A2 was changed.

@@ -15,7 +15,8 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - The folding sources are the mirror, with their gate line closed through the d-side
        cascode onto a cascoded NMOS sink, and PMOS leak devices on that line in A1 and A2. A1's
        sinks carry 1.5 unit currents so that the PTAT loop recovers quickly after a slow supply
-       ramp. A3 is A2 with small mirror sources and no leak devices
+       ramp. A3 is A2 with small mirror sources, a 1000 um2 input pair and no leak devices,
+       adaptive bias or wake switch
      - The PMOS gates on pg and pv leak nA at ff, 100 C, and this arrangement cancels that
        current in the amplifier (failure note "Gate leakage on the gate lines limits the loop
        gain"). The mirror line is local to each amplifier and comes down with the core current
@@ -24,6 +25,12 @@ The first cut on transistors follows the architecture's numbers, with the depart
      - Tail and sinks from half a pv unit. A2's tail about 40 nA and A3's about 80 nA at tt
      - A2's mirror line must follow the pv units over temperature for the leak match to hold,
        and A2's small tail keeps the Vbe loop's crossover below node e's pole
+   * - A2's large signal
+     - Not given
+     - A replica pair adds twice the excess of one side over twice the other to A2's tail, and
+       a PMOS switch holds A2's mirror line at pv until the start-up has released both lines
+     - After a 10 us ramp hot and at 1.32 V, A2 slewed pv at 1 mV/us from a mirror line left at
+       vdd, and the output settled far too late (failure note "Vbe loop at the crossings")
    * - Loop compensation
      - At the gate lines, by the matched PMOS devices on them
      - The same, plus 22 pF of cap_cmim on each line inside A1 and A2, and eight 5.4 pF
@@ -52,8 +59,9 @@ The first cut on transistors follows the architecture's numbers, with the depart
        is raised by 1.5 so that R_NL's current keeps one direction from -20 to 100 C
    * - Core and summer ports
      - core (... pg pv pcas q4 top mid), summer (vdd vss pg pv pcas ...)
-     - pn follows pv in both
-     - The I_NL line runs from the core to the summer
+     - pn follows pv in both, and the core and the start-up share released
+     - The I_NL line runs from the core to the summer, and the start-up's release drives A2's
+       wake switch
    * - Buffer output stage
      - Biased from a copy of the output current (finding R1)
      - Five pg and five pv copies of 2 um x 10 um, about 2.5 times the output current

@@ -233,8 +233,8 @@ that README.md names.
      - The leakage bench prints node a against the string and bot
      - leak_a_minus_bot_pa in the leakage bench
    * - H1
-     - After a 10 us ramp to 1.32 V at ss and tt, 100 C, the output is 17.25 % off at 100 us, and
-       the Vbe loop has 50 deg at ff, -20 C, 1.14 V
+     - Hot at 1.32 V the output settled late after a 10 us ramp; fast and cold the Vbe loop had
+       50 deg
      - serious
-     - None yet (failure note "Vbe loop at the crossings")
-     - signoff/crossings.toml, pending
+     - A2: adaptive bias, smaller input pair, mirror line held at pv until release
+     - signoff/crossings.toml

@@ -18,7 +18,7 @@ METAL4_PIN = (50, 2)
 METAL4_TEXT = (50, 25)
 
 PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0",
-         "pg", "pv", "pn", "pcas", "q4", "top", "mid"]
+         "pg", "pv", "pn", "pcas", "q4", "top", "mid", "released"]
 SUPPLIES = ("vdd", "vss")
 
 # Rows from south to north, each a list of (block, mirrored about the x axis). A mirrored block
@@ -78,7 +78,8 @@ class Painter:
         y0 = (y1 + y2) / 2 - (rows - 1) * VIA_PITCH / 2
         for column in range(columns):
             for row in range(rows):
-                x, y = x0 + column * VIA_PITCH, y0 + row * VIA_PITCH
+                # centre on the grid, so that both edges round the same way
+                x, y = grid(x0 + column * VIA_PITCH), grid(y0 + row * VIA_PITCH)
                 self.box(VIA3, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
@@ -339,7 +340,7 @@ CHECK = """include = "signoff/core.limits.toml"
 name = "core"
 layout = "build/layout/core.gds"
 schematic = "spice/core.spice"
-ports = "vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid"
+ports = "vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid released"
 """
 
 

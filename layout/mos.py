@@ -31,10 +31,10 @@ TAP_PINS = ["b"] + [f"t{k}" for k in range(1, 32)]
 # High-impedance nodes of the core. Their spines go nearest the rows, and their tracks, spines and
 # pin jogs keep the neighbouring places free, to hold their wiring capacitance down.
 QUIET = ["tap", "a_sense", "e", "e_nl", "c3", "a", "b"]
-PINS = ["a", "c3", "e", "e_nl", "pg", "pv", "pn", "pcas", "trim0", "trim1", "trim2", "trim3", "trim4",
-        "vdd", "vss"]
-PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "pg", "pv", "pn", "pcas", "a", "c3", "e",
-         "e_nl"] + TAP_PINS
+PINS = ["a", "c3", "e", "e_nl", "pg", "pv", "pn", "pcas", "released", "trim0", "trim1", "trim2", "trim3",
+        "trim4", "vdd", "vss"]
+PORTS = ["vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "pg", "pv", "pn", "pcas", "released", "a",
+         "c3", "e", "e_nl"] + TAP_PINS
 
 
 # netlists
@@ -129,13 +129,18 @@ def floorplan(devices):
     a3_sources = [f"xa3_xsrc_{side}{k}" for k in range(1, 3) for side in "do"]
     nl_units = [f"xpn{k}" for k in range(1, 9)]
 
+    # A2's adaptive bias: the replica pair and its short mirrors, the long tail, x diodes and boosts
+    replica = ["xa2_xr_p", "xa2_xr_n", "xa2_xr_n1", "xa2_xr_n1c", "xa2_xr_n2", "xa2_xr_n2c"]
+    boost = ["xa2_xr_tail", "xa2_xr_x1", "xa2_xr_b1", "xa2_xr_x2", "xa2_xr_b2"]
+    replica_p = ["xa2_xr_d1", "xa2_xr_d2", "xa2_xr_c1a", "xa2_xr_c2a", "xa2_xr_c1b", "xa2_xr_c2b", "xa2_xwake"]
+
     # north to south
     rows = [
         [("n", switches + a1)],
         [("p", logic_p), ("n", logic_n)],
-        [("n", a2 + ["xa2_xtail"] + a3 + ["xa3_xtail"])],
-        [("n", bias + a1_tail + sinks["xa1"] + sinks["xa2"] + sinks["xa3"])],
-        [("p", leaks + a3_sources + cascodes + nl_units)],
+        [("n", a2 + ["xa2_xtail"] + replica + a3 + ["xa3_xtail"])],
+        [("n", bias + a1_tail + sinks["xa1"] + sinks["xa2"] + boost + sinks["xa3"])],
+        [("p", leaks + a3_sources + cascodes + replica_p + nl_units)],
         [("p", units + half_sources[:6])],
         [("p", half_sources[6:])],
     ]

@@ -7,7 +7,7 @@
 .include resistors.spice
 .include decoder.spice
 
-.subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid
+.subckt core vdd vss trim4 trim3 trim2 trim1 trim0 pg pv pn pcas q4 top mid released
 
 * Q1, 20 units
 xq1_1 a a vss vss npn13G2 selft=0
@@ -419,7 +419,7 @@ xpbias_v_src nbias_v_mid pv vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps
 xpbias_v_cas ncas_v pcas nbias_v_mid vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xncas_v ncas_v ncas_v nbias_v vss sg13_lv_nmos w=2u l=20u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xnbias_v nbias_v nbias_v vss vss sg13_lv_nmos w=2u l=20u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail unit
-xa2 vdd vss e c3 pv pcas nbias_v ncas_v loop_amp_vbe
+xa2 vdd vss e c3 pv pcas nbias_v ncas_v released loop_amp_vbe
 
 * Vbe sources
 xpe1_src e1_mid pv vdd vdd sg13_lv_pmos w=8u l=40u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ PMOS unit

@@ -54,14 +54,42 @@ xcomp3 out vdd cap_cmim w=70u l=70u
 .ends loop_amp_ptat
 
 * Vbe loop (A2)
-.subckt loop_amp_vbe vdd vss inp inn out pcas nbias ncas
+.subckt loop_amp_vbe vdd vss inp inn out pcas nbias ncas hold
 
 * input pair
-xin_p fold_d inp tail vss sg13_lv_nmos w=40u l=25u as=11.6p ad=11.6p ps=80.58u pd=80.58u $ 1000 um2 for 0.17 mV sigma
-xin_n fold_o inn tail vss sg13_lv_nmos w=40u l=25u as=11.6p ad=11.6p ps=80.58u pd=80.58u
+* 250 um2 a side: 0.35 mV sigma, small next to the sinks' 3.8 mV, and a small gate on node e
+* keeps its pole clear of the loop's crossover when fast and cold
+xin_p fold_d inp tail vss sg13_lv_nmos w=20u l=12.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u
+xin_n fold_o inn tail vss sg13_lv_nmos w=20u l=12.5u as=5.8p ad=5.8p ps=40.58u pd=40.58u
 
 * tail
 xtail tail nbias vss vss sg13_lv_nmos w=0.65u l=20u as=0.1885p ad=0.1885p ps=1.88u pd=1.88u $ about 40 nA, sets the Vbe loop crossover below node e's pole
+
+* adaptive bias
+* A2's output can move pv by no more than its tail current, 1 mV/us into 43 pF. A replica pair
+* on the same inputs splits its own tail into i1 and i2. While one side carries over twice the
+* other, the excess, i1 - 2 i2 or i2 - 2 i1, is mirrored twice over into A2's tail, so that up to
+* three times the tail current slews pv. At balance both differences are negative, the x nodes
+* sit near vss, and the boost devices, as long as the tail, pass a few percent of it.
+xr_p r1 inp rtail vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 4 um2 of gate on e; its offset only moves where the boost starts
+xr_n r2 inn rtail vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xr_tail rtail nbias vss vss sg13_lv_nmos w=0.65u l=20u as=0.1885p ad=0.1885p ps=1.88u pd=1.88u $ equal to A2's tail
+xr_d1 r1 r1 vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ i1
+xr_d2 r2 r2 vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ i2
+* x1 takes i1 - 2 i2
+xr_c1a x1 r1 vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ i1 into x1
+xr_c2a n2 r2 vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xr_n2 n2 n2 vss vss sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xr_n2c x1 n2 vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 2 i2 out of x1, the dead zone
+xr_x1 x1 x1 vss vss sg13_lv_nmos w=0.65u l=20u as=0.1885p ad=0.1885p ps=1.88u pd=1.88u $ takes the excess
+xr_b1 tail x1 vss vss sg13_lv_nmos w=1.3u l=20u as=0.377p ad=0.377p ps=3.18u pd=3.18u $ twice the excess into the tail
+* x2 takes i2 - 2 i1
+xr_c2b x2 r2 vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ i2 into x2
+xr_c1b n1 r1 vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xr_n1 n1 n1 vss vss sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xr_n1c x2 n1 vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 2 i1 out of x2
+xr_x2 x2 x2 vss vss sg13_lv_nmos w=0.65u l=20u as=0.1885p ad=0.1885p ps=1.88u pd=1.88u
+xr_b2 tail x2 vss vss sg13_lv_nmos w=1.3u l=20u as=0.377p ad=0.377p ps=3.18u pd=3.18u
 
 * mirror sources, one pv unit a side, at the pv units' current density
 xsrc_d1 fold_d mirror vdd vdd sg13_lv_pmos w=4u l=40u as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -82,6 +110,12 @@ xsinkc_o out ncas sink_o vss sg13_lv_nmos w=3.3u l=20u as=0.957p ad=0.957p ps=7.
 xsink_d sink_d nbias vss vss sg13_lv_nmos w=3.3u l=20u as=0.957p ad=0.957p ps=7.18u pd=7.18u
 xsink_o sink_o nbias vss vss sg13_lv_nmos w=3.3u l=20u as=0.957p ad=0.957p ps=7.18u pd=7.18u
 
+* wake switch
+* Until the start-up has released both lines, the mirror line is held at pv, so that the mirror
+* sources conduct from the release on and the sinks cannot pull pv the wrong way. Off, its two
+* junctions leak alike onto the mirror line and pv, with millivolts across its channel.
+xwake mirror hold out vdd sg13_lv_pmos w=0.5u l=2u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long, so that the lines part gradually at release
+
 * leak match for pv, 612 um2
 xleak1 vdd mirror vdd vdd sg13_lv_pmos w=8u l=38.25u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xleak2 vdd mirror vdd vdd sg13_lv_pmos w=8u l=38.25u as=2.32p ad=2.32p ps=16.58u pd=16.58u
@@ -94,7 +128,8 @@ xcomp4 out vdd cap_cmim w=60u l=60u
 .ends loop_amp_vbe
 
 * curvature loop (A3)
-* A2's first stage without the leak match, since pn carries only the gates of a few small units.
+* A folded first stage like A2's, without the leak match, since pn carries only the gates of a few
+* small units, and without the adaptive bias, since pn has only 2.4 pF to move.
 * Small mirror sources keep their own gate leak off the offset.
 .subckt loop_amp_nl vdd vss inp inn out pcas nbias ncas
 

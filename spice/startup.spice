@@ -9,7 +9,7 @@
 * The pull-downs let go over a fraction of a microsecond: released in a few nanoseconds, the
 * loops' step stopped ngspice's transients with "timestep too small" in Q1.
 
-.subckt startup vdd vss pg pv
+.subckt startup vdd vss pg pv released
 
 * trip reference
 xrs1 vdd rs1 vss rhigh w=0.5u l=100u b=16  $ four 5 Mohm serpentines, about 32 nA at tt
@@ -43,7 +43,7 @@ xinv_v2p hold_v det_vb vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.145p ad=0.145p ps=1
 xchold_v hold_v vss cap_cmim w=7u l=7u
 xinv_v2n hold_v det_vb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* released, both lines above their trip
+* released, both lines above their trip; a port, since it also holds A2's mirror line at pv in the core
 xnand_pg released_b hold_g vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xnand_pv released_b hold_v vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xnand_ng released_b hold_g nand_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u

@@ -146,21 +146,52 @@ code 16). Settling figures are the error 100 us after the ramp, 0.50 V range fir
      - 0.79 to 2.3 %
      - Too little
 
-No change met both rows at the crossings while keeping the locked corners' settling. The
+None of these met both rows at the crossings while keeping the locked corners' settling. The
 changes that help when hot hurt at ss_m20C_1v14 because pv lands on opposite sides of its final
 value there: at release it is below final when hot and at 1.32 V, and above it when cold. The
 final pv also moves against pg, from 47 mV under it at ff_m20C_1v14 to 33 mV over it at
-ff_100C_1v32, so neither line can serve as the other's starting point. The
-zero improves the margin at every corner and would serve the stability row, but only with a
-start-up whose release does not depend on the kick, and the settling at the hot crossings then
-rests on the release state of pv and on A2's wake-up.
+ff_100C_1v32, so neither line can serve as the other's starting point. The zero improves the
+margin at every corner, but only with a start-up whose release does not depend on the kick.
 
-Where it stands
----------------
+Repair
+------
 
-Nothing of the above is in the product. Both rows stay in signoff/pending. The measurements
-point at three parts that a repair has to change together: a release that does not drive pv
-past its final value (the pull-down runs at full strength through the detector's delay), A2's
-bias and mirror line alive during the hold so that its output does not pull the wrong way
-after release, and more small-signal gain in the Vbe loop when hot, with the zero keeping the
-cold margin.
+Three changes to A2, found with the same case decks and then with copies of the settle bench's
+case decks on the extracted core, the error taken at its worst from 100 us after the ramp to
+the end of the run:
+
+- Adaptive bias. A replica pair on e and c3 splits a tail equal to A2's. While one side carries
+  over twice the other, the excess is mirrored twice over into A2's tail, so that for a large
+  error about three times the tail current slews pv. The x diodes and boost devices are as
+  long as the tail: at 2 um length they passed 3.7 nA each at balance at ss_100C_1v32, a
+  quarter of the tail. On the schematic, a boost of ten times the excess put the loop into a
+  limit cycle at ff_m20C_1v14 and ss_m20C_1v14, so it is held to twice.
+- A smaller input pair, 20 um x 12.5 um against 40 um x 25 um. Less gate on node e raises its
+  pole, and the Vbe loop's margin at ff_m20C_1v14 rose from 52.1 to 58.1 deg on the schematic
+  (code 16). The pair's offset sigma rises from 0.17 to 0.35 mV, under a tenth of the sinks'
+  3.8 mV (failure note "Trimmed box TC spread over mismatch").
+- A wake switch, a PMOS of 0.5 um x 2 um from A2's mirror line to pv, on until the start-up has
+  released both lines (its node released is now a port of the start-up and of the core). With
+  the first two changes alone the extracted core read 1.49 % and 1.32 % at ss_100C_1v32 in the
+  settle bench: the mirror line still came down from vdd for 13 us after the release while the
+  sinks pulled pv down to 0.718 V, and the boosted climb then overshot by 4.6 mV. With the
+  switch the mirror sources conduct from the release on. A 0.5 um long switch read 0.28 % at
+  ss_100C_1v32 but 1.13 % at ss_m20C_1v14 in the 0.25 V range on the case decks.
+
+The switch was first driven by the start-up's hold node hold_v. The core configuration's
+stability bench then read no loop gain at ff_100C_1v32, code 16, in both loops: ngspice's own
+operating point before the AC sweep, found by gmin stepping, left the switch partly on, and
+A2's output tied to its mirror line. Driven by the start-up's released node instead, after two
+more logic stages, the same deck read the loop's gain again.
+
+With the three changes, ``signoff sim`` on the extracted core read, 100 us after the 10 us ramp
+(the bench's instant; the worst from there to the end of the run in brackets): 0.39 and
+0.06 % (0.37 and 0.25 %) at ss_100C_1v32, 0.31 and 0.65 % (0.31 and 0.65 %) at
+tt_100C_1v32 in the 0.50 and 0.25 V ranges, and 0.15 and 0.84 % (0.52 and 0.90 %) at the locked
+ss_m20C_1v14, where the old circuit read 0.55 and 0.07 % (0.50 and 0.69 %). The Vbe loop had
+55.99 to 56.03 deg at ff_m20C_1v14. The 0.25 V range at ss_m20C_1v14 is the nearest to the
+limit now; what is left there is the buffer's lift node, which comes up slowly through its
+1 um x 20 um copies and moves the buffer's mirror through the leak devices' gate capacitance.
+A pull-up on lift during the hold made the hot corners worse (2.4 to 4.3 % at ss_100C_1v32), and
+a pull-down on pn during the hold, for the curvature loop's slow start from vdd, moved the
+figures by under 0.1 %; neither is in the product.
