@@ -55,9 +55,9 @@ The north row is shifted sideways so that as many pins as possible of one net li
 other. The R1 taps and the selector switches share a 6 um pitch, so b and t1 to t31 run
 straight across the channel, and their 32 tracks fit on one level.
 
-The ports (vdd, vss, trim4 to trim0, pg, pv, pn, pcas, q4, top, mid) are labelled on Metal4 at
-the west end of their tracks. A block can be drawn mirrored about its x axis, which turns its
-north pins to the south, when a floorplan needs it.
+The ports (vdd, vss, trim4 to trim0, pg, pv, pn, pcas, q4, top, mid, released) are labelled on
+Metal4 at the west end of their tracks. A block can be drawn mirrored about its x axis, which
+turns its north pins to the south, when a floorplan needs it.
 
 Bipolar array
 -------------

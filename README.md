@@ -58,30 +58,31 @@ where the two ranges differ (0.50 V range first); rows with samples hold 20 seed
 Note that signoff's status column reads "met on the schematic" for every row of this
 configuration, while its core netlist is the extraction. The runs named in the last column are:
 
-- F: the whole CI run of commit d03a749 on a clean clone (`.ci/run`), which ended SIGNOFF
-  OPEN for signoff/beicor.toml and SIGNOFF PASS for signoff/core.toml.
+- F: the whole CI run of commit b2ab882 on a clean clone (`.ci/run`), whose signoff/beicor.toml
+  ended SIGNOFF FAIL only for a pending row (untrimmed_spread) that nothing failed under any
+  more, and whose signoff/core.toml ended SIGNOFF PASS.
 - S: the schematic, single-bench runs named in the failure notes.
 
 | Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
 | function_typical | -3 to +3 % | +0.25, +0.26 % | | | F | met |
-| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.33, +0.38 % | F | met |
-| supply_current | at most 10 uA | 8.00 uA | | | F | met |
-| tc_box | at most 30 ppm/C | 1.2 to 120.4 (14 of 40 over) | 5.2 to 144.6 (20 of 40 over) | 3.1 to 88.6 (19 of 40 over) | F | unmet |
-| tc_typical (stretch) | at most 12 ppm/C | 8.11, 4.91 | | | F | met |
-| untrimmed_spread | sigma/mean at most 0.833 % | 1.018 % | | | F | unmet |
-| trimmed_output | -0.4 to +0.4 % | -0.153 to +0.147 % | -0.127 to +0.142 % | -0.131 to +0.142 % | F | met |
-| trim_span | at least 9 % | 9.126 to 9.157 % | 9.118 to 9.149 % | 9.139 to 9.169 % | F | met |
-| trim_step | at most 0.6 % | 0.592 to 0.596 % | 0.591 to 0.595 % | 0.593 to 0.597 % | F | met |
-| psrr_1khz | at least 40 dB | 64.5, 72.3 dB | 59.0, 69.7 dB | 55.8, 62.9 dB | F | met |
-| settling | at most 1 % | 0.001 to 0.37 % | 0.07 to 0.55 % | 0.001 to 0.32 % | F | met |
-| pm_ptat_loop | at least 55 deg | 61.7 to 61.8 deg | 62.9 to 63.2 deg | 61.4 to 61.6 deg | F | met |
-| pm_vbe_loop | at least 55 deg | 60.6 to 60.7 deg | 57.7 to 57.8 deg | 66.7 to 66.8 deg | F | met |
+| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.34, +0.39 % | F | met |
+| supply_current | at most 10 uA | 8.12 uA | | | F | met |
+| tc_box | at most 30 ppm/C | 2.3 to 85.4 (19 of 40 over) | 2.4 to 102.3 (25 of 40 over) | 1.2 to 57.6 (17 of 40 over) | F | unmet |
+| tc_typical (stretch) | at most 12 ppm/C | 7.87, 4.74 | | | F | met |
+| untrimmed_spread | sigma/mean at most 0.833 % | 0.790 % | | | F | met |
+| trimmed_output | -0.4 to +0.4 % | -0.169 to +0.142 % | -0.147 to +0.144 % | -0.145 to +0.141 % | F | met |
+| trim_span | at least 9 % | 9.120 to 9.155 % | 9.112 to 9.148 % | 9.134 to 9.169 % | F | met |
+| trim_step | at most 0.6 % | 0.592 to 0.595 % | 0.591 to 0.595 % | 0.592 to 0.596 % | F | met |
+| psrr_1khz | at least 40 dB | 63.8, 71.5 dB | 58.4, 69.0 dB | 55.7, 62.8 dB | F | met |
+| settling | at most 1 % | 0.001 to 0.78 % | 0.005 to 0.84 % | 0.0004 to 0.48 % | F | met |
+| pm_ptat_loop | at least 55 deg | 61.6 to 61.7 deg | 62.8 to 63.1 deg | 61.3 to 61.5 deg | F | met |
+| pm_vbe_loop | at least 55 deg | 64.7 deg | 62.7 to 62.9 deg | 68.0 to 68.1 deg | F | met |
 | pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.5 to 77.7 deg | F | met |
-| core_startup | at most 50 us | 71.9 to 74.5 us | 103.5 to 106.0 us | 49.7 to 52.8 us | F | unmet |
+| core_startup | at most 50 us | 73.6 to 76.0 us | 105.8 to 109.2 us | 51.1 to 54.2 us | F | unmet |
 | core_loops_pm (core alone) | at least 55 deg | met | met | met | F | met |
-| noise_10khz (stretch) | at most 1 uV/rtHz | 0.96, 0.50 | 1.05, 0.53 | 0.82, 0.44 | F | missed at ss |
-| model_agreement | at most 0.5 mV | 0.137 mV | | | F | met |
+| noise_10khz (stretch) | at most 1 uV/rtHz | 0.95, 0.49 | 1.03, 0.52 | 0.82, 0.43 | F | missed at ss |
+| model_agreement | at most 0.5 mV | 0.135 mV | | | F | met |
 
 signoff/crossings.toml holds the settling row at ss_100C_1v32 (wcs passives) and
 tt_100C_1v32, and the Vbe loop's margin at ff_m20C_1v14 (bcs passives), crossings that the
@@ -95,17 +96,17 @@ current state and the 1 us and 10 us ramps; the slow ramps are settled when they
 bench prints 0.109 mV at ss and 0.325 mV at ff as well (doc/model.rst); the row is judged at tt.
 
 The core loops' DC gain is 43.9 to 44.1 dB
-(PTAT) and 45.3 to 45.9 dB (Vbe) at tt, 48.9 to 52.2 dB at ss and 34.9 to 35.6 dB at ff (F),
+(PTAT) and 45.2 to 45.8 dB (Vbe) at tt, 48.9 to 52.1 dB at ss and 35.0 to 36.0 dB at ff (F),
 against the 60 dB of the plan. The startup bench prints the systematic input offsets of A1, A2,
-A3 and the buffer at its three final states at every corner. In the whole CI run of f2dc237 A1,
+A3 and the buffer at its three final states at every corner. In the whole CI run of b2ab882 A1,
 A2 and the buffer read under 0.08 mV everywhere, and A3 -0.21 to -0.24 mV at tt, -0.23 to
 -0.30 mV at ss and -2.9 mV at ff, over the plan's 0.1 mV (signoff/pending, a3_offset). The start-up's trip sits at 0.33 to 0.39 of the
 working PTAT current on pg at tt, 0.36 to 0.44 at ss and 0.32 to 0.38 at ff, and at 0.29, 0.77
 and 0.45 on pv (F).
 
-The drawn core (doc/layout.rst) measures 783.5 um x 477.6 um. In `signoff run
-signoff/core.toml` it has no DRC marker, matches spice/core.spice in LVS (818 devices and 14
-ports) and carries 22.7 pF of extracted wiring. Our own rule decks (`make own-rules`) report
+The drawn core (doc/layout.rst) measures 787.1 um x 488.6 um. In `signoff run
+signoff/core.toml` (F) it has no DRC marker, matches spice/core.spice in LVS (836 devices and 15
+ports) and carries 27.3 pF of extracted wiring. Our own rule decks (`make own-rules`) report
 no marker for LU.b or the spacing beside wide lines.
 
 ## CI time
@@ -120,7 +121,9 @@ configuration after it. The run of f2dc237, with the two configurations side by 
 one after the other again. signoff/crossings.toml comes last. The whole CI run of 77bf881,
 alone on the machine, took 58 min: 34 minutes for the reference's benches (as in the run of
 2ad28f6), 3.9 for its faults, 7.3 for the core configuration and 10.9 for the crossings
-configuration. CI aims at 30 minutes (signoff/pending, ci_time).
+configuration. That of b2ab882 (F) took 67 min: 41 minutes for the reference's benches, 4.0 for
+its faults, 11.9 for the core configuration and 8.8 for the crossings configuration, with two
+other simulations on the machine for its last 16 minutes. CI aims at 30 minutes (signoff/pending, ci_time).
 
 ## Outside CI
 
