@@ -179,22 +179,22 @@ the end of the run (the settle bench reads it at 100 us and at the end only):
   ss_100C_1v32 but 1.13 % at ss_m20C_1v14 in the 0.25 V range on the case decks, taken
   against the end of the run.
 
-The switch was first driven by the start-up's hold node hold_v. The core configuration's
-stability bench then read no loop gain at ff_100C_1v32, code 16, in both loops: ngspice's own
-operating point before the AC sweep, found by gmin stepping, left the switch partly on, and
-A2's output tied to its mirror line. Driven by the start-up's released node instead, after two
-more logic stages, the same deck read the loop's gain again.
+The switch was first driven by the start-up's hold node hold_v, on the working tree before
+b2ab882. The core configuration's stability bench then read no loop gain at ff_100C_1v32, code
+16, in both loops: ngspice's own operating point before the AC sweep, found by gmin stepping,
+left the switch partly on, and A2's output tied to its mirror line. Driven by the start-up's
+released node instead, after two more logic stages, the same deck read the loop's gain again.
 
-With the three changes, ``signoff sim`` on the extracted core read, 100 us after the 10 us ramp
-(the bench's instant; the worst from there to the end of the run in brackets): 0.39 and
-0.06 % (0.39 and 0.25 %) at ss_100C_1v32, 0.31 and 0.65 % (0.31 and 0.65 %) at
-tt_100C_1v32 in the 0.50 and 0.25 V ranges, and 0.15 and 0.84 % (0.52 and 0.90 %) at the locked
-ss_m20C_1v14, where the old circuit read 0.55 and 0.07 % (0.50 and 0.69 %). The Vbe loop had
-55.99 to 56.03 deg at ff_m20C_1v14. In the whole CI run of b2ab882 the locked corners' 10 us
-ramp read 0.46 and 0.78 % at tt_27C_1v20 (0.17 and 0.37 % in that of d03a749), 0.15 and
-0.84 % at ss_m20C_1v14 and 0.24 and 0.48 % at ff_100C_1v32 (0.14 and 0.32 %). The 0.25 V range
-at ss_m20C_1v14 is the nearest to the limit now; what is left there is the buffer's lift node, which comes up slowly through its
-1 um x 20 um copies and moves the buffer's mirror through the leak devices' gate capacitance.
-A pull-up on lift during the hold made the hot corners worse (2.4 to 4.3 % at ss_100C_1v32), and
-a pull-down on pn during the hold, for the curvature loop's slow start from vdd, moved the
-figures by under 0.1 %; neither is in the product.
+With the three changes, ``signoff sim`` on the extracted core of commit b2ab882's circuits read,
+100 us after the 10 us ramp (the bench's instant; the worst from there to the end of the run in
+brackets): 0.39 and 0.06 % (0.39 and 0.25 %) at ss_100C_1v32, 0.31 and 0.65 % (0.31 and 0.65 %)
+at tt_100C_1v32 in the 0.50 and 0.25 V ranges, and 0.15 and 0.84 % (0.52 and 0.90 %) at the
+locked ss_m20C_1v14, where the old circuit read 0.55 and 0.07 % (0.50 and 0.69 %). The Vbe loop
+had 55.99 to 56.03 deg at ff_m20C_1v14. In the whole CI run of b2ab882 the locked corners' 10 us
+ramp read 0.46 and 0.78 % at tt_27C_1v20 (0.17 and 0.37 % in that of d03a749), 0.15 and 0.84 %
+at ss_m20C_1v14 and 0.24 and 0.48 % at ff_100C_1v32 (0.14 and 0.32 %). The 0.25 V range at
+ss_m20C_1v14 is the nearest to the limit now. What is left there is the buffer's lift node,
+which comes up slowly through its 1 um x 20 um copies and moves the buffer's mirror through the
+leak devices' gate capacitance. A pull-up on lift during the hold made the hot corners worse
+(2.4 to 4.3 % at ss_100C_1v32), and a pull-down on pn during the hold, for the curvature loop's
+slow start from vdd, moved the figures by under 0.1 %; neither is in the product.
