@@ -35,6 +35,28 @@ def settle_time(times, values, final, start, tolerance=0.01):
     return float(times[last + 1] - start)
 
 
+def worst_error(times, values, final, start, stop):
+    """Largest relative error against final from start to stop, ends interpolated.
+
+    The samples inside the window and the two ends count, so a peak between the ends is read."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.size != values.size or times.size < 2:
+        raise SettleError("worst error: times and values must be equal-length sweeps")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise SettleError("worst error: a sample is not finite")
+    if np.any(np.diff(times) < 0):
+        raise SettleError("worst error: the times are not in order")
+    if not (isinstance(final, (int, float)) and math.isfinite(final) and final != 0):
+        raise SettleError(f"worst error: bad final value {final!r}")
+    if not times[0] <= start < stop <= times[-1]:
+        raise SettleError(f"worst error: window {start:g} to {stop:g} s lies outside the run "
+                          f"{times[0]:g} to {times[-1]:g} s")
+    inside = values[(times > start) & (times < stop)]
+    ends = np.interp([start, stop], times, values)
+    return float(np.max(np.abs(np.concatenate([inside, ends]) / final - 1.0)))
+
+
 def read_columns(path, columns):
     """A table written by ngspice's wrdata: returns the given number of numeric columns."""
     try:

@@ -1,18 +1,24 @@
 #!/usr/bin/env python3
-"""Settle bench: the output 100 us after a 10 us and a 1 ms supply ramp, both ranges, against the working state."""
+"""Settle bench: the output from 100 us after a 10 us and a 1 ms supply ramp to the end of the run,
+both ranges, against the working state of the same trim code.
 
+    python3 benches/settle.py [--codes 16,31] [--cases fl]
+"""
+
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from beicor import bench  # noqa: E402
-from beicor.settle import SettleError, read_columns  # noqa: E402
+from beicor.settle import SettleError, read_columns, worst_error  # noqa: E402
 
+# the trim code of a nominal part
 CODE = 16
 AFTER = 100e-6
-# the run goes on past the point that the row judges, so that a drift away from the final
-# state fails too
+# the error is the worst from AFTER to the end of the run, so that a late tail and a drift away
+# from the final state both count
 TAIL = 200e-6
 # case: (range, supply ramp in s, largest step in s)
 CASES = {
@@ -23,13 +29,13 @@ CASES = {
 }
 
 
-def circuit(env, cells, supply, high):
-    return bench.ramped(env, cells, supply, CODE, high)
+def circuit(env, cells, supply, code, high):
+    return bench.ramped(env, cells, supply, code, high)
 
 
-def final_deck(env, cells, high, setting, start=""):
-    return f"""* settle: final state, {'0.50' if high else '0.25'} V range
-{circuit(env, cells, 'dc {vdd}', high)}
+def final_deck(env, cells, code, high, setting, start=""):
+    return f"""* settle: final state, code {code}, {'0.50' if high else '0.25'} V range
+{circuit(env, cells, 'dc {vdd}', code, high)}
 {start}
 .control
 {setting}
@@ -40,12 +46,12 @@ op
 """
 
 
-def case_deck(env, cells, case, step=None):
+def case_deck(env, cells, case, code, step=None):
     name, ramp, longest = CASES[case]
     step = step or longest
     # every case starts unpowered, with every node at 0 V (uic)
-    return f"""* settle: case {case}, {ramp * 1e6:g} us ramp, {name} range
-{circuit(env, cells, f'pwl(0 0 {ramp:g} {{vdd}})', name == 'high')}
+    return f"""* settle: case {case}, code {code}, {ramp * 1e6:g} us ramp, {name} range
+{circuit(env, cells, f'pwl(0 0 {ramp:g} {{vdd}})', code, name == 'high')}
 .control
 set wr_singlescale
 save v(vref)
@@ -68,67 +74,77 @@ def final_state(log, name):
     return vref
 
 
-def value_at(table, time):
-    """vref at time, from the transient's rows, interpolated."""
-    times, vrefs = table[:, 0], table[:, 1]
-    # the deck's stop time, summed in floating point, may pass the last row by an ulp
-    time = min(time, times[-1]) if time - times[-1] < 1e-9 * time else time
-    if time < times[0] or time > times[-1]:
-        raise bench.BenchError(f"the transient ends at {times[-1]:g} s, before {time:g} s")
-    index = int((times < time).sum())
-    if times[index] == time or index == 0:
-        return vrefs[index]
-    low, high = times[index - 1], times[index]
-    return vrefs[index - 1] + (vrefs[index] - vrefs[index - 1]) * (time - low) / (high - low)
+def options():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--codes", default=str(CODE), help="trim codes, comma-separated")
+    parser.add_argument("--cases", default=",".join(CASES), help="cases of CASES, comma-separated")
+    found = parser.parse_args()
+    try:
+        codes = [int(code) for code in found.codes.split(",")]
+    except ValueError:
+        parser.error(f"--codes {found.codes}: not a list of integers")
+    cases = found.cases.split(",")
+    if not codes or any(not 0 <= code <= 31 for code in codes) or len(set(codes)) != len(codes):
+        parser.error(f"--codes {found.codes}: each code once, from 0 to 31")
+    if not cases or any(case not in CASES for case in cases) or len(set(cases)) != len(cases):
+        parser.error(f"--cases {found.cases}: each once, of {', '.join(CASES)}")
+    return codes, cases
 
 
 def main():
+    codes, cases = options()
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     failures = 0
     finals = {}
-    # the final states: a first operating point (the 0.25 V range from the 0.50 V range's
-    # nodeset), finished by Newton from its nodeset
+    # the final states: a first operating point (the 0.25 V range from the 0.50 V range's or the
+    # previous code's nodeset), finished by Newton from its nodeset
     near = ""
-    for name in ("high", "low"):
-        work = folder / f"final_{name}"
-        work.mkdir(parents=True, exist_ok=True)
-        try:
-            powered = circuit(env, cells, "dc {vdd}", name == "high")
-            near = bench.first_nodeset(powered, work, name, near)
-            finals[name] = final_state(bench.run(final_deck(env, cells, name == "high", bench.FROM_NODESET, near),
-                                                 work, "final"), name)
-            print(f"op_vref_v = {finals[name]:.6f}")
-        except (bench.BenchError, ValueError) as problem:
-            print(f"settle: {problem}", file=sys.stderr)
-            failures += 1
-    for case, (name, ramp, _) in CASES.items():
-        work = folder / case
-        work.mkdir(parents=True, exist_ok=True)
-        try:
-            if name not in finals:
-                raise bench.BenchError(f"case {case}: no final state in the {name} range")
+    ranges = [name for name in ("high", "low") if any(CASES[case][0] == name for case in cases)]
+    for code in codes:
+        for name in ranges:
+            work = folder / f"final_{name}_{code}"
+            work.mkdir(parents=True, exist_ok=True)
             try:
-                bench.run(case_deck(env, cells, case), work, "case")
-            except bench.BenchError as problem:
-                # the start-up's release on a slow ramp has stopped the transient in Q1 at one
-                # step size and not at another (doc/failures/settle-slow-ramp-timestep.rst)
-                if "imestep too small" not in str(problem):
-                    raise
-                step = CASES[case][2] / 4
-                print(f"# {case}: run again with steps of at most {step * 1e6:g} us")
-                bench.run(case_deck(env, cells, case, step), work, "case")
-            table = read_columns(work / "case.txt", 2)
-            final = finals[name]
-            early = abs(value_at(table, ramp + AFTER) / final - 1) * 100
-            late = abs(value_at(table, ramp + TAIL) / final - 1) * 100
-        except (bench.BenchError, SettleError, ValueError) as problem:
-            print(f"settle: {problem}", file=sys.stderr)
-            failures += 1
-            continue
-        print(f"# {case}: {ramp * 1e6:g} us ramp, {name} range: {early:.4f} % after 100 us, {late:.4f} % at the end")
-        print(f"error_pct = {max(early, late):.5f}")
+                powered = circuit(env, cells, "dc {vdd}", code, name == "high")
+                near = bench.first_nodeset(powered, work, name, near)
+                deck = final_deck(env, cells, code, name == "high", bench.FROM_NODESET, near)
+                finals[code, name] = final_state(bench.run(deck, work, "final"), name)
+                print(f"op_vref_v = {finals[code, name]:.6f}")
+            except (bench.BenchError, ValueError) as problem:
+                print(f"settle: code {code}: {problem}", file=sys.stderr)
+                failures += 1
+    for code in codes:
+        for case in cases:
+            name, ramp, _ = CASES[case]
+            work = folder / f"{case}_{code}"
+            work.mkdir(parents=True, exist_ok=True)
+            try:
+                if (code, name) not in finals:
+                    raise bench.BenchError(f"case {case}: no final state in the {name} range")
+                try:
+                    bench.run(case_deck(env, cells, case, code), work, "case")
+                except bench.BenchError as problem:
+                    # the start-up's release on a slow ramp has stopped the transient in Q1 at
+                    # one step size and not at another (doc/failures/settle-slow-ramp-timestep.rst)
+                    if "imestep too small" not in str(problem):
+                        raise
+                    step = CASES[case][2] / 4
+                    print(f"# {case}, code {code}: run again with steps of at most {step * 1e6:g} us")
+                    bench.run(case_deck(env, cells, case, code, step), work, "case")
+                table = read_columns(work / "case.txt", 2)
+                # the deck's stop time, summed in floating point, may differ from the last row by an ulp
+                end = table[-1, 0]
+                stop = end if abs(end - (ramp + TAIL)) < 1e-9 * TAIL else ramp + TAIL
+                error = worst_error(table[:, 0], table[:, 1], finals[code, name], ramp + AFTER, stop) * 100
+            except (bench.BenchError, SettleError, ValueError) as problem:
+                print(f"settle: case {case}, code {code}: {problem}", file=sys.stderr)
+                failures += 1
+                continue
+            print(f"# {case}: code {code}, {ramp * 1e6:g} us ramp, {name} range: {error:.4f} % at worst "
+                  f"from 100 us after the ramp to {TAIL * 1e6:g} us after it")
+            print(f"error_pct = {error:.5f}")
     return 1 if failures else 0
 
 

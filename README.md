@@ -87,6 +87,10 @@ configuration, while its core netlist is the extraction. The runs named in the l
 signoff/crossings.toml holds the settling row at ss_100C_1v32 (wcs passives) and
 tt_100C_1v32, and the Vbe loop's margin at ff_m20C_1v14 (bcs passives), crossings that the
 locked corners leave out; the datasheet gives their figures.
+signoff/settle_codes.toml holds the settling row at codes 16 and 31 in the 0.25 V range at
+ss_m20C_1v14, the corner where that range settles latest; the locked configuration's settle
+bench runs code 16 alone. The settle bench takes the error at its worst from 100 us after the
+ramp to the end of its run.
 
 The psrr and noise benches linearise at the converged DC state since commit d03a749, which
 reads 1.6 to 1.7 dB less rejection and about 10 % more noise at tt than the earlier decks,
