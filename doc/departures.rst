@@ -69,8 +69,8 @@ The first cut on transistors follows the architecture's numbers, with the depart
        units needs no precision
    * - Buffer first stage
      - Tail from pg
-     - Tail from one small pg copy and one small pv copy; load mirror of 10 um x 200 um NMOS
-       drawn as twenty 10 um segments; leak devices on the mirror node
+     - Tail from one small pg copy and one small pv copy; load mirror of 5 um x 200 um NMOS
+       drawn as twenty 5 um x 10 um segments; leak devices on the mirror node
      - The tail then tracks the output stage's current, and the segmented load shares the
        output device's threshold, so the output stage sits at the mirror's voltage from -20
        to 100 C. The leak devices return the load's gate current to the mirror node

@@ -238,3 +238,9 @@ that README.md names.
      - serious
      - A2: adaptive bias, smaller input pair, mirror line held at pv until release
      - signoff/crossings.toml
+   * - H2
+     - After a 10 us ramp the 0.25 V range settled late at ss, -20 C at the high codes (1.001 % at
+       code 31)
+     - serious
+     - Buffer load mirror, lift stacks and output device half as wide, leak devices 708 um2
+     - signoff/settle_codes.toml, codes 16 and 31
