@@ -238,7 +238,10 @@ def first_nodeset(circuit, folder, name, near=""):
     # A failed Newton from nothing leaves ngspice a pivot order with about twelve times the
     # fill-ins, and the ramp behind it then ran 377 s in the 0.25 V range at ss where the ramp
     # alone took 38 s. Newton from the 0.50 V range's nodeset took 2.5 s there.
-    tries = [(f"first_{name}_near", FROM_NODESET, near)] if near else []
+    # Newton from near, then the ramp, without gmin stepping: from code 16's nodeset, code 0 of
+    # the stability bench at ss_m20C_1v14 failed gmin stepping and then ran its transient for
+    # 25 minutes (CI run of a8ccc15), where Newton and the ramp alone took 2.7 minutes.
+    tries = [(f"first_{name}_near", NEWTON_FIRST, near)] if near else []
     tries += [(f"first_{name}", SHORT_RAMP, ""), (f"first_{name}_ramp", other_op(FIRST_OP), "")]
     for deck_name, setting, start in tries:
         deck = "\n".join([f"* first operating point, {NOMINAL[name]:.2f} V range", circuit, start, ".control",

@@ -9,20 +9,28 @@ class SettleError(ValueError):
     pass
 
 
+def sweep(times, values, final, what):
+    """times and values as arrays, once they are one finite sweep in time order and final is usable."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.size != values.size or times.size < 2:
+        raise SettleError(f"{what}: times and values must be equal-length sweeps")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise SettleError(f"{what}: a sample is not finite")
+    if np.any(np.diff(times) < 0):
+        raise SettleError(f"{what}: the times are not in order")
+    if not (isinstance(final, (int, float)) and math.isfinite(final) and final != 0):
+        raise SettleError(f"{what}: bad final value {final!r}")
+    return times, values
+
+
 def settle_time(times, values, final, start, tolerance=0.01):
     """Time from start until values stay within tolerance (relative) of final.
 
     Returns math.inf if the last sample is still outside, so a run that settles in a wrong state
     never reads as fast.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.size != values.size or times.size < 2:
-        raise SettleError("settling: times and values must be equal-length sweeps")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise SettleError("settling: a sample is not finite")
-    if not (isinstance(final, (int, float)) and math.isfinite(final) and final != 0):
-        raise SettleError(f"settling: bad final value {final!r}")
+    times, values = sweep(times, values, final, "settling")
     if not times[0] <= start <= times[-1]:
         raise SettleError(f"settling: start {start:g} s lies outside the run {times[0]:g} to {times[-1]:g} s")
     error = np.abs(values / final - 1.0)
@@ -39,16 +47,7 @@ def worst_error(times, values, final, start, stop):
     """Largest relative error against final from start to stop, ends interpolated.
 
     The samples inside the window and the two ends count, so a peak between the ends is read."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.size != values.size or times.size < 2:
-        raise SettleError("worst error: times and values must be equal-length sweeps")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise SettleError("worst error: a sample is not finite")
-    if np.any(np.diff(times) < 0):
-        raise SettleError("worst error: the times are not in order")
-    if not (isinstance(final, (int, float)) and math.isfinite(final) and final != 0):
-        raise SettleError(f"worst error: bad final value {final!r}")
+    times, values = sweep(times, values, final, "worst error")
     if not times[0] <= start < stop <= times[-1]:
         raise SettleError(f"worst error: window {start:g} to {stop:g} s lies outside the run "
                           f"{times[0]:g} to {times[-1]:g} s")

@@ -147,3 +147,13 @@ ff_100C_1v32, code 16, moved apart in the two ranges: +0.23 mV in the 0.25 V ran
 in the 0.50 V range with 740 um2 of leak devices, against +0.06 and -0.07 mV before. 708 um2
 puts them at +0.12 and -0.11 mV. The buffer's phase margin at ff_100C_1v32, code 0, fell from
 70.5 to 65.1 deg (signoff sim of the stability bench).
+
+In the whole CI run of a8ccc15, on a machine shared with other simulations, two first
+operating points of the stability bench took 25 minutes (ss_m20C_1v14, code 0) and 17 minutes
+(ff_m20C_1v14 in signoff/crossings.toml, code 31), against a time-out of 30. Both started from
+code 16's nodeset, failed gmin stepping and then ran their transient. Newton and the ramp from
+the same nodeset, without gmin stepping, took 2.7 minutes for the first, and that is now the
+first try of every bench from a neighbouring nodeset (beicor/bench.py). ``signoff sim`` of the
+stability bench then read the same margins (the PTAT and Vbe loops at ss_m20C_1v14 62.7 to
+63.1 deg, the Vbe loop at ff_m20C_1v14 55.98 to 56.02 deg), and the settle and psrr benches at ss_m20C_1v14 the
+same figures as before the change.

@@ -58,30 +58,29 @@ where the two ranges differ (0.50 V range first); rows with samples hold 20 seed
 Note that signoff's status column reads "met on the schematic" for every row of this
 configuration, while its core netlist is the extraction. The runs named in the last column are:
 
-- F: the whole CI run of commit b2ab882 on a clean clone (`.ci/run`), whose signoff/beicor.toml
-  ended SIGNOFF FAIL only for a pending row (untrimmed_spread) that nothing failed under any
-  more, and whose signoff/core.toml ended SIGNOFF PASS.
+- F: the whole CI run of commit a8ccc15 on a clean clone (`.ci/run`), whose signoff/beicor.toml
+  ended SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS.
 - S: the schematic, single-bench runs named in the failure notes.
 
 | Row | Limit | tt_27C_1v20 | ss_m20C_1v14 | ff_100C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typical | -3 to +3 % | +0.25, +0.26 % | | | F | met |
-| function_corners | -4 to +4 % | +0.25, +0.26 % | +0.41, +0.41 % | +0.34, +0.39 % | F | met |
+| function_typical | -3 to +3 % | +0.25, +0.27 % | | | F | met |
+| function_corners | -4 to +4 % | +0.25, +0.27 % | +0.41, +0.41 % | +0.33, +0.41 % | F | met |
 | supply_current | at most 10 uA | 8.12 uA | | | F | met |
-| tc_box | at most 30 ppm/C | 2.3 to 85.4 (19 of 40 over) | 2.4 to 102.3 (25 of 40 over) | 1.2 to 57.6 (17 of 40 over) | F | unmet |
-| tc_typical (stretch) | at most 12 ppm/C | 7.87, 4.74 | | | F | met |
+| tc_box | at most 30 ppm/C | 2.6 to 86.2 (19 of 40 over) | 2.8 to 102.8 (24 of 40 over) | 2.1 to 58.9 (17 of 40 over) | F | unmet |
+| tc_typical (stretch) | at most 12 ppm/C | 7.03, 4.16 | | | F | met |
 | untrimmed_spread | sigma/mean at most 0.833 % | 0.790 % | | | F | met |
-| trimmed_output | -0.4 to +0.4 % | -0.169 to +0.142 % | -0.147 to +0.144 % | -0.145 to +0.141 % | F | met |
-| trim_span | at least 9 % | 9.120 to 9.155 % | 9.112 to 9.148 % | 9.134 to 9.169 % | F | met |
+| trimmed_output | -0.4 to +0.4 % | -0.167 to +0.138 % | -0.153 to +0.129 % | -0.145 to +0.141 % | F | met |
+| trim_span | at least 9 % | 9.120 to 9.155 % | 9.112 to 9.148 % | 9.133 to 9.169 % | F | met |
 | trim_step | at most 0.6 % | 0.592 to 0.595 % | 0.591 to 0.595 % | 0.592 to 0.596 % | F | met |
-| psrr_1khz | at least 40 dB | 63.8, 71.5 dB | 58.4, 69.0 dB | 55.7, 62.8 dB | F | met |
-| settling | at most 1 % | 0.001 to 0.78 % | 0.005 to 0.84 % | 0.0004 to 0.48 % | F | met |
+| psrr_1khz | at least 40 dB | 64.8, 72.5 dB | 60.3, 69.5 dB | 55.8, 63.1 dB | F | met |
+| settling | at most 1 % | 0.0006 to 0.19 % | 0.0009 to 0.39 % | 0.0004 to 0.042 % | F | met |
 | pm_ptat_loop | at least 55 deg | 61.6 to 61.7 deg | 62.8 to 63.1 deg | 61.3 to 61.5 deg | F | met |
 | pm_vbe_loop | at least 55 deg | 64.7 deg | 62.7 to 62.9 deg | 68.0 to 68.1 deg | F | met |
-| pm_buffer | at least 55 deg | 76.4 to 85.7 deg | 81.8 to 93.4 deg | 70.5 to 77.7 deg | F | met |
-| core_startup | at most 50 us | 73.6 to 76.0 us | 105.8 to 109.2 us | 51.1 to 54.2 us | F | unmet |
+| pm_buffer | at least 55 deg | 71.7 to 81.2 deg | 77.6 to 89.5 deg | 65.1 to 71.9 deg | F | met |
+| core_startup | at most 50 us | 73.6 to 76.1 us | 106.0 to 109.3 us | 51.1 to 54.2 us | F | unmet |
 | core_loops_pm (core alone) | at least 55 deg | met | met | met | F | met |
-| noise_10khz (stretch) | at most 1 uV/rtHz | 0.95, 0.49 | 1.03, 0.52 | 0.82, 0.43 | F | missed at ss |
+| noise_10khz (stretch) | at most 1 uV/rtHz | 0.95, 0.49 | 1.03, 0.53 | 0.81, 0.43 | F | missed at ss |
 | model_agreement | at most 0.5 mV | 0.135 mV | | | F | met |
 
 signoff/crossings.toml holds the settling row at ss_100C_1v32 (wcs passives) and
@@ -102,9 +101,10 @@ bench prints 0.109 mV at ss and 0.325 mV at ff as well (doc/model.rst); the row 
 The core loops' DC gain is 43.9 to 44.1 dB
 (PTAT) and 45.2 to 45.8 dB (Vbe) at tt, 48.9 to 52.1 dB at ss and 35.0 to 36.0 dB at ff (F),
 against the 60 dB of the plan. The startup bench prints the systematic input offsets of A1, A2,
-A3 and the buffer at its three final states at every corner. In the whole CI run of b2ab882 A1,
-A2 and the buffer read under 0.08 mV everywhere, and A3 -0.21 to -0.24 mV at tt, -0.23 to
--0.30 mV at ss and -2.9 mV at ff, over the plan's 0.1 mV (signoff/pending, a3_offset). The start-up's trip sits at 0.33 to 0.39 of the
+A3 and the buffer at its three final states at every corner. In the whole CI run of a8ccc15 A1
+and A2 read under 0.05 mV everywhere and the buffer under 0.014 mV at tt and ss and -0.10 to
+-0.11 mV at ff (0.50 V range), and A3 -0.21 to -0.24 mV at tt, -0.23 to -0.30 mV at ss and
+-2.9 mV at ff, over the plan's 0.1 mV (signoff/pending, a3_offset). The start-up's trip sits at 0.33 to 0.39 of the
 working PTAT current on pg at tt, 0.36 to 0.44 at ss and 0.32 to 0.38 at ff, and at 0.29, 0.77
 and 0.45 on pv (F).
 
@@ -118,16 +118,22 @@ no marker for LU.b or the spacing beside wide lines.
 The whole CI run of commit 8f0758e (schematic core) took 21 min 27 s, and that of commit
 a4c3b1a 38 min 8 s. With the extracted core, the run of commit f1df4c7 was stopped after
 55 minutes, that of 2dd32d4 took 53 min on a machine shared with other simulations, and that of
-d03a749 (F) took 33 min (198 CPU-minutes on 8 cores): 19 minutes for the trim bench's 61 runs,
+d03a749 took 33 min (198 CPU-minutes on 8 cores): 19 minutes for the trim bench's 61 runs,
 23 minutes for the whole reference's benches, 2.5 for its faults and 5.5 for the core
 configuration after it. The run of f2dc237, with the two configurations side by side, took
 34 min, since the core's stability bench then slowed the trim bench to 24 minutes, so they run
 one after the other again. signoff/crossings.toml comes last. The whole CI run of 77bf881,
 alone on the machine, took 58 min: 34 minutes for the reference's benches (as in the run of
 2ad28f6), 3.9 for its faults, 7.3 for the core configuration and 10.9 for the crossings
-configuration. That of b2ab882 (F) took 67 min: 41 minutes for the reference's benches, 4.0 for
+configuration. That of b2ab882 took 67 min: 41 minutes for the reference's benches, 4.0 for
 its faults, 11.9 for the core configuration and 8.8 for the crossings configuration, with two
-other simulations on the machine for its last 16 minutes. CI aims at 30 minutes (signoff/pending, ci_time).
+other simulations on the machine for its last 16 minutes. That of a8ccc15 (F) took 108 min on
+a machine shared with other simulations throughout: 55 minutes for the reference's benches, 24
+for the core configuration, 18 for the crossings and 3.3 for signoff/settle_codes.toml. Two
+first operating points from a neighbouring code's nodeset ran gmin stepping and then their
+transient for 25 and 17 minutes in it; the benches now try Newton and the ramp from that
+nodeset instead, which took 2.7 minutes for the first of them. CI aims at 30 minutes
+(signoff/pending, ci_time).
 
 ## Outside CI
 
