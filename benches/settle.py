@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Settle bench: the output from 100 us after a 10 us and a 1 ms supply ramp to the end of the run,
-both ranges, against the working state of the same trim code.
-
-    python3 benches/settle.py [--codes 16,31] [--cases fl]
-"""
+"""Settle bench: the worst output error from 100 us after a supply ramp against the working state."""
 
 import argparse
 import sys

@@ -112,8 +112,9 @@ tap closely. The loads leak half as much, so the leak devices shrink to 708 um2,
 under a third of the gate it had, settles within a few microseconds. pn still comes down from
 vdd, which costs under 0.2 % at the worst code.
 
-On the deck copies the worst error from 100 us after the 10 us ramp, over codes 0, 16 and 31
-and both ranges, was:
+On the deck copies with the buffer of commit a8ccc15 (the core and the other blocks as in
+69be1b5, which a8ccc15 leaves unchanged), the worst error from 100 us after the 10 us ramp,
+over codes 0, 16 and 31 and both ranges, was:
 
 .. list-table::
    :header-rows: 1
